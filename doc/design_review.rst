@@ -1,0 +1,103 @@
+Design review of uwbtx
+======================
+
+The architecture was reviewed before design work by reviewers who had no part in it and read only
+the specification, the architecture and the locked limits; they worked by reading and hand
+calculation. A second review of the plan later added four cases (C1-C4), also found by reading.
+Each finding is kept here with its failing case, its severity, the fix or the reason for none, and
+the test or run in this project that covers it. "Pending" means the covering test is not built yet;
+each such item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A source follower with nothing discharging its hold capacitor runs in weak inversion between
+       pulses; its output then grows with the time since reset (about 23 mV per halving of the read
+       time), so the detector's steps pass on timing alone even with the shunt stuck.
+     - blocks det_step (passes for the wrong reason)
+     - the follower tracks and a switch closed by WIN (the shaper's main-lobe slot) samples it onto
+       the hold capacitor; the sequencer reads SMPL the same 80 CLK after DRST at every setting
+     - det bench, every corner (det_step); planted fault shunt_stuck_50 must fail det_step
+   * - R2
+     - DATA taken on the pulse-clock fall: after reset or a PEN rise the first edge is a rise, so the
+       first pulse takes the stale polarity; a pattern starting with the other bit gives one error.
+     - blocks function, function_tt
+     - POL latch transparent while PCLK is low, closing on the rise; reset state 0
+     - pulse bench from EN rising with a pattern whose first bit is 1 (function_tt, function);
+       planted fault pol_latch_wrong_edge must fail function_tt
+   * - R3
+     - Flops on VDDV "reset while EN = 0" are unpowered then; they wake in any state, and the first
+       pulse comes into a rail at 85-92% or a full divide period late. The wake budget added steps
+       that overlap.
+     - blocks wake
+     - always-on power-good AND EN drives RSTN, the asynchronous reset of every VDDV flop and the
+       sequencer; header gate slowed by a kit-resistor RC; decap of 15 pF or more; budget in series
+     - wake bench from a discharged VDDV, EN 10 ps after a CLK rise, every corner (wake); the
+       sequencer's reset test in Icarus is pending
+   * - R4
+     - A gate-delay spread of +-35% moves the spectral peak by x0.74 / x1.54; centred at 6 GHz the
+       fast-cold pulse peaks at 9.23 GHz, 69% in band.
+     - blocks inband at ff_cold
+     - centre 5.3-5.6 GHz at typical; slot-delay spread 1.9 or less
+     - known-answer tests of the in-band measurement (4.0 / 8.1 / 9.23 GHz read 85.1 / 86.6 / 69.2%);
+       pulse bench at every corner printing fpeak_ghz beside inband_pct
+   * - R5
+     - Drive currents taken as pp / 50 ohm alone ignore ANT's 295 fF, node X and Cc: about 110 mV pp
+       at 6 GHz, 131 mV at ss_hot.
+     - blocks pp_50 at ss_hot
+     - +3.9 / -2.5 mA at typical; X swing +-200 mV; C_X 100 fF or less
+     - pulse bench at every corner (pp_50); printing the driver peak current beside pp is pending
+   * - R6
+     - The shunt's R alone does not set the pp: at 6 GHz, R || C_ANT does, so a conductance-scaled
+       400 MHz pp reads 12% high, and so would a model scaled the same way.
+     - margin on 1/sqrt(PRF); blocks model_pp_400
+     - legs sized from simulated pp ratios; the model's load is R || C_ANT per setting
+     - det bench printing the ANT pp per setting and its ratios; the model bench is pending
+   * - R7
+     - A 1 ns precharge of X into Cc puts about 66 mV on ANT at wake, over the 50 mV target.
+     - minor
+     - the X divider sits on VDDV and rides the rail's ramp
+     - wake bench printing ant_glitch_mv at every corner
+   * - R8
+     - Leaving test mode at 400 MHz with PEN_IN = 1 switches the divider from /1 to /8 with PEN high:
+       a runt pulse clock and a truncated pulse; TEST rising resumed a frozen pattern with no DRST.
+     - minor
+     - TEST synchronised; PEN low 2 CLK before RATE moves; TEST rising restarts at 50 MHz with DRST;
+       the divider changes ratio only between pulses
+     - the sequencer's RTL does this (rtl/seq.sv); its bench toggling TEST in every state and the
+       ngspice case with TEST falling mid-burst are pending
+   * - C1
+     - In test mode DATA still sets the polarity; with DATA at the inverted level, WIN's slot carries
+       the main negative lobe, the sampled value falls below the bias and DET rises at each step.
+     - blocks det_step for a user who leaves DATA low
+     - in the top level, DATA is ORed with TEST before the POL latch, so test mode always sends the
+       positive pulse
+     - det bench runs with the DATA pin at the inverted polarity (0), every corner
+   * - C2
+     - Two PMOS and two NMOS drivers: the "negative" pulse is the positive one reversed in time, not
+       inverted; its cross-correlation is about -0.86 against the -0.9 limit.
+     - blocks xcorr
+     - every slot has its own PMOS and NMOS driver of matched strength (four of each); POL picks which
+       one fires
+     - pulse bench at every corner and in mismatch (xcorr, xcorr_mc)
+   * - C3
+     - A VDD-powered inverter cannot sense 0.9 VDD; after a short sleep VDDV is still about 0.72 VDD,
+       power-good never drops, RSTN rises with EN and the first pulse comes on a rail still ramping.
+     - blocks wake after a short sleep
+     - see pwrgate: RSTN also waits for a VDD-powered RC delay from EN that tracks the header
+       gate's RC and covers the ramp to 0.9 VDD
+     - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial)
+   * - C4
+     - The user cannot see which CLK rise sends a bit: the first pulse after EN lands on CLK rise 4 or
+       5 depending on power-good's time, and DATA launched on a CLK rise races the latch at 400 MHz.
+     - blocks use at 400 MHz (no row of the specification measures it)
+     - not fixed yet: bringing a buffered PCLK out changes the architecture's ports and needs the
+       review; a bit check at 400 MHz from the first pulse after EN is also not built
+     - pending (signoff/pending, c4_pclk_out)

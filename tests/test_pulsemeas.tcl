@@ -1,0 +1,258 @@
+# pilotpulse uwbtx: tests of the pulse measurements (scripts/pulsemeas.tcl, scripts/pulse_post.tcl).
+#
+# Known answers on analytic signals, each tight enough to catch a factor of 2, a swapped sign or a
+# swapped edge; worst-of picks checked with unequal values in both orders; missing and garbled
+# inputs must fail. Synthetic bursts are written to a temporary folder under build/; the garbled
+# inputs are the files in tests/cases/. Prints one line a case and closes with "N passed, N failed".
+#
+# usage: tclsh tests/test_pulsemeas.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts pulsemeas.tcl]
+set post [file join $root scripts pulse_post.tcl]
+set cases [file join $root tests cases]
+set tmp [file join $root build tests]
+file mkdir $tmp
+
+set npass 0
+set nfail 0
+proc check {name ok {detail ""}} {
+    if {$ok} {
+        incr ::npass
+        puts "PASS $name"
+    } else {
+        incr ::nfail
+        puts "FAIL $name $detail"
+    }
+}
+proc near {x want tol} { expr {abs($x - $want) <= $tol} }
+proc throws {script} { expr {[catch {uplevel 1 $script}] == 1} }
+
+set pi [expr {acos(-1.0)}]
+
+# fourth derivative of a Gaussian whose spectrum peaks at fp: sigma = 1 / (pi fp)
+proc g4 {tt fp} {
+    set s [expr {1.0 / ($::pi * $fp)}]
+    set u [expr {$tt / $s}]
+    return [expr {($u**4 - 6.0 * $u**2 + 3.0) * exp(-$u * $u / 2.0)}]
+}
+proc g4_window {fp dt n t0} {
+    set w {}
+    for {set i 0} {$i < $n} {incr i} { lappend w [g4 [expr {$i * $dt - $t0}] $fp] }
+    return $w
+}
+
+# --- in-band energy of an analytic G4: 85.1 / 86.6 / 69.2 % at 4.0 / 8.1 / 9.23 GHz -------------
+set dt 2e-12
+foreach {fp want} {4.0e9 85.1 8.1e9 86.6 9.23e9 69.2} {
+    set w [g4_window $fp $dt 1000 1e-9]
+    lassign [pulsemeas::inband $w $dt 3.1e9 10.6e9] pct fpk
+    check "inband G4 at [expr {$fp / 1e9}] GHz reads $want %" [near $pct $want 0.3] "got $pct"
+    check "spectral peak of G4 at [expr {$fp / 1e9}] GHz" [near $fpk $fp [expr {0.02 * $fp}]] "got $fpk"
+}
+# the band itself: a 20 GHz tone (well out of band) has almost nothing in band
+set w {}
+for {set i 0} {$i < 1000} {incr i} {
+    lappend w [expr {sin(2 * $pi * 20e9 * $i * $dt) * exp(-((($i - 500) * $dt / 300e-12)**2))}]
+}
+lassign [pulsemeas::inband $w $dt 3.1e9 10.6e9] pct fpk
+check "inband of a 20 GHz burst is near 0 %" [expr {$pct < 1.0}] "got $pct"
+check "inband rejects a band above Nyquist" [throws {pulsemeas::inband $w 50e-12 3.1e9 10.6e9}]
+check "inband rejects an all-zero window" [throws {pulsemeas::inband [lrepeat 100 0.0] $dt 3.1e9 10.6e9}]
+
+# --- peak to peak and polarity ---------------------------------------------------------------------
+set w {}
+for {set i 0} {$i < 500} {incr i} { lappend w [expr {0.075 * sin(2 * $pi * $i / 100.0)}] }
+check "pp of a 75 mV sine is 150 mV" [near [pulsemeas::pp $w] 0.150 0.001] "got [pulsemeas::pp $w]"
+set gp [g4_window 5.4e9 4e-12 500 1e-9]
+set gn [lmap x $gp {expr {-$x}}]
+check "polarity of a positive G4 is +1" [expr {[pulsemeas::polarity $gp] == 1}]
+check "polarity of a negative G4 is -1" [expr {[pulsemeas::polarity $gn] == -1}]
+
+# --- cross-correlation -------------------------------------------------------------------------------
+set r [pulsemeas::xcorr_min $gp $gn 75]
+check "xcorr of a pulse and its negative reads -1" [near $r -1.0 0.001] "got $r"
+set r [pulsemeas::xcorr_min $gp $gp 75]
+check "xcorr of a pulse with itself is far above -0.9 (sign)" [expr {$r > -0.85}] "got $r"
+set half [lmap x $gn {expr {0.5 * $x}}]
+set r [pulsemeas::xcorr_min $gp $half 75]
+check "xcorr is normalised: a half-size negative still reads -1" [near $r -1.0 0.001] "got $r"
+# a pulse reversed in time (an asymmetric pulse) is no inverse: well above -0.95
+set asym {}
+for {set i 0} {$i < 500} {incr i} {
+    set tt [expr {$i * 4e-12 - 1e-9}]
+    lappend asym [expr {[g4 $tt 5.4e9] + 0.5 * [g4 [expr {$tt - 90e-12}] 5.4e9] * ($tt > 0)}]
+}
+set rev [lreverse $asym]
+set r [pulsemeas::xcorr_min $asym $rev 75]
+check "xcorr of an asymmetric pulse and its time reverse is above -0.95" [expr {$r > -0.95}] "got $r"
+check "xcorr rejects unequal lengths" [throws {pulsemeas::xcorr_min $gp [lrange $gn 1 end] 10}]
+
+# --- edges -----------------------------------------------------------------------------------------
+set t {0 1 2 3 4 5 6}
+set v {0 0 1 1 0 0 1}
+set e [pulsemeas::rising_edges $t $v 0.5]
+check "rising edges at 1.5 and 5.5, no falling edge" [expr {[llength $e] == 2 && [near [lindex $e 0] 1.5 1e-9] && [near [lindex $e 1] 5.5 1e-9]}] "got $e"
+
+# --- decisions and errors --------------------------------------------------------------------------
+check "no error when every bit is right" [expr {[pulsemeas::count_errors 1010 {+ - + -} 0] == 0}]
+check "one flipped bit reads 1 error" [expr {[pulsemeas::count_errors 1010 {+ + + -} 0] == 1}]
+check "one missing pulse reads 1 error" [expr {[pulsemeas::count_errors 1010 {+ 0 + -} 0] == 1}]
+check "a pulse past the pattern reads 1 error" [expr {[pulsemeas::count_errors 1010 {+ - + - +} 0] == 1}]
+check "a window missing at the end reads 1 error" [expr {[pulsemeas::count_errors 1010 {+ - +} 0] == 1}]
+check "extra pulses outside windows add" [expr {[pulsemeas::count_errors 1010 {+ - + -} 2] == 2}]
+check "a pattern that is not bits fails" [throws {pulsemeas::count_errors 10x0 {+ - + -} 0}]
+set d [pulsemeas::decide [list $gp $gn [lrepeat 500 0.0]] 0.5]
+check "decide: +, -, nothing" [expr {$d eq {+ - 0}}] "got $d"
+
+# --- garbled inputs --------------------------------------------------------------------------------
+foreach f {garbled_value.txt short_row.txt time_backwards.txt empty.txt no_such_file.txt} {
+    check "read_table fails on $f" [throws {pulsemeas::read_table [file join $cases $f] 3}]
+}
+
+# --- the post script on synthetic bursts -----------------------------------------------------------
+# writes time, ant, pclk: pulse clock at 50 MHz (1.25 ns high), a G4 of polarity per bit and of
+# amplitude per entry of amps at 600 ps after each rise; extra: times of pulses put between windows
+proc burst {file pattern amps {extra {}} {fps {}}} {
+    set fh [open $file w]
+    puts $fh "time v(ant) v(pclk)"
+    set n [string length $pattern]
+    set period 20e-9
+    set dt 5e-12
+    set tend [expr {($n + 0.5) * $period}]
+    set steps [expr {int($tend / $dt)}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set tt [expr {$k * $dt}]
+        set slot [expr {int(($tt - 2e-9) / $period)}]
+        set ph [expr {$tt - 2e-9 - $slot * $period}]
+        set pclk [expr {($tt >= 2e-9 && $slot < $n && $ph < 1.25e-9) ? 1.2 : 0.0}]
+        set v 0.0
+        for {set i 0} {$i < $n} {incr i} {
+            set tp [expr {$tt - (2e-9 + $i * $period + 0.6e-9)}]
+            if {abs($tp) > 1e-9} continue
+            set sign [expr {[string index $pattern $i] eq "1" ? 1.0 : -1.0}]
+            set fp [expr {[llength $fps] ? [lindex $fps $i] : 5.4e9}]
+            set v [expr {$v + $sign * [lindex $amps $i] / 4.0 * [g4 $tp $fp]}]
+        }
+        foreach te $extra {
+            set tp [expr {$tt - $te}]
+            if {abs($tp) < 1e-9} { set v [expr {$v + 0.25 / 4.0 * [g4 $tp 5.4e9]}] }
+        }
+        puts $fh "[format %.6e $tt] [format %.6e $v] $pclk"
+    }
+    close $fh
+}
+proc runpost {file pattern} {
+    set rc [catch {exec tclsh $::post --file $file --pattern $pattern --vdd 1.2 --settle 2 2>@1} out]
+    set figs [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
+    }
+    return [list $rc $figs $out]
+}
+# the G4 above has a peak to peak of 3 + 0.446*2 ... take it from the function itself
+set g [g4_window 5.4e9 1e-12 2000 1e-9]
+set ppunit [expr {[pulsemeas::pp $g] / 4.0}]
+
+set pat 10110010
+set amps [lrepeat 8 0.25]
+burst [file join $tmp clean.txt] $pat $amps
+lassign [runpost [file join $tmp clean.txt] $pat] rc figs out
+check "post: clean burst runs" [expr {$rc == 0}] $out
+if {$rc == 0} {
+    check "post: clean burst has 0 bit errors" [expr {[dict get $figs bit_errors] == 0}] $out
+    set want [expr {0.25 * $ppunit * 1e3}]
+    check "post: pp_mv reads the pulse's pp" [near [dict get $figs pp_mv] $want [expr {0.02 * $want}]] "got [dict get $figs pp_mv], want $want"
+    check "post: xcorr of ideal opposite pulses reads -1" [near [dict get $figs xcorr] -1.0 0.01] "got [dict get $figs xcorr]"
+    set ib [dict get $figs inband_pct]
+    check "post: inband of G4 at 5.4 GHz reads 97.7 %" [near $ib 97.7 0.3] "got $ib"
+    check "post: fpeak_ghz reads 5.4" [near [dict get $figs fpeak_ghz] 5.4 0.1] "got [dict get $figs fpeak_ghz]"
+}
+# one flipped bit: the burst is sent as 10110010 but judged against 10100010
+lassign [runpost [file join $tmp clean.txt] 10100010] rc figs out
+check "post: one flipped bit reads 1 error" [expr {$rc == 0 && [dict get $figs bit_errors] == 1}] $out
+# an extra pulse halfway between two windows
+burst [file join $tmp extra.txt] $pat $amps [list [expr {2e-9 + 4 * 20e-9 + 10e-9}]]
+lassign [runpost [file join $tmp extra.txt] $pat] rc figs out
+check "post: an extra pulse between windows reads 1 error" [expr {$rc == 0 && [dict get $figs bit_errors] == 1}] $out
+# a missing pulse (amplitude 0 in window 5)
+burst [file join $tmp missing.txt] $pat [lreplace $amps 5 5 0.0]
+lassign [runpost [file join $tmp missing.txt] $pat] rc figs out
+check "post: a missing pulse reads 1 error" [expr {$rc == 0 && [dict get $figs bit_errors] == 1}] $out
+
+# worst picks, unequal values in both orders: the smaller pulse sets pp_mv wherever it stands
+foreach {label a} [list "small last" [list 0.25 0.25 0.25 0.25 0.25 0.25 0.25 0.20] \
+                        "small first" [list 0.25 0.25 0.20 0.25 0.25 0.25 0.25 0.25]] {
+    burst [file join $tmp worst.txt] $pat $a
+    lassign [runpost [file join $tmp worst.txt] $pat] rc figs out
+    set want [expr {0.20 * $ppunit * 1e3}]
+    check "post: pp_mv picks the smallest pulse ($label)" [expr {$rc == 0 && [near [dict get $figs pp_mv] $want [expr {0.02 * $want}]]}] "want $want: $out"
+}
+# the lower-centred pulse sets inband_pct, in both orders (3.0 GHz peak: about 70 % in band)
+foreach {label f} [list "low last" [list 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 3.0e9] \
+                        "low first" [list 5.4e9 5.4e9 3.0e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9]] {
+    burst [file join $tmp worstf.txt] $pat $amps {} $f
+    lassign [runpost [file join $tmp worstf.txt] $pat] rc figs out
+    set w3 [g4_window 3.0e9 4e-12 500 1e-9]
+    set want [lindex [pulsemeas::inband $w3 4e-12 3.1e9 10.6e9] 0]
+    check "post: inband_pct picks the worst pulse ($label)" [expr {$rc == 0 && [near [dict get $figs inband_pct] $want 1.0]}] "want $want: $out"
+}
+# xcorr picks the worst pair: a mis-centred negative pulse spoils one pair, in both orders
+foreach {label f} [list "bad last" [list 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 4.0e9] \
+                        "bad first" [list 5.4e9 5.4e9 5.4e9 4.0e9 5.4e9 5.4e9 5.4e9 5.4e9]] {
+    burst [file join $tmp worstx.txt] $pat $amps {} $f
+    lassign [runpost [file join $tmp worstx.txt] $pat] rc figs out
+    check "post: xcorr picks the worst pair ($label)" [expr {$rc == 0 && [dict get $figs xcorr] > -0.97}] $out
+}
+
+# missing or garbled input: exit non-zero and no figure
+foreach f {garbled_value.txt short_row.txt time_backwards.txt empty.txt no_such_file.txt} {
+    lassign [runpost [file join $cases $f] $pat] rc figs out
+    check "post: fails on $f with no figure" [expr {$rc != 0 && [dict size $figs] == 0}] $out
+}
+lassign [runpost [file join $tmp clean.txt] 10x1] rc figs out
+check "post: fails on a pattern that is not bits" [expr {$rc != 0 && [dict size $figs] == 0}] $out
+
+# --- wake: first pulse within 10 % of the settled one -----------------------------------------------
+set k [pulsemeas::first_within {0.05 0.20 0.24 0.25 0.25 0.26 0.25} 0.10 4]
+check "first_within: the third pulse (0.24 of 0.25) is the first good one" [expr {$k == 2}] "got $k"
+set k [pulsemeas::first_within {0.05 0.22 0.30 0.25 0.25 0.26 0.25} 0.10 4]
+check "first_within: an overshoot (0.30 of 0.25) is not good" [expr {$k == 3}] "got $k"
+check "first_within: too few pulses fail" [throws {pulsemeas::first_within {0.1 0.2 0.3} 0.1 4}]
+# a synthetic wake record: EN at 1 ns, pulses from 5 ns every 20 ns, the first two small
+proc wakefile {file amps glitch} {
+    set fh [open $file w]
+    puts $fh "time v(ant) v(pclk) v(en)"
+    set dt 5e-12
+    set n [llength $amps]
+    set steps [expr {int((5e-9 + $n * 20e-9) / $dt)}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set tt [expr {$k * $dt}]
+        set en [expr {$tt >= 1e-9 ? 1.2 : 0.0}]
+        set slot [expr {int(floor(($tt - 5e-9) / 20e-9))}]
+        set ph [expr {$tt - 5e-9 - $slot * 20e-9}]
+        set pclk [expr {($tt >= 5e-9 && $slot < $n && $ph < 1.25e-9) ? 1.2 : 0.0}]
+        set v [expr {($tt > 2e-9 && $tt < 2.2e-9) ? $glitch : 0.0}]
+        if {$tt >= 5e-9 && $slot < $n} {
+            set tp [expr {$ph - 0.6e-9}]
+            if {abs($tp) < 1e-9} { set v [expr {$v + [lindex $amps $slot] / 4.0 * [g4 $tp 5.4e9]}] }
+        }
+        puts $fh "[format %.6e $tt] [format %.6e $v] $pclk $en"
+    }
+    close $fh
+}
+set wake [file join $root scripts wake_post.tcl]
+wakefile [file join $tmp wake.txt] {0.05 0.15 0.24 0.25 0.25 0.25 0.25 0.25} 0.02
+set rc [catch {exec tclsh $wake --file [file join $tmp wake.txt] --vdd 1.2 2>@1} out]
+set tf [expr {[regexp {t_first_ns = (\S+)} $out -> x] ? $x : "none"}]
+set gl [expr {[regexp {ant_glitch_mv = (\S+)} $out -> x] ? $x : "none"}]
+# third pulse: rise at 45 ns, main peak 0.6 ns later; EN at 1 ns -> 44.6 ns
+check "wake_post: t_first_ns reads 44.6" [expr {$rc == 0 && [near $tf 44.6 0.05]}] $out
+check "wake_post: ant_glitch_mv reads 20" [expr {$rc == 0 && [near $gl 20.0 0.5]}] $out
+foreach f {garbled_value.txt empty.txt no_such_file.txt} {
+    set rc [catch {exec tclsh $wake --file [file join $cases $f] --vdd 1.2 2>@1} out]
+    check "wake_post: fails on $f with no figure" [expr {$rc != 0 && ![regexp { = } $out]}] $out
+}
+
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail > 0}]
