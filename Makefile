@@ -11,7 +11,7 @@ CONFIG    := signoff/uwbtx.toml
 LEAVES    := pwrgate clkdiv shaper shunt peakdet
 NETLISTS  := $(LEAVES:%=cells/%.spice)
 
-.PHONY: all netlists vvp test signoff clean $(BENCHES)
+.PHONY: all netlists vvp test signoff clean
 all: netlists vvp
 
 netlists: $(NETLISTS)
@@ -39,6 +39,7 @@ cells/%.spice: xschem/%.sch xschem/%.sym
 
 # each bench at the typical corner, while designing
 BENCHES := pulse energy wake wake_warm sleep det
+.PHONY: $(BENCHES)
 $(BENCHES): netlists vvp
 	signoff sim $(CONFIG) $@ --corner tt
 

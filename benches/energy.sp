@@ -31,7 +31,7 @@ Xpe pen_s pen vdrv 0 pindrv
 
 .ic v(vddv)=0
 .save v(xdut.pclk) v(vsup) i(vsup)
-.tran 1p 150n 0 10p
+.tran 50p 150n 0 50p
 .control
 run
 * pulses 9 .. 40: from the 9th pulse-clock rise to the 41st

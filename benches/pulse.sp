@@ -34,7 +34,7 @@ Xpe pen_s pen vdrv 0 pindrv
 
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
-.tran 1p 360n 0 10p
+.tran 50p 360n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,7 @@ Xda hi data vdrv 0 pindrv
 
 .ic v(vddv)={vddv0}
 .save v(ant) v(xdut.pclk) v(en)
-.tran 1p 200n 0 10p
+.tran 50p 160n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

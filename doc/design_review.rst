@@ -8,6 +8,10 @@ Each finding is kept here with its failing case, its severity, the fix or the re
 the test or run in this project that covers it. "Pending" means the covering test is not built yet;
 each such item stands in signoff/pending.
 
+The fixes of C1, C2 and C3 change the architecture (a gate on DATA in the top level, four PMOS and four
+NMOS drivers, power-good built from an RC delay and a VDDV sense). They have not yet been through a
+review of their own by reviewers who had no part in them; that review stands in signoff/pending.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 12 25 20
@@ -91,8 +95,9 @@ each such item stands in signoff/pending.
      - A VDD-powered inverter cannot sense 0.9 VDD; after a short sleep VDDV is still about 0.72 VDD,
        power-good never drops, RSTN rises with EN and the first pulse comes on a rail still ramping.
      - blocks wake after a short sleep
-     - see pwrgate: RSTN also waits for a VDD-powered RC delay from EN that tracks the header
-       gate's RC and covers the ramp to 0.9 VDD
+     - RSTN = (VDD-powered RC delay from EN) AND (VDDV sensed by a skewed NAND with EN); the delay
+       (rppd into a MIM capacitor, about 1.3 times the rail's ramp at every corner) covers the ramp to
+       0.9 VDD, and is recharged within about 0.2 ns when EN falls, so a short sleep runs it again
      - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial)
    * - C4
      - The user cannot see which CLK rise sends a bit: the first pulse after EN lands on CLK rise 4 or

@@ -1,0 +1,78 @@
+# Design notes: failures met on the way
+
+One entry per failure: what was seen, the cause, the fix, and the run that showed it. Block runs were
+made with `signoff sim` on block benches (benches/blk_*.sp) at the corner named; they are schematic
+figures. Runs under /work/scratch were working runs outside the repository and are not kept.
+
+## shaper
+
+1. **Nothing fired** (pp 1.7 mV, first tt block run). The window gates were fed straight from the slow
+   RC taps, so the windows were 60-80 ps and shallow, and the steering gate and a weak pre-driver ate
+   the rest. Fix: each tap squared up by a kit buffer before the window gates.
+2. **Windows eroded to about 50 ps** (pulses 2-90 mV at tt) through the window gate, the steering gate
+   and an inverter, each with unequal rise and fall delays. Fix: each window ends on a late copy of the
+   next tap (one buffer later), with x2 window and steering gates.
+3. **Slot 4 did not fire** (N4 0.26-0.31 mA at tt). Tap 4 had no next stage, so its buffers ran
+   15-30 ps fast and its window was short. Fix: a dummy resistor and gate load tap 4 like the others, and
+   the fire gate is a nand2 + inverter so tap 0 is driven like the rest.
+4. **VDDV rang by about +-80 mV during a pulse** in the block bench, which had the bond wire but no
+   decap. Cause: the bench, not the block. Fix: the block bench carries 15 pF for the power gate's decap.
+5. **Spectral peak spread too wide** (7.0 GHz at ff_cold against 3.2 GHz at ss_hot, 60% in band at
+   ss_hot). The tap step was mostly inverter delay into a capacitor through a small resistor, which
+   tracks the transistors. Fix: about 8.9 kohm of rppd into the next gate with no capacitor, and series
+   rppd gate ramps on the drivers; the ratio fell to 1.69.
+6. **N driver gates reached only about 0.4 V** (N2-N4 near 0 mA). Doubled pre-drivers overloaded the
+   nand2_1 steering gates. Fix: x2 steering gates and moderate pre-drivers.
+7. **Not solved in the first pass:** 40 um PMOS drivers for 3.9 mA with larger pre-drivers made P3 stop
+   firing (0.17 mA at tt): the nor2_2 steering gate cannot charge about 10 um of pre-driver gate within
+   the window. The first pass went back to 24 um; the PMOS drivers stay weaker than the NMOS ones.
+
+## pwrgate
+
+1. **Power-good alone let RSTN rise early.** A NAND of VDDV and EN with a weak NMOS trips near 0.7 VDD,
+   so RSTN rose 0.3-0.4 ns before VDDV reached 0.9 VDD at every corner (ff_hot: RSTN at 2.05 ns, VDDV
+   good at 2.36 ns). Cause: a VDD-powered gate cannot trip at 0.9 VDD (second review of the plan, case
+   3). Fix: RSTN also waits for an RC delay on VDD (rppd into a MIM capacitor) sized at about 1.3 times
+   the rail's ramp; margins 0.41-1.31 ns from a discharged rail, 1.33-2.56 ns from 0.7 VDD.
+2. **A MOS-capacitor delay moved the wrong way over corners** (1.72 ns at ss_cold, 2.54 ns at ff_hot,
+   shortest where the ramp is longest). At ss_cold VDD - |Vtp| is near the inverter's trip point, so
+   the PMOS capacitor stays depleted and small. Fix: a MIM capacitor, linear; the delay-to-ramp ratio
+   is then 1.18-1.37 at every corner.
+3. **A slow input into an inv_1 added delay at ss_cold** (RC node at VDD/2 at 3.80 ns, RSTN at 4.86 ns):
+   the trip point sits below VDD/2 where the RC slope is shallow. Kept, and the delay resistor sized
+   with it included.
+
+## clkdiv
+
+1. **A negative pulse width in the block bench** (min_high_ns = -1.28 at tt): the last pulse's fall lay
+   past the end of the run, and the failed measure kept its old value. Fix: the bench counts completed
+   pulses and stops after the last fall.
+
+## shunt
+
+1. **rsil legs moved the ratios over temperature** (0.77 / 0.58 / 0.42 at ss_hot, 0.63 / 0.41 / 0.28 at
+   ff_cold against 0.707 / 0.5 / 0.354): rsil changes by about +-18% over -40..85 C. Fix: rppd legs,
+   nearly flat over temperature.
+
+## peakdet
+
+1. **Hold capacitor not settled after 8 windows** (steps 9.4 / 3.9 / 2.5 mV at tt with a 100 fF hold
+   reset to VSS): the follower cannot charge 100 fF from 0 V within 8 windows. Fix: reset to a replica
+   of the follower's rest level, and a hold of about 40 fF.
+2. **Bias took about 20 ns to settle** with the hold's bottom plate on the replica node and a decoupling
+   capacitor. Fix: hold to VSS, reset switch to the replica node.
+3. **Sample gain fell from 0.23 to 0.05 with WIN 30 ps later** in the block bench: while WIN closes on
+   the falling side of the lobe, the switch's channel charge and the sink pull the hold down. Partly
+   mended by gating the sink off during the window, a dummy switch and a 0.5 um switch; still the cause
+   of the det_step misses at ss_hot and ss_cold in the first pass.
+4. **The inverted-WIN edge kicked the follower's source by about 80 mV** with the sink gated on its
+   drain side. Fix: the sink is gated on its source side.
+
+## benches and simulation
+
+1. **A pulse bench run took over 15 minutes** at tt (360 ns, 10 ps maximum step): the deck's XSPICE
+   bridges made ngspice force trtol to 1, and the 10 ps maximum step held the step small between pulses
+   too. Fix: `set xtrtol=7` for every deck (the [spice] init of the sign-off configuration) and a 50 ps
+   maximum step; about 3.8 times fewer iterations. Against a 2 ps maximum step, gear with reltol 1e-4
+   then reads the pulse 2% low in pp and within 0.3 points in band; reltol 1e-3 read it 8% low and was
+   not taken (runs by hand on a 38 ns cut of the pulse deck at tt).
