@@ -43,6 +43,12 @@ BENCHES := pulse energy wake wake_warm sleep det
 $(BENCHES): netlists vvp
 	signoff sim $(CONFIG) $@ --corner tt
 
+# each leaf's block bench at the typical corner (benches/blocks.toml, no rows)
+BLOCKS := blk_pwrgate blk_clkdiv blk_shaper blk_shunt blk_peakdet
+.PHONY: $(BLOCKS)
+$(BLOCKS): netlists
+	signoff sim benches/blocks.toml $@ --corner tt
+
 # the measurement code's tests
 test:
 	tclsh tests/test_pulsemeas.tcl

@@ -35,7 +35,7 @@ Xbd drst drst_a vddv 0 sg13g2_buf_1
 
 .ic v(vddv)=0
 .save v(ant) v(det) v(smpl)
-.tran 50p 1000n 0 50p
+.tran 50p 880n 0 50p
 .control
 run
 meas tran ts1 when v(smpl)=0.6 rise=1

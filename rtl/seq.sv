@@ -19,7 +19,7 @@
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int FRAME_CLK = 96,  // cycles per setting
+    parameter int FRAME_CLK = 84,  // cycles per setting: SMPL at 82, then 2 more
     parameter int SMPL_AT   = 80   // cycles from DRST to SMPL, every setting
 ) (
     input  logic       CLK,
