@@ -16,6 +16,12 @@ all: netlists vvp
 
 netlists: $(NETLISTS)
 
+# The leaves' schematics are generated: xschem/gen/gen_<leaf>.py writes xschem/<leaf>.sch and .sym.
+# Not part of `all`: the committed schematics are what the netlists come from.
+.PHONY: schematics
+schematics:
+	for g in xschem/gen/gen_*.py; do python3 $$g || exit 1; done
+
 # Icarus images for d_cosim: the sequencer, and the benches' pattern sources
 VVP := build/vvp/seq.vvp build/vvp/patgen_pulse.vvp build/vvp/patgen_energy.vvp
 vvp: $(VVP)

@@ -1,9 +1,11 @@
 // pilotpulse uwbtx benches: BPSK pattern source, clocked by the macro's pulse clock.
 //
-// Bench code, not product: it stands in for the microcontroller that sends a burst. The bench
-// probes the macro's inner pulse clock (which the macro does not bring out), so that DATA moves
-// right after each pulse-clock fall, a whole pulse period before the latch closes on the next rise.
-// DATA starts at the pattern's first bit; after the NBITS-th pulse, PEN falls and no pulse follows.
+// Bench code, not product: it stands in for a controller that sends a burst and launches each next
+// bit on the pulse-clock edge that fires the current one. The bench probes the macro's inner pulse
+// clock (which the macro does not bring out). DATA starts at the pattern's first bit; 150 ps after
+// each pulse-clock rise it moves to the next bit, a whole period before the next rise. The POL latch
+// must have closed on that rise (design review R2): a latch open in the wrong phase of PCLK would take
+// the next bit's polarity in the middle of the pulse. After the NBITS-th pulse, PEN falls.
 // Compiled by the Makefile with -DPATTERN=<NBITS>'b... -DNBITS=<n> (see the vvp targets).
 
 `timescale 1ns / 1ps
@@ -22,9 +24,10 @@ module patgen (
         PEN  = 1'b1;
     end
 
-    always @(negedge PCLK) begin
+    always @(posedge PCLK) begin
         sent = sent + 1;
-        if (sent < `NBITS) DATA <= PAT[`NBITS-1-sent];
-        if (sent >= `NBITS) PEN <= 1'b0;
+        #0.15;
+        if (sent < `NBITS) DATA = PAT[`NBITS-1-sent];
+        else               PEN  = 1'b0;
     end
 endmodule

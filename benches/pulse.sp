@@ -21,8 +21,8 @@ Xr1 lo rate1 vdrv 0 pindrv
 Xte lo test vdrv 0 pindrv
 Xdr lo drst vdrv 0 pindrv
 
-* DATA and PEN from the pattern source (benches/patgen.v, 16'b1011001011100010), clocked by the
-* macro's inner pulse clock, each through a pin driver
+* DATA and PEN from the pattern source (benches/patgen.v, 16'b1011001011100010): each next bit is launched
+* 150 ps after the pulse-clock rise that fires the current one; each through a pin driver
 .model patgen_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/patgen_pulse.vvp"]
 .model to_d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model to_a dac_bridge(out_low=0 out_high=1.2 t_rise=40p t_fall=40p)
