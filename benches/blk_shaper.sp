@@ -1,7 +1,7 @@
 * blk_shaper: block bench of the shaper leaf alone (not the whole macro).
 * Measures the ANT pulse at the 50 MHz setting: PCLK 1.25 ns high every 20 ns, PRE high for the first 5 ns
 * (one PCLK rise under PRE must fire nothing), then DATA 1,0,1,0 (first bit differs from the latch's reset 0).
-* Prints pp of settled pulses, the peak current of each driver, and writes the ANT waveform (ant.txt) and WIN
+* Prints pp of settled pulses, X's swing about its bias in both pulses, the peak current of each driver, and writes the ANT waveform (ant.txt) and WIN
 * (win.txt) for the pulse checks (spectral peak, in-band energy, cross-correlation, WIN timing) in a script.
 * ANT: 50 ohm || 150 fF pad from sources.inc, plus 125 fF standing in for the shunt, detector tap and wire.
 .include $ROOT/benches/sources.inc
@@ -50,6 +50,8 @@ meas tran a4min MIN v(ant) from=82n to=83.8n
 meas tran xmax MAX v(xsh.X) from=62n to=63.8n
 meas tran xmin MIN v(xsh.X) from=62n to=63.8n
 meas tran xbias AVG v(xsh.X) from=55n to=61n
+meas tran xmax4 MAX v(xsh.X) from=82n to=83.8n
+meas tran xmin4 MIN v(xsh.X) from=82n to=83.8n
 let pp_pre_mv = 1000*(a0max - a0min)
 let pp1_mv = 1000*(a1max - a1min)
 let pp_mv = 1000*(a3max - a3min)
@@ -57,6 +59,8 @@ let pp_neg_mv = 1000*(a4max - a4min)
 let x_bias_mv = 1000*xbias
 let x_swing_hi_mv = 1000*(xmax - xbias)
 let x_swing_lo_mv = 1000*(xbias - xmin)
+let x_swing_hi_neg_mv = 1000*(xmax4 - xbias)
+let x_swing_lo_neg_mv = 1000*(xbias - xmin4)
 echo "pp_pre_mv = $&pp_pre_mv"
 echo "pp1_mv = $&pp1_mv"
 echo "pp_mv = $&pp_mv"
@@ -64,6 +68,8 @@ echo "pp_neg_mv = $&pp_neg_mv"
 echo "x_bias_mv = $&x_bias_mv"
 echo "x_swing_hi_mv = $&x_swing_hi_mv"
 echo "x_swing_lo_mv = $&x_swing_lo_mv"
+echo "x_swing_hi_neg_mv = $&x_swing_hi_neg_mv"
+echo "x_swing_lo_neg_mv = $&x_swing_lo_neg_mv"
 * driver peak currents (mA) in the positive pulse (P1 N2 P3 N4) and the negative one (N1 P2 N3 P4)
 meas tran ip1 MAX ap1 from=62n to=63.8n
 meas tran in2 MAX an2 from=62n to=63.8n
