@@ -40,7 +40,7 @@ cells/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(HOME)/.xschem build/xschem
 	$(XSCHEM) -o build/xschem $<
 	@{ echo "* GENERATED from xschem/$*.sch by 'make cells/$*.spice' (xschem -n -s -q -x); do not edit."; \
-	   cat build/xschem/$*.spice; } > $@
+	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@
 	@test -s build/xschem/$*.spice
 
 # each bench at the typical corner, while designing

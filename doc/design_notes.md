@@ -27,6 +27,22 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    firing (0.17 mA at tt): the nor2_2 steering gate cannot charge about 10 um of pre-driver gate within
    the window. The first pass went back to 24 um; the PMOS drivers stay weaker than the NMOS ones.
 
+8. **Second pass: even-slot PMOS drivers lost their windows at ss_hot** (P2 0.52 mA, P4 0.11 mA,
+   cross-correlation -0.625, shaper block bench). The even PMOS enable passes two slow NOR rises and a
+   buffer, which narrow it too much. Fix: the even windows end about 25 ps later, through an rppd of
+   0.5 x 10 um into the late buffer of taps 2 and 4.
+9. **A kit buf_4 ate narrow enables** (P2 0.10 mA at tt): its small first stage is too slow for an
+   enable under 100 ps. Fix: wider enables (entry 8) and a buf_8 on slot 3; a buf_16 loaded the nor2_2
+   before it so much that slot 3 failed at every corner.
+10. **Ending the even windows a whole buffer later was too much**: slots 2 and 4 grew to 130-200 ps
+    and overlapped slot 3 (4.46 GHz and 35-40% in band at ss_hot). Fix: the 25 ps RC of entry 8.
+11. **WIN fell at the main lobe's peak** once the drivers were buffered (they fire later). Fix: one
+    more kit buffer on WIN.
+12. **Not solved: a shorter delay chain starves slot 3's PMOS window at ss_hot.** With 14 or 13.5 um
+    of rppd per tap (5.00 / 5.11 GHz at tt) P3 fell to 0.2-0.7 mA at ss_hot and the cross-correlation
+    to -0.78 .. -0.82; the chain stays at 15 um (4.82 GHz at tt), which leaves the in-band row short at
+    the slow corners.
+
 ## pwrgate
 
 1. **Power-good alone let RSTN rise early.** A NAND of VDDV and EN with a weak NMOS trips near 0.7 VDD,
@@ -68,6 +84,23 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 4. **The inverted-WIN edge kicked the follower's source by about 80 mV** with the sink gated on its
    drain side. Fix: the sink is gated on its source side.
 
+5. **Second pass: the bench's WIN rose after the lobe's peak** with a guessed buffer delay, and DET
+   rose as the amplitude fell. Fix: the block bench tunes WIN's delay per corner and prints the
+   window's lead and lag on the peak.
+6. **Gating the sink on its source side did not stop it**: charge left on the sink's source kept it
+   pulling through the window, hardest at the lobe's peak at ss_hot (its gate edge kicked that node to
+   -0.1 V). Fix: the sink stays on whenever TEST = 1, and the sample is a linear average of the lobe.
+7. **The dummy switch pumped the hold capacitor** by about +20 mV after each window, its gate on the
+   slow inverted WIN. Removed.
+8. **The first gain stage gave a gain of about 1**, its pair in strong inversion. Fix: W/L of 50.
+9. **Droop came from the reset switch leaking the hold to the rest level** (zero droop with no reset
+   switch). Fix: a T-switch whose middle node an inverted DRST holds at the follower's output.
+10. **A rectifier with the sink switched on its drain side depended on the pulse rate**: the switch's
+    charge kicked the follower's source at each window, and the 50 -> 100 MHz step at ss_hot fell to
+    about 0. Abandoned.
+11. **DET went above 0.9 V at ff_cold** with larger loads on the gain stage. Fix: 8 um loads and a
+    wider output follower.
+
 ## benches and simulation
 
 1. **A pulse bench run took over 15 minutes** at tt (360 ns, 10 ps maximum step): the deck's XSPICE
@@ -76,3 +109,9 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    maximum step; about 3.8 times fewer iterations. Against a 2 ps maximum step, gear with reltol 1e-4
    then reads the pulse 2% low in pp and within 0.3 points in band; reltol 1e-3 read it 8% low and was
    not taken (runs by hand on a 38 ns cut of the pulse deck at tt).
+2. **The planted fault "POL latch closing on the wrong PCLK edge" was not caught** (bit_errors 0 at tt,
+   cross-correlation -0.77): the bench's pattern source moved DATA just after each pulse-clock fall, a
+   whole period before the next rise, so a latch open while PCLK is high still took the right bit in
+   time for the main lobe. Cause: the bench tested setup only. Fix: the pattern source launches each
+   next bit 150 ps after the pulse-clock rise that fires the current one, as a controller clocked by
+   that edge would; a latch that closed on the rise holds its bit, one open in the wrong phase does not.
