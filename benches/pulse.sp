@@ -21,14 +21,18 @@ Xr1 lo rate1 vdrv 0 pindrv
 Xte lo test vdrv 0 pindrv
 Xdr lo drst vdrv 0 pindrv
 
-* DATA and PEN from the pattern source (benches/patgen.v, 16'b1011001011100010): each next bit is launched
-* 150 ps after the pulse-clock rise that fires the current one; each through a pin driver
+* DATA and PEN from the pattern source (benches/patgen.v, 16'b1011001011100010) and a launch flip-flop
+* clocked by the macro's inner pulse clock: each next bit is launched on the pulse-clock rise that fires
+* the current one (design review R2); each through a pin driver
 .model patgen_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/patgen_pulse.vvp"]
 .model to_d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model to_a dac_bridge(out_low=0 out_high=1.2 t_rise=40p t_fall=40p)
 Apclk [xdut.pclk] [d_pclk] to_d
-Apat [d_pclk] [d_data d_pen] patgen_m
-Adac [d_data d_pen] [data_s pen_s] to_a
+Apat [d_pclk] [d_nextb d_pen] patgen_m
+Adac [d_nextb d_pen] [nextb_s pen_s] to_a
+* launch flip-flop: takes the next bit on the pulse-clock rise; reset before the burst (Q_N = 1)
+Vlrst lrst 0 pwl(0 0 1n 0 1.04n {vdd})
+Xlaunch lq data_s xdut.pclk nextb_s lrst vdrv 0 sg13g2_dfrbp_1
 Xda data_s data vdrv 0 pindrv
 Xpe pen_s pen vdrv 0 pindrv
 

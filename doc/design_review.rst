@@ -34,8 +34,10 @@ review of their own by reviewers who had no part in them; that review stands in 
        first pulse takes the stale polarity; a pattern starting with the other bit gives one error.
      - blocks function, function_tt
      - POL latch transparent while PCLK is low, closing on the rise; reset state 0
-     - pulse bench from EN rising with a pattern whose first bit is 1 (function_tt, function);
-       planted fault pol_latch_wrong_edge must fail function_tt
+     - pulse bench from EN rising with a pattern whose first bit is 1, each next bit launched on the
+       pulse-clock rise that fires the current one (function_tt, function); the planted fault
+       pol_latch_wrong_edge is meant to fail function_tt but is not caught yet (pending: it misshapes
+       the pulses, cross-correlation -0.63 at tt, without turning a bit)
    * - R3
      - Flops on VDDV "reset while EN = 0" are unpowered then; they wake in any state, and the first
        pulse comes into a rail at 85-92% or a full divide period late. The wake budget added steps
@@ -83,14 +85,17 @@ review of their own by reviewers who had no part in them; that review stands in 
      - blocks det_step for a user who leaves DATA low
      - in the top level, DATA is ORed with TEST before the POL latch, so test mode always sends the
        positive pulse
-     - det bench runs with the DATA pin at the inverted polarity (0), every corner
+     - det bench runs with the DATA pin at the inverted polarity (0), every corner: DET falls by 9.2 mV
+       or more a step at tt, ff_cold and ff_hot; the slow corners miss for another cause (pending)
    * - C2
      - Two PMOS and two NMOS drivers: the "negative" pulse is the positive one reversed in time, not
        inverted; its cross-correlation is about -0.86 against the -0.9 limit.
      - blocks xcorr
      - every slot has its own PMOS and NMOS driver of matched strength (four of each); POL picks which
        one fires
-     - pulse bench at every corner and in mismatch (xcorr, xcorr_mc)
+     - pulse bench at every corner and in mismatch (xcorr, xcorr_mc); schematic run A reads -0.952 at
+       tt and -0.918 to -0.968 over 10 mismatch samples, but -0.864 to -0.885 at ss_cold, ss_hot and
+       ff_hot (pending: the PMOS and NMOS strengths do not track over corners)
    * - C3
      - A VDD-powered inverter cannot sense 0.9 VDD; after a short sleep VDDV is still about 0.72 VDD,
        power-good never drops, RSTN rises with EN and the first pulse comes on a rail still ramping.
@@ -98,7 +103,9 @@ review of their own by reviewers who had no part in them; that review stands in 
      - RSTN = (VDD-powered RC delay from EN) AND (VDDV sensed by a skewed NAND with EN); the delay
        (rppd into a MIM capacitor, about 1.3 times the rail's ramp at every corner) covers the ramp to
        0.9 VDD, and is recharged within about 0.2 ns when EN falls, so a short sleep runs it again
-     - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial)
+     - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial): RSTN now
+       waits for the rail, but at ss_hot the first pulse is 17% over the settled one and the second
+       counts (31.3 ns, pending)
    * - C4
      - The user cannot see which CLK rise sends a bit: the first pulse after EN lands on CLK rise 4 or
        5 depending on power-good's time, and DATA launched on a CLK rise races the latch at 400 MHz.

@@ -68,7 +68,16 @@ proc main {argv} {
     set pps [lsort -real [lmap w $windows {pulsemeas::pp $w}]]
     set median [lindex $pps [expr {[llength $pps] / 2}]]
     set thr [expr {max($opt(--thr_mv) * 1e-3, 0.4 * $median)}]
-    set decisions [pulsemeas::decide $windows $thr]
+    # lag allowed between polarities: a third of the period at the first pulse's spectral peak
+    set maxlag 0
+    foreach w $windows {
+        if {[pulsemeas::pp $w] < $thr} continue
+        set fp0 [lindex [pulsemeas::inband $w $dt 3.1e9 10.6e9] 1]
+        if {$fp0 <= 0} { fail "no spectral peak in the first pulse" }
+        set maxlag [expr {int(1.0 / $fp0 / 3.0 / $dt)}]
+        break
+    }
+    set decisions [pulsemeas::decide $windows $thr $pattern $maxlag]
     set extra [pulsemeas::extra_pulses $t $vant $rises $win $thr $dt]
     set errors [pulsemeas::count_errors $pattern $decisions $extra]
     puts "decisions: [join $decisions {}] (sent [string map {1 + 0 -} $pattern]), extra outside windows $extra, threshold [format %.1f [expr {$thr * 1e3}]] mV"

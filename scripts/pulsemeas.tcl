@@ -12,7 +12,7 @@
 #   polarity      +1 when the largest excursion from the baseline is positive, -1 when negative
 #   inband        share of a pulse's energy between two frequencies, and its spectral peak
 #   xcorr_min     normalised cross-correlation of two pulses at its most negative lag
-#   decide        presence and polarity of the pulse in each pulse-clock window
+#   decide        presence and polarity (by correlation) of the pulse in each pulse-clock window
 #   count_errors  bit errors of the decisions against the sent pattern, with extra pulses
 #   extra_pulses  pulses outside the pulse-clock windows
 #   first_within  the first pulse whose peak to peak is within a share of the settled one
@@ -203,14 +203,55 @@ proc pulsemeas::xcorr_min {a b maxlag} {
 }
 
 # For each window, "+" or "-" when a pulse of at least thr peak to peak is there, else "0".
-proc pulsemeas::decide {windows thr} {
-    set out {}
+# BPSK is decided as a correlation receiver would: each window against the burst's positive pulse,
+# the template, which is the mean of the windows sent as 1 that hold a pulse (or the negated mean of
+# those sent as 0, where no 1 was sent). The template's absolute polarity is its main lobe's (a
+# positive pulse's largest excursion is positive), so a burst sent wholly inverted, or stuck at the
+# negative pulse, reads its 1 bits wrong. Each window's sign is that of its correlation with the
+# template at the lag of largest magnitude within +-maxlag samples (a negative pulse may come a
+# little later or earlier than the positive one; maxlag should stay under half the pulse's period,
+# where the correlation's side lobes of the other sign lie).
+proc pulsemeas::decide {windows thr pattern {maxlag 0}} {
+    if {![regexp {^[01]+$} $pattern]} { error "decide: pattern '$pattern' is not a string of bits" }
+    if {![string is integer -strict $maxlag] || $maxlag < 0} { error "decide: maxlag '$maxlag'" }
+    set n [llength [lindex $windows 0]]
+    set present {}
     foreach w $windows {
-        if {[pp $w] >= $thr} {
-            lappend out [expr {[polarity $w] > 0 ? "+" : "-"}]
-        } else {
-            lappend out 0
+        if {[llength $w] != $n} { error "decide: windows of unequal length" }
+        lappend present [expr {[pp $w] >= $thr}]
+    }
+    set nb [string length $pattern]
+    set tmpl {}
+    foreach want {1 0} sign {1.0 -1.0} {
+        set sum [lrepeat $n 0.0]
+        set count 0
+        for {set k 0} {$k < min($nb, [llength $windows])} {incr k} {
+            if {[lindex $present $k] && [string index $pattern $k] eq $want} {
+                set sum [lmap a $sum x [lindex $windows $k] {expr {$a + $sign * $x}}]
+                incr count
+            }
         }
+        if {$count > 0} { set tmpl $sum; break }
+    }
+    set out {}
+    if {$tmpl eq ""} {
+        foreach p $present { lappend out [expr {$p ? "?" : 0}] }
+        return $out
+    }
+    set sgn [polarity $tmpl]
+    foreach w $windows p $present {
+        if {!$p} { lappend out 0; continue }
+        set best 0.0
+        for {set lag -$maxlag} {$lag <= $maxlag} {incr lag} {
+            set c 0.0
+            set i0 [expr {max(0, -$lag)}]
+            set i1 [expr {min($n, $n - $lag)}]
+            for {set i $i0} {$i < $i1} {incr i} {
+                set c [expr {$c + [lindex $tmpl $i] * [lindex $w [expr {$i + $lag}]]}]
+            }
+            if {abs($c) > abs($best)} { set best $c }
+        }
+        lappend out [expr {$sgn * $best >= 0 ? "+" : "-"}]
     }
     return $out
 }
@@ -227,7 +268,7 @@ proc pulsemeas::count_errors {pattern decisions extra} {
         set want [expr {[string index $pattern $i] eq "1" ? "+" : "-"}]
         if {$i >= [llength $decisions]} { incr errors; continue }
         set d [lindex $decisions $i]
-        if {$d ni {+ - 0}} { error "count_errors: decision '$d'" }
+        if {$d ni {+ - 0 ?}} { error "count_errors: decision '$d'" }
         if {$d ne $want} { incr errors }
     }
     foreach d [lrange $decisions $nb end] {

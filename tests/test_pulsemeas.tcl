@@ -102,8 +102,33 @@ check "a pulse past the pattern reads 1 error" [expr {[pulsemeas::count_errors 1
 check "a window missing at the end reads 1 error" [expr {[pulsemeas::count_errors 1010 {+ - +} 0] == 1}]
 check "extra pulses outside windows add" [expr {[pulsemeas::count_errors 1010 {+ - + -} 2] == 2}]
 check "a pattern that is not bits fails" [throws {pulsemeas::count_errors 10x0 {+ - + -} 0}]
-set d [pulsemeas::decide [list $gp $gn [lrepeat 500 0.0]] 0.5]
+set zero [lrepeat 500 0.0]
+set d [pulsemeas::decide [list $gp $gn $zero] 0.5 100]
 check "decide: +, -, nothing" [expr {$d eq {+ - 0}}] "got $d"
+# a negative pulse whose main lobe is smaller than its side lobes is still negative (correlation)
+set gmax [tcl::mathfunc::max {*}$gp]
+set nasym [lmap x $gp {expr {$x > 0.5 * $gmax ? -0.4 * $x : -$x}}]
+check "test input: the weak negative pulse's largest excursion is positive" [expr {[pulsemeas::polarity $nasym] == 1}]
+set d [pulsemeas::decide [list $gp $nasym $gp $nasym] 0.5 1010]
+check "decide: a negative pulse with a weak main lobe reads -" [expr {$d eq {+ - + -}}] "got $d"
+# a negative pulse 40 ps late (10 samples of 4 ps) reads - within a lag of 15 samples, and its
+# correlation at zero lag alone would not tell
+set late [concat [lrepeat 10 0.0] [lrange $gn 0 end-10]]
+set d [pulsemeas::decide [list $gp $late $gp $late] 0.5 1010 15]
+check "decide: a negative pulse 40 ps late reads - within the lag" [expr {$d eq {+ - + -}}] "got $d"
+# sent wholly inverted: every bit wrong
+set d [pulsemeas::decide [list $gn $gp $gn $gp] 0.5 1010]
+check "decide: a burst sent inverted reads every bit wrong" [expr {[pulsemeas::count_errors 1010 $d 0] == 4}] "got $d"
+# stuck at one polarity: the other polarity's bits are wrong
+set d [pulsemeas::decide [list $gp $gp $gp $gp] 0.5 1010]
+check "decide: a burst stuck positive reads the 0 bits wrong" [expr {[pulsemeas::count_errors 1010 $d 0] == 2}] "got $d"
+set d [pulsemeas::decide [list $gn $gn $gn $gn] 0.5 1010]
+check "decide: a burst stuck negative reads the 1 bits wrong" [expr {[pulsemeas::count_errors 1010 $d 0] == 2}] "got $d"
+# one pulse flipped in a burst of eight
+set d [pulsemeas::decide [list $gp $gn $gp $gp $gn $gn $gn $gn] 0.5 10110010]
+check "decide: one flipped pulse reads 1 error" [expr {[pulsemeas::count_errors 10110010 $d 0] == 1}] "got $d"
+check "decide: no pulse at all reads every bit missing" [expr {[pulsemeas::count_errors 10 [pulsemeas::decide [list $zero $zero] 0.5 10] 0] == 2}]
+check "decide: a pattern that is not bits fails" [throws {pulsemeas::decide [list $gp] 0.5 1x}]
 
 # --- garbled inputs --------------------------------------------------------------------------------
 foreach f {garbled_value.txt short_row.txt time_backwards.txt empty.txt no_such_file.txt} {

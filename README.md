@@ -26,25 +26,35 @@ every block on transistors (schematic), closed at the typical corner.
 
 ## Results
 
-Schematic figures at the typical corner (tt: 1.2 V, 27 C), from
-`signoff sim signoff/uwbtx.toml pulse energy wake wake_warm sleep det --corner tt --samples 0`
-run on the tree of this commit; the whole sign-off's figures at every corner are in its table
-(`build/signoff/uwbtx/spec/table.md` after `make signoff`). "Pending" rows stand in signoff/pending.
+Schematic figures (every block on transistors, no layout yet), from a whole `signoff run
+signoff/uwbtx.toml` of this tree before the last bench change (run "A", local, 2026-12-23), except the
+pulse row at tt, which is from `signoff sim signoff/uwbtx.toml pulse energy --corner tt --samples 0`
+after the bench moved to launching each bit on the pulse-clock rise (run "B"; energy there: 2.34 pJ);
+the pulse decisions of run A's other corners were read again with the correlation decision now in
+scripts/pulsemeas.tcl (run A's own bit counts came from the first decision rule). CI's own run prints the
+same table in its log. Every row not met stands in signoff/pending.
 
-| row | figure at tt (schematic) | limit | status |
-|---|---|---|---|
-| function_tt: bit errors, 16-bit burst at 50 MHz | 0 (pulse) | 0 | met |
-| pp_50: peak to peak into the antenna at 50 MHz | 179.6 mV (pulse) | >= 150 mV, extracted core | met on the schematic; layout pending |
-| inband: energy in 3.1-10.6 GHz | 84.9% (pulse), spectral peak 4.85 GHz | >= 75%, extracted core | met on the schematic; layout pending |
-| inband_stretch | 84.9% (pulse) | >= 85% (stretch) | missed (stretch, gates nothing) |
-| xcorr: positive against negative pulse | -0.891 (pulse) | <= -0.9 | pending |
-| energy per pulse at 400 MHz, detector off | 1.79 pJ (energy) | <= 8 pJ | met |
-| wake: enable to first good pulse, 50 MHz | 10.83 ns (wake); ANT glitch 9.5 mV | <= 20 ns | met |
-| wake_partial (own row): from VDDV at 0.7 VDD | 10.83 ns (wake_warm); glitch 2.8 mV | <= 20 ns | met |
-| sleep current (row at ff_hot) | 0.004 uA at tt (sleep) | <= 2 uA at ff_hot | see the sign-off |
-| det_step: smallest DET step | see below (det) | >= 3 mV | see the sign-off |
-| function, and every row at the other corners and in mismatch | in the sign-off's table | | see signoff/pending |
-| model_pp_50/100/200/400, seq_* | not built | | pending |
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: bit errors, 16-bit burst at 50 MHz | 0 (B) | 16 | 16 | 0 | 0 | 0 | function_tt met; function pending |
+| pp_50: mV into the antenna at 50 MHz | 243.6 (B) | 132.2 | 121.6 | 345 | 302.3 | >= 150 (extracted core) | pending (slow corners; no layout) |
+| inband: % in 3.1-10.6 GHz | 78.9 (B) | 43.8 | 50.1 | 76.2 | 75.2 | >= 75 (extracted core) | pending (slow corners; no layout) |
+| spectral peak, GHz (printed) | 4.8 (B) | 0.75 | 3.55 | 6.2 | 6.2 | 5.3-5.6 target | |
+| xcorr: positive against negative pulse | -0.952 (B) | -0.864 | -0.866 | -0.916 | -0.885 | <= -0.9 | pending |
+| energy: pJ per pulse at 400 MHz | 2.33 | | | | | <= 8 | met |
+| wake: ns from EN to the first good pulse | 10.87 | 13.79 | 11.26 | 10.6 | 10.63 | <= 20 | met |
+| ANT glitch at wake, mV (printed) | 9.9 | 10.5 | 8.2 | 11.8 | 11.4 | 50 target | |
+| wake_partial (own row): from VDDV at 0.7 VDD, ns | 10.87 | 13.79 | 31.26 | 10.6 | 10.63 | <= 20 | pending (ss_hot) |
+| sleep: uA, EN low, CLK stopped | | | | | 0.26 | <= 2 at ff_hot | met |
+| det_step: smallest DET step, mV | 9.16 | -0.27 | 0.38 | 18.3 | 11.4 | >= 3 | pending (slow corners) |
+| DET at 50/100/200/400 MHz, mV (printed) | 784/769/757/748 | 709/708/707/707 | 679/678/678/677 | 895/870/847/829 | 810/793/779/768 | falling | |
+| ANT pp ratio 100/200/400 to 50 MHz (printed) | 0.750/0.550/0.397 | 0.789/0.608/0.464 | 0.796/0.614/0.478 | 0.756/0.554/0.398 | 0.761/0.562/0.406 | 0.707/0.5/0.354 target | |
+| pp_50_mc, xcorr_mc, inband_mc (10 samples at tt) | pp 210-271, xcorr -0.918 to -0.968, inband 64.2-87.9 | | | | | as above | pp and xcorr met; inband_mc pending |
+| model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
+
+Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and ng
+(pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic in
+cells/uwbtx.spice.
 
 ## Set up and run on a fresh machine
 

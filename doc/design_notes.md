@@ -112,6 +112,25 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 2. **The planted fault "POL latch closing on the wrong PCLK edge" was not caught** (bit_errors 0 at tt,
    cross-correlation -0.77): the bench's pattern source moved DATA just after each pulse-clock fall, a
    whole period before the next rise, so a latch open while PCLK is high still took the right bit in
-   time for the main lobe. Cause: the bench tested setup only. Fix: the pattern source launches each
-   next bit 150 ps after the pulse-clock rise that fires the current one, as a controller clocked by
-   that edge would; a latch that closed on the rise holds its bit, one open in the wrong phase does not.
+   time for the main lobe. Cause: the bench tested setup only. Fix: each next bit is launched on the
+   pulse-clock rise that fires the current one, as a controller clocked by that edge would: a latch
+   that closed on the rise holds its bit, one open in the wrong phase does not. A first try put a
+   150 ps delay in the Verilog pattern source (and then in the XSPICE bridge before it); in both, DATA
+   still moved only after the next pulse-clock fall (probed by hand at tt: DATA at 15.18 ns for a rise
+   at 13.84 ns and a fall at 15.06 ns). The launch is now a kit flip-flop in the bench deck, clocked
+   by the pulse clock. **Still not caught** with it (pulse bench at tt on a patched copy): the pulses
+   come out misshapen (cross-correlation -0.63) but each reads its own polarity, because the chain
+   fires the drivers 0.4-0.8 ns after the rise, after the open latch has already passed the next bit.
+   The fault stands in signoff/pending.
+3. **The pulse bench read 6 bit errors at tt on a burst whose pulses were right** (second-pass shaper,
+   whole sign-off run of this tree): the first decision rule took a pulse's polarity from its largest
+   excursion, and the shaper's negative pulse has a weak main lobe (-120 mV against side lobes of
+   +118 mV; the positive pulse's is +173 against -107), so some negative pulses read positive, while
+   their cross-correlation with the positive ones was -0.95. Cause: the rule, not the burst. Fix: BPSK
+   is decided as a correlation receiver would, against the burst's own positive pulse, at the lag of
+   largest correlation within a third of a period (the negative pulse comes about 40 ps later than
+   the positive at tt); the template's own main lobe sets the absolute polarity, so a burst sent
+   inverted or stuck still reads wrong (tests/test_pulsemeas.tcl holds both cases). With it, tt reads 0
+   errors, and ss_hot and ss_cold read 16: there the positive pulse's largest lobe is negative, a real
+   miss, listed in signoff/pending.
+
