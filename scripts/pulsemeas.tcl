@@ -179,6 +179,17 @@ proc pulsemeas::inband {w dt f1 f2 {fmax 25e9} {df 50e6}} {
     return [list [expr {100.0 * $ein / $etot}] $fpeak]
 }
 
+# sum a[i] b[i+k] over the samples where both exist (a and b of equal length)
+proc pulsemeas::lagsum {a b k} {
+    set n [llength $a]
+    set sum 0.0
+    set i1 [expr {min($n, $n - $k)}]
+    for {set i [expr {max(0, -$k)}]} {$i < $i1} {incr i} {
+        set sum [expr {$sum + [lindex $a $i] * [lindex $b [expr {$i + $k}]]}]
+    }
+    return $sum
+}
+
 # Normalised cross-correlation sum a[i] b[i+k] / sqrt(sum a^2 sum b^2), at the lag k in
 # [-maxlag, maxlag] where it is most negative. Both pulses on the same grid and of equal length.
 proc pulsemeas::xcorr_min {a b maxlag} {
@@ -190,13 +201,7 @@ proc pulsemeas::xcorr_min {a b maxlag} {
     set norm [expr {sqrt($ea * $eb)}]
     set best 2.0
     for {set k -$maxlag} {$k <= $maxlag} {incr k} {
-        set sum 0.0
-        set i0 [expr {max(0, -$k)}]
-        set i1 [expr {min($n, $n - $k)}]
-        for {set i $i0} {$i < $i1} {incr i} {
-            set sum [expr {$sum + [lindex $a $i] * [lindex $b [expr {$i + $k}]]}]
-        }
-        set r [expr {$sum / $norm}]
+        set r [expr {[lagsum $a $b $k] / $norm}]
         if {$r < $best} { set best $r }
     }
     return $best
@@ -243,12 +248,7 @@ proc pulsemeas::decide {windows thr pattern {maxlag 0}} {
         if {!$p} { lappend out 0; continue }
         set best 0.0
         for {set lag -$maxlag} {$lag <= $maxlag} {incr lag} {
-            set c 0.0
-            set i0 [expr {max(0, -$lag)}]
-            set i1 [expr {min($n, $n - $lag)}]
-            for {set i $i0} {$i < $i1} {incr i} {
-                set c [expr {$c + [lindex $tmpl $i] * [lindex $w [expr {$i + $lag}]]}]
-            }
+            set c [lagsum $tmpl $w $lag]
             if {abs($c) > abs($best)} { set best $c }
         }
         lappend out [expr {$sgn * $best >= 0 ? "+" : "-"}]

@@ -8,14 +8,8 @@ OUT = os.environ.get("XSCHEM_OUT", os.path.join(os.path.dirname(os.path.abspath(
 PORTS = [("VDDV", "iopin"), ("VSS", "iopin"), ("PCLK", "ipin"), ("DATA", "ipin"), ("PRE", "ipin"),
          ("ANT", "iopin"), ("WIN", "opin")]
 
-def pins(sym):
-    d = {}
-    for line in open(PDK + sym):
-        m = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", line)
-        if m:
-            x1, y1, x2, y2 = map(float, m.groups()[:4])
-            d[m.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    return d
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schwrite_b import pins  # the kit symbol's pin positions, as for the other leaves
 
 P = {}  # parameters (sizes); edit here
 exec(open(os.environ.get("SIZES", os.path.join(os.path.dirname(os.path.abspath(__file__)), "shaper_sizes.py"))).read(), P)
