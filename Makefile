@@ -47,7 +47,13 @@ cells/%.spice: xschem/%.sch xschem/%.sym
 BENCHES := pulse energy wake wake_warm sleep det
 .PHONY: $(BENCHES)
 $(BENCHES): netlists vvp
-	signoff sim $(CONFIG) $@ --corner tt
+	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# the README's plot of the pulse at tt (matplotlib), from the pulse bench's table
+.PHONY: plots
+plots: pulse
+	python3 scripts/plot_pulse.py build/signoff/uwbtx.sim.pulse/spec/pulse/tt/pulse_ant.txt \
+	    1011001011100010 doc/pulse_tt.png "pulse bench at tt, drawn by scripts/plot_pulse.py"
 
 # each leaf's block bench at the typical corner (benches/blocks.toml, no rows)
 BLOCKS := blk_pwrgate blk_clkdiv blk_shaper blk_shunt blk_peakdet

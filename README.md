@@ -52,6 +52,13 @@ same table in its log. Every row not met stands in signoff/pending.
 | pp_50_mc, xcorr_mc, inband_mc (10 samples at tt) | pp 210-271, xcorr -0.918 to -0.968, inband 64.2-87.9 | | | | | as above | pp and xcorr met; inband_mc pending |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
 
+![A settled positive and negative pulse at tt and their spectra](doc/pulse_tt.png)
+
+doc/pulse_tt.png (schematic, run B, drawn by scripts/plot_pulse.py; `make plots` redraws it) shows
+why in-band energy and the stretch row sit low: the spectral peak is at 4.8 GHz (target 5.3-5.6),
+and the negative pulse comes about 40 ps late. Its main lobe is weaker than the positive one's, so
+it carries more energy below 3.1 GHz.
+
 Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and ng
 (pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic in
 cells/uwbtx.spice.
