@@ -73,6 +73,7 @@ the Debian packages the project uses (make, tcl8.6, git, rsync, patch) and fails
     make test       # the pulse measurements' tests; closes with "N passed, N failed"
 
 `make signoff` (or `.ci/run`, which also installs and prints signoff/pending) runs the whole sign-off.
+`make plots` redraws doc/pulse_tt.png and needs matplotlib (`pip install matplotlib`); CI does not use it.
 
 ## Sign-off
 
