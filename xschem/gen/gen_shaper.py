@@ -9,7 +9,7 @@ PORTS = [("VDDV", "iopin"), ("VSS", "iopin"), ("PCLK", "ipin"), ("DATA", "ipin")
          ("ANT", "iopin"), ("WIN", "opin")]
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schwrite_b import pins  # the kit symbol's pin positions, as for the other leaves
+from schwrite_b import pins, place  # pin positions and device placement, as for the other leaves
 
 P = {}  # parameters (sizes); edit here
 exec(open(os.environ.get("SIZES", os.path.join(os.path.dirname(os.path.abspath(__file__)), "shaper_sizes.py"))).read(), P)
@@ -128,16 +128,7 @@ L.append("T {shaper: POL latch, RC-delay NAND/NOR windows (even windows end thro
 y = -100
 for i, (n, kind) in enumerate(PORTS):
     L.append("C {devices/%s.sym} %d %d 0 0 {name=p%d lab=%s}" % (kind, 0, y + 20 * i, i + 1, n))
-col, row = 0, 0
-for i, (sym, attrs, conn, why) in enumerate(devs):
-    X0, Y0 = 300 + (i % 6) * 600, 100 + (i // 6) * 200
-    L.append("C {%s} %d %d 0 0 {%s}" % (sym, X0, Y0, attrs))
-    pp = pins(sym)
-    for pin, net in conn.items():
-        px, py = pp[pin]
-        L.append("C {devices/lab_pin.sym} %g %g 0 0 {name=l%d_%s lab=%s}" % (X0 + px, Y0 + py, i, pin, net))
-    if why:
-        L.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (why.replace("{", "(").replace("}", ")"), X0 + 100, Y0 + 50))
+place(L, devs, 6, 600, 200, 100, 50)
 open(OUT + "shaper.sch", "w").write("\n".join(L) + "\n")
 
 S = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",

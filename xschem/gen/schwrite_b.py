@@ -13,6 +13,19 @@ def pins(sym):
             d[m.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
     return d
 
+def place(L, devs, cols, dx, dy, tx, ty):
+    """Appends each device on a grid of cols columns, a lab_pin with its net on every pin, and its
+    reason as a text beside it (at tx, ty from the device)."""
+    for i, (sym, attrs, conn, why) in enumerate(devs):
+        X0, Y0 = 300 + (i % cols) * dx, 100 + (i // cols) * dy
+        L.append("C {%s} %d %d 0 0 {%s}" % (sym, X0, Y0, attrs))
+        pp = pins(sym)
+        for pin, net in conn.items():
+            px, py = pp[pin]
+            L.append("C {devices/lab_pin.sym} %g %g 0 0 {name=l%d_%s lab=%s}" % (X0 + px, Y0 + py, i, pin, net))
+        if why:
+            L.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (why.replace("{", "(").replace("}", ")"), X0 + tx, Y0 + ty))
+
 class Leaf:
     def __init__(self, name, ports, title):
         self.name, self.ports, self.title, self.devs = name, ports, title, []
@@ -36,15 +49,7 @@ class Leaf:
         L.append("T {%s} 0 -260 0 0 0.4 0.4 {}" % self.title)
         for i, (n, kind) in enumerate(self.ports):
             L.append("C {devices/%s.sym} %d %d 0 0 {name=p%d lab=%s}" % (kind, 0, -160 + 20 * i, i + 1, n))
-        for i, (sym, attrs, conn, why) in enumerate(self.devs):
-            X0, Y0 = 300 + (i % 4) * 700, 100 + (i // 4) * 220
-            L.append("C {%s} %d %d 0 0 {%s}" % (sym, X0, Y0, attrs))
-            pp = pins(sym)
-            for pin, net in conn.items():
-                px, py = pp[pin]
-                L.append("C {devices/lab_pin.sym} %g %g 0 0 {name=l%d_%s lab=%s}" % (X0 + px, Y0 + py, i, pin, net))
-            if why:
-                L.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (why.replace("{", "(").replace("}", ")"), X0 + 80, Y0 + 45))
+        place(L, self.devs, 4, 700, 220, 80, 45)
         open(OUT + self.name + ".sch", "w").write("\n".join(L) + "\n")
         S = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}"]
