@@ -1,16 +1,8 @@
-# pilotpulse uwbtx: post script of the pulse benches.
-#
-# Reads the table that the deck wrote (time, v(ant), v(pclk)) and prints, from the settled pulses of
-# the burst (pulse-clock windows from --settle on, within the pattern):
-#   pp_mv        smallest peak to peak
-#   inband_pct   smallest share of energy in 3.1-10.6 GHz; fpeak_ghz is that pulse's spectral peak
-#   xcorr        largest (worst) normalised cross-correlation at the most negative lag, over each
-#                pair of neighbouring pulses of opposite sent polarity
-#   bit_errors   pulses missing, of the wrong polarity or extra, against the sent pattern (all windows)
-# Exits non-zero, printing no figure, when anything cannot be measured.
-#
+# ------------------------------------------------------------------------------------------------
+# pulse_post.tcl             post script of the pulse benches
+# ------------------------------------------------------------------------------------------------
 # usage: tclsh scripts/pulse_post.tcl --file F --pattern BITS [--vdd V] [--settle N] [--win_ns W]
-#        [--thr_mv T] [--figures list]
+#        [--thr_mv T] [--rho R] [--figures list]
 # --vdd defaults to $SIGNOFF_VDD; a relative --file is read in $SIGNOFF_DIR when that is set.
 
 source [file join [file dirname [info script]] pulsemeas.tcl]
@@ -23,7 +15,7 @@ proc fail {msg} {
 proc main {argv} {
     array set opt {
         --file "" --pattern "" --vdd "" --settle 2 --win_ns 2.0 --thr_mv 30 --dt_ps 4
-        --figures "pp_mv inband_pct xcorr bit_errors"
+        --rho 0.6 --figures "pp_mv inband_pct xcorr bit_errors"
     }
     if {[llength $argv] % 2} { fail "options come in pairs: $argv" }
     foreach {k v} $argv {
@@ -31,7 +23,7 @@ proc main {argv} {
         set opt($k) $v
     }
     if {$opt(--vdd) eq "" && [info exists ::env(SIGNOFF_VDD)]} { set opt(--vdd) $::env(SIGNOFF_VDD) }
-    foreach k {--vdd --settle --win_ns --thr_mv --dt_ps} {
+    foreach k {--vdd --settle --win_ns --thr_mv --dt_ps --rho} {
         if {![string is double -strict $opt($k)] || $opt($k) < 0} { fail "$k '$opt($k)' is not a number" }
     }
     if {$opt(--vdd) <= 0} { fail "no supply voltage (--vdd or SIGNOFF_VDD)" }
@@ -77,7 +69,8 @@ proc main {argv} {
         set maxlag [expr {int(1.0 / $fp0 / 3.0 / $dt)}]
         break
     }
-    set decisions [pulsemeas::decide $windows $thr $pattern $maxlag]
+    set bank [pulsemeas::bank {3.0e9 3.5e9 4.0e9 4.5e9 5.0e9 5.5e9 6.0e9 6.5e9 7.0e9 7.5e9 8.0e9 8.5e9 9.0e9} $dt $nw]
+    set decisions [pulsemeas::decide $windows $thr $bank $maxlag $opt(--rho)]
     set extra [pulsemeas::extra_pulses $t $vant $rises $win $thr $dt]
     set errors [pulsemeas::count_errors $pattern $decisions $extra]
     puts "decisions: [join $decisions {}] (sent [string map {1 + 0 -} $pattern]), extra outside windows $extra, threshold [format %.1f [expr {$thr * 1e3}]] mV"
@@ -92,12 +85,15 @@ proc main {argv} {
     set ppmin {}
     set ibmin {}
     set fpk {}
+    array set ibpol {1 {} 0 {}}
     foreach i $settled {
         set w [lindex $windows $i]
         set p [pulsemeas::pp $w]
         if {$ppmin eq "" || $p < $ppmin} { set ppmin $p }
         lassign [pulsemeas::inband $w $dt 3.1e9 10.6e9] ib fp
         if {$ibmin eq "" || $ib < $ibmin} { set ibmin $ib; set fpk $fp }
+        set b [string index $pattern $i]
+        if {$ibpol($b) eq "" || $ib < $ibpol($b)} { set ibpol($b) $ib }
     }
 
     # cross-correlation over neighbouring settled pulses sent with opposite polarity
@@ -114,10 +110,16 @@ proc main {argv} {
     set figs [dict create pp_mv [expr {$ppmin * 1e3}] inband_pct $ibmin fpeak_ghz [expr {$fpk * 1e-9}] \
                   bit_errors $errors]
     if {$xc ne ""} { dict set figs xcorr $xc }
-    foreach name [concat $opt(--figures) fpeak_ghz] {
+    if {$ibpol(1) ne ""} { dict set figs inband_pos_pct $ibpol(1) }
+    if {$ibpol(0) ne ""} { dict set figs inband_neg_pct $ibpol(0) }
+    set printed [concat $opt(--figures) fpeak_ghz]
+    foreach name {inband_pos_pct inband_neg_pct} {
+        if {[dict exists $figs $name]} { lappend printed $name }
+    }
+    foreach name $printed {
         if {![dict exists $figs $name]} { fail "figure $name could not be measured" }
     }
-    foreach name [concat $opt(--figures) fpeak_ghz] {
+    foreach name $printed {
         set v [dict get $figs $name]
         if {$name eq "bit_errors"} {
             puts "$name = $v"

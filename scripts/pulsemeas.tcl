@@ -1,27 +1,14 @@
-# pilotpulse uwbtx: pulse measurements on a simulated antenna waveform.
-#
-# Product code, run by the benches' post scripts (scripts/pulse_post.tcl) and tested by
-# tests/test_pulsemeas.tcl. Every procedure throws an error on input that it cannot measure
-# (a missing or garbled table, too few samples, a window outside the record); it never returns a
-# zero or an empty figure in place of a measurement.
-#
-#   read_table    a whitespace table (ngspice wrdata with one scale column), numeric, time increasing
-#   rising_edges  times where a waveform crosses a threshold upwards (linear interpolation)
-#   resample      a waveform on a uniform grid
-#   pp            peak to peak of a sampled window
-#   polarity      +1 when the largest excursion from the baseline is positive, -1 when negative
-#   inband        share of a pulse's energy between two frequencies, and its spectral peak
-#   xcorr_min     normalised cross-correlation of two pulses at its most negative lag
-#   decide        presence and polarity (by correlation) of the pulse in each pulse-clock window
-#   count_errors  bit errors of the decisions against the sent pattern, with extra pulses
-#   extra_pulses  pulses outside the pulse-clock windows
-#   first_within  the first pulse whose peak to peak is within a share of the settled one
+# ------------------------------------------------------------------------------------------------
+# pulsemeas.tcl              pulse measurements on an antenna waveform
+# ------------------------------------------------------------------------------------------------
+# Every procedure throws an error on input that it cannot measure; none returns a zero or an empty
+# figure in place of a measurement.
 
 package require Tcl 8.6
 
 namespace eval pulsemeas {
     namespace export read_table rising_edges resample pp polarity inband xcorr_min \
-        decide count_errors extra_pulses first_within
+        g4 centroid bank decide count_errors extra_pulses first_within
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -207,51 +194,78 @@ proc pulsemeas::xcorr_min {a b maxlag} {
     return $best
 }
 
-# For each window, "+" or "-" when a pulse of at least thr peak to peak is there, else "0".
-# BPSK is decided as a correlation receiver would: each window against the burst's positive pulse,
-# the template, which is the mean of the windows sent as 1 that hold a pulse (or the negated mean of
-# those sent as 0, where no 1 was sent). The template's absolute polarity is its main lobe's (a
-# positive pulse's largest excursion is positive), so a burst sent wholly inverted, or stuck at the
-# negative pulse, reads its 1 bits wrong. Each window's sign is that of its correlation with the
-# template at the lag of largest magnitude within +-maxlag samples (a negative pulse may come a
-# little later or earlier than the positive one; maxlag should stay under half the pulse's period,
-# where the correlation's side lobes of the other sign lie).
-proc pulsemeas::decide {windows thr pattern {maxlag 0}} {
-    if {![regexp {^[01]+$} $pattern]} { error "decide: pattern '$pattern' is not a string of bits" }
-    if {![string is integer -strict $maxlag] || $maxlag < 0} { error "decide: maxlag '$maxlag'" }
-    set n [llength [lindex $windows 0]]
-    set present {}
-    foreach w $windows {
-        if {[llength $w] != $n} { error "decide: windows of unequal length" }
-        lappend present [expr {[pp $w] >= $thr}]
+# Samples of the fourth derivative of a Gaussian whose spectrum peaks at fp (sigma = 1 / (pi fp)),
+# n samples dt apart, centred on sample c; its main lobe is positive.
+proc pulsemeas::g4 {fp dt n c} {
+    if {$fp <= 0 || $dt <= 0 || $n < 4} { error "g4: fp $fp, dt $dt, n $n" }
+    set s [expr {1.0 / (acos(-1.0) * $fp)}]
+    set w {}
+    for {set i 0} {$i < $n} {incr i} {
+        set u [expr {($i - $c) * $dt / $s}]
+        lappend w [expr {($u**4 - 6.0 * $u**2 + 3.0) * exp(-$u * $u / 2.0)}]
     }
-    set nb [string length $pattern]
-    set tmpl {}
-    foreach want {1 0} sign {1.0 -1.0} {
-        set sum [lrepeat $n 0.0]
-        set count 0
-        for {set k 0} {$k < min($nb, [llength $windows])} {incr k} {
-            if {[lindex $present $k] && [string index $pattern $k] eq $want} {
-                set sum [lmap a $sum x [lindex $windows $k] {expr {$a + $sign * $x}}]
-                incr count
-            }
-        }
-        if {$count > 0} { set tmpl $sum; break }
+    return $w
+}
+
+# Index of the energy centroid of w: sum i w[i]^2 / sum w[i]^2 (the same for either polarity).
+proc pulsemeas::centroid {w} {
+    set e 0.0
+    set m 0.0
+    set i 0
+    foreach x $w {
+        set e [expr {$e + $x * $x}]
+        set m [expr {$m + $i * $x * $x}]
+        incr i
+    }
+    if {$e <= 0.0} { error "centroid: the window holds no energy" }
+    return [expr {int(round($m / $e))}]
+}
+
+# The template bank of the decision: positive G4 pulses at the spectral peaks fps (Hz), centred.
+proc pulsemeas::bank {fps dt n} {
+    set b {}
+    foreach fp $fps { lappend b [g4 $fp $dt $n [expr {$n / 2}]] }
+    return $b
+}
+
+# For each window, "+" or "-" when a pulse of at least thr peak to peak is there, "?" when a pulse
+# is there but matches no template, else "0". The templates are fixed before the burst is read (a
+# bank of positive G4 pulses, from pulsemeas::bank), so a misshapen burst cannot teach them its
+# shape. Each window is aligned on its energy centroid, which does not depend on its polarity, and
+# correlated with every template at lags within +-maxlag samples of that; the largest normalised
+# magnitude decides. Its sign is the polarity; below rho it is "?" (a pulse whose late lobes carry
+# another bit, for one). maxlag should stay under a third of the pulse's period, where the
+# correlation's side lobes of the other sign lie.
+proc pulsemeas::decide {windows thr bank {maxlag 0} {rho 0.6}} {
+    if {![string is integer -strict $maxlag] || $maxlag < 0} { error "decide: maxlag '$maxlag'" }
+    if {![string is double -strict $rho] || $rho <= 0 || $rho >= 1} { error "decide: rho '$rho'" }
+    if {[llength $bank] == 0} { error "decide: no template" }
+    set n [llength [lindex $windows 0]]
+    foreach tm $bank {
+        if {[llength $tm] != $n} { error "decide: a template and the windows differ in length" }
     }
     set out {}
-    if {$tmpl eq ""} {
-        foreach p $present { lappend out [expr {$p ? "?" : 0}] }
-        return $out
-    }
-    set sgn [polarity $tmpl]
-    foreach w $windows p $present {
-        if {!$p} { lappend out 0; continue }
+    foreach w $windows {
+        if {[llength $w] != $n} { error "decide: windows of unequal length" }
+        if {[pp $w] < $thr} { lappend out 0; continue }
+        set ew 0.0
+        foreach x $w { set ew [expr {$ew + $x * $x}] }
+        set shift [expr {[centroid $w] - $n / 2}]
         set best 0.0
-        for {set lag -$maxlag} {$lag <= $maxlag} {incr lag} {
-            set c [lagsum $tmpl $w $lag]
-            if {abs($c) > abs($best)} { set best $c }
+        foreach tm $bank {
+            set et 0.0
+            foreach x $tm { set et [expr {$et + $x * $x}] }
+            set norm [expr {sqrt($ew * $et)}]
+            for {set lag [expr {$shift - $maxlag}]} {$lag <= $shift + $maxlag} {incr lag} {
+                set c [expr {[lagsum $tm $w $lag] / $norm}]
+                if {abs($c) > abs($best)} { set best $c }
+            }
         }
-        lappend out [expr {$sgn * $best >= 0 ? "+" : "-"}]
+        if {abs($best) < $rho} {
+            lappend out ?
+        } else {
+            lappend out [expr {$best > 0 ? "+" : "-"}]
+        }
     }
     return $out
 }

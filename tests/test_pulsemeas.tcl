@@ -1,10 +1,6 @@
-# pilotpulse uwbtx: tests of the pulse measurements (scripts/pulsemeas.tcl, scripts/pulse_post.tcl).
-#
-# Known answers on analytic signals, each tight enough to catch a factor of 2, a swapped sign or a
-# swapped edge; worst-of picks checked with unequal values in both orders; missing and garbled
-# inputs must fail. Synthetic bursts are written to a temporary folder under build/; the garbled
-# inputs are the files in tests/cases/. Prints one line a case and closes with "N passed, N failed".
-#
+# ------------------------------------------------------------------------------------------------
+# test_pulsemeas.tcl         tests of the pulse measurements
+# ------------------------------------------------------------------------------------------------
 # usage: tclsh tests/test_pulsemeas.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -103,32 +99,65 @@ check "a window missing at the end reads 1 error" [expr {[pulsemeas::count_error
 check "extra pulses outside windows add" [expr {[pulsemeas::count_errors 1010 {+ - + -} 2] == 2}]
 check "a pattern that is not bits fails" [throws {pulsemeas::count_errors 10x0 {+ - + -} 0}]
 set zero [lrepeat 500 0.0]
-set d [pulsemeas::decide [list $gp $gn $zero] 0.5 100]
+set bank [pulsemeas::bank {3.0e9 4.0e9 5.0e9 6.0e9 7.0e9 8.0e9 9.0e9} 4e-12 500]
+set d [pulsemeas::decide [list $gp $gn $zero] 0.5 $bank]
 check "decide: +, -, nothing" [expr {$d eq {+ - 0}}] "got $d"
 # a negative pulse whose main lobe is smaller than its side lobes is still negative (correlation)
 set gmax [tcl::mathfunc::max {*}$gp]
 set nasym [lmap x $gp {expr {$x > 0.5 * $gmax ? -0.4 * $x : -$x}}]
 check "test input: the weak negative pulse's largest excursion is positive" [expr {[pulsemeas::polarity $nasym] == 1}]
-set d [pulsemeas::decide [list $gp $nasym $gp $nasym] 0.5 1010]
+set d [pulsemeas::decide [list $gp $nasym $gp $nasym] 0.5 $bank]
 check "decide: a negative pulse with a weak main lobe reads -" [expr {$d eq {+ - + -}}] "got $d"
-# a negative pulse 40 ps late (10 samples of 4 ps) reads - within a lag of 15 samples, and its
-# correlation at zero lag alone would not tell
+# a negative pulse 40 ps late (10 samples of 4 ps) reads - within a lag of 15 samples
 set late [concat [lrepeat 10 0.0] [lrange $gn 0 end-10]]
-set d [pulsemeas::decide [list $gp $late $gp $late] 0.5 1010 15]
+set d [pulsemeas::decide [list $gp $late $gp $late] 0.5 $bank 15]
 check "decide: a negative pulse 40 ps late reads - within the lag" [expr {$d eq {+ - + -}}] "got $d"
 # sent wholly inverted: every bit wrong
-set d [pulsemeas::decide [list $gn $gp $gn $gp] 0.5 1010]
+set d [pulsemeas::decide [list $gn $gp $gn $gp] 0.5 $bank]
 check "decide: a burst sent inverted reads every bit wrong" [expr {[pulsemeas::count_errors 1010 $d 0] == 4}] "got $d"
 # stuck at one polarity: the other polarity's bits are wrong
-set d [pulsemeas::decide [list $gp $gp $gp $gp] 0.5 1010]
+set d [pulsemeas::decide [list $gp $gp $gp $gp] 0.5 $bank]
 check "decide: a burst stuck positive reads the 0 bits wrong" [expr {[pulsemeas::count_errors 1010 $d 0] == 2}] "got $d"
-set d [pulsemeas::decide [list $gn $gn $gn $gn] 0.5 1010]
+set d [pulsemeas::decide [list $gn $gn $gn $gn] 0.5 $bank]
 check "decide: a burst stuck negative reads the 1 bits wrong" [expr {[pulsemeas::count_errors 1010 $d 0] == 2}] "got $d"
 # one pulse flipped in a burst of eight
-set d [pulsemeas::decide [list $gp $gn $gp $gp $gn $gn $gn $gn] 0.5 10110010]
+set d [pulsemeas::decide [list $gp $gn $gp $gp $gn $gn $gn $gn] 0.5 $bank]
 check "decide: one flipped pulse reads 1 error" [expr {[pulsemeas::count_errors 10110010 $d 0] == 1}] "got $d"
-check "decide: no pulse at all reads every bit missing" [expr {[pulsemeas::count_errors 10 [pulsemeas::decide [list $zero $zero] 0.5 10] 0] == 2}]
-check "decide: a pattern that is not bits fails" [throws {pulsemeas::decide [list $gp] 0.5 1x}]
+check "decide: no pulse at all reads every bit missing" [expr {[pulsemeas::count_errors 10 [pulsemeas::decide [list $zero $zero] 0.5 $bank] 0] == 2}]
+check "decide: an empty bank fails" [throws {pulsemeas::decide [list $gp] 0.5 {}}]
+check "decide: a bank of other length fails" [throws {pulsemeas::decide [list $gp] 0.5 [list [lrange $gp 1 end]]}]
+check "decide: a threshold of correlation above 1 fails" [throws {pulsemeas::decide [list $gp] 0.5 $bank 0 1.5}]
+
+# four triangular lobes 85 ps apart (slots 1-4), the four-phase pulse's shape
+proc four {amps} {
+    set w {}
+    for {set i 0} {$i < 500} {incr i} {
+        set tt [expr {$i * 4e-12 - 1e-9}]
+        set v 0.0
+        foreach a $amps k {-1.5 -0.5 0.5 1.5} {
+            set x [expr {abs($tt - $k * 85e-12) / 85e-12}]
+            if {$x < 1} { set v [expr {$v + $a * (1 - $x)}] }
+        }
+        lappend w $v
+    }
+    return $w
+}
+set fpos [four {1.1 -2.5 3.9 -2.5}]
+set fneg [four {-1.1 2.5 -3.9 2.5}]
+set d [pulsemeas::decide [list $fpos $fneg] 0.5 $bank 14]
+check "decide: four-phase pulses read + and -" [expr {$d eq {+ -}}] "got $d"
+# pulses whose late lobes (slots 3 and 4) carry the next bit: the fixed templates do not learn
+# the mixed shape, so a 1 before a 0 and a 0 before a 1 read wrong (the last pulse is clean)
+set m10 [four {1.1 -2.5 -3.9 2.5}]
+set m01 [four {-1.1 2.5 3.9 -2.5}]
+set d [pulsemeas::decide [list $m10 $m01 $m10 $fneg] 0.5 $bank 14]
+check "decide: late lobes of the next bit read 3 errors in 1010" [expr {[pulsemeas::count_errors 1010 $d 0] == 3}] "got $d"
+# a pulse that matches no template is no bit
+set rect {}
+for {set i 0} {$i < 500} {incr i} { lappend rect [expr {($i > 200 && $i < 300) ? 1.0 : 0.0}] }
+set d [pulsemeas::decide [list $fpos $rect] 0.5 $bank 14]
+check "decide: a pulse that matches no template reads ?" [expr {$d eq {+ ?}}] "got $d"
+check "decide: ? counts as an error" [expr {[pulsemeas::count_errors 11 $d 0] == 1}]
 
 # --- garbled inputs --------------------------------------------------------------------------------
 foreach f {garbled_value.txt short_row.txt time_backwards.txt empty.txt no_such_file.txt} {
@@ -222,6 +251,13 @@ foreach {label f} [list "low last" [list 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4
     set want [lindex [pulsemeas::inband $w3 4e-12 3.1e9 10.6e9] 0]
     check "post: inband_pct picks the worst pulse ($label)" [expr {$rc == 0 && [near [dict get $figs inband_pct] $want 1.0]}] "want $want: $out"
 }
+# each polarity's in-band share: a low-centred negative pulse (sent 0) sets inband_neg_pct only
+burst [file join $tmp polf.txt] $pat $amps {} [list 5.4e9 5.4e9 5.4e9 5.4e9 3.0e9 5.4e9 5.4e9 5.4e9]
+lassign [runpost [file join $tmp polf.txt] $pat] rc figs out
+set w3 [g4_window 3.0e9 4e-12 500 1e-9]
+set want [lindex [pulsemeas::inband $w3 4e-12 3.1e9 10.6e9] 0]
+check "post: inband_neg_pct reads the low negative pulse" [expr {$rc == 0 && [near [dict get $figs inband_neg_pct] $want 1.0]}] "want $want: $out"
+check "post: inband_pos_pct is untouched by it (97.7 %)" [expr {$rc == 0 && [near [dict get $figs inband_pos_pct] 97.7 0.3]}] $out
 # xcorr picks the worst pair: a mis-centred negative pulse spoils one pair, in both orders
 foreach {label f} [list "bad last" [list 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 5.4e9 4.0e9] \
                         "bad first" [list 5.4e9 5.4e9 5.4e9 4.0e9 5.4e9 5.4e9 5.4e9 5.4e9]] {
