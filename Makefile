@@ -1,11 +1,12 @@
-# pilotpulse uwbtx: netlists, benches, tests and sign-off.
-# `make` builds the netlists; `make pulse` runs the pulse bench at the typical corner;
-# `make test` runs the measurement tests; `make signoff` runs the whole sign-off.
+# ------------------------------------------------------------------------------------------------
+# Makefile                   netlists, benches, tests and sign-off
+# ------------------------------------------------------------------------------------------------
 
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM    := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+XHOME     := $(CURDIR)/build/xschem/home
 CONFIG    := signoff/uwbtx.toml
 
 LEAVES    := pwrgate clkdiv shaper shunt peakdet
@@ -16,35 +17,52 @@ all: netlists vvp
 
 netlists: $(NETLISTS)
 
-# The leaves' schematics are generated: xschem/gen/gen_<leaf>.py writes xschem/<leaf>.sch and .sym.
-# Not part of `all`: the committed schematics are what the netlists come from.
-.PHONY: schematics
-schematics:
-	for g in xschem/gen/gen_*.py; do python3 $$g || exit 1; done
-
-# Icarus images for d_cosim: the sequencer, and the benches' pattern sources
-VVP := build/vvp/seq.vvp build/vvp/patgen_pulse.vvp build/vvp/patgen_energy.vvp
+# Icarus images for d_cosim: the sequencer, and each bench's sequencer and controller
+# LATENCY: CLK rises from the one that samples PEN_IN to the one that fires the first pulse
+LATENCY   := 3
+BENCH_V   := benches/bench_top.v benches/ctrl.v rtl/seq.sv
+IMAGE      = iverilog -g2012 -s bench_top -Pbench_top.LATENCY=$(LATENCY) $(1) -o $@ $(BENCH_V)
+VVP := build/vvp/seq.vvp $(addprefix build/vvp/bench_,$(addsuffix .vvp,pulse pulse_400 energy wake rate_step det sleep))
 vvp: $(VVP)
 build/vvp/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
-build/vvp/patgen_pulse.vvp: benches/patgen.v
+build/vvp/bench_pulse.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
-	iverilog -g2012 -DNBITS=16 "-DPATTERN=16'b1011001011100010" -o $@ $<
-build/vvp/patgen_energy.vvp: benches/patgen.v
+	$(call IMAGE,-Pbench_top.NBITS=10 "-Pbench_top.PATTERN=64'b1011001010" -Pbench_top.RATIO=8 -Pbench_top.START=9)
+build/vvp/bench_pulse_400.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
-	iverilog -g2012 -DNBITS=48 "-DPATTERN=48'b101100101110001011010011100100101101100011101001" -o $@ $<
+	$(call IMAGE,-Pbench_top.NBITS=16 "-Pbench_top.PATTERN=64'b1011001110001011" -Pbench_top.SET_RATE=3 \
+	    -Pbench_top.RATIO=1 -Pbench_top.START=9)
+build/vvp/bench_energy.vvp: $(BENCH_V) Makefile
+	@mkdir -p $(@D)
+	$(call IMAGE,-Pbench_top.NBITS=40 "-Pbench_top.PATTERN=64'b1011001011100010110100111001001011011000" \
+	    -Pbench_top.SET_RATE=3 -Pbench_top.RATIO=1 -Pbench_top.START=9)
+build/vvp/bench_wake.vvp: $(BENCH_V) Makefile
+	@mkdir -p $(@D)
+	$(call IMAGE,-Pbench_top.NBITS=0 -Pbench_top.RATIO=8 -Pbench_top.START=1)
+build/vvp/bench_rate_step.vvp: $(BENCH_V) Makefile
+	@mkdir -p $(@D)
+	$(call IMAGE,-Pbench_top.SET_RATE=3 -Pbench_top.RATIO=1 -Pbench_top.START=9 -Pbench_top.STEP_AT=20 \
+	    -Pbench_top.STEP_RATE=0)
+build/vvp/bench_det.vvp: $(BENCH_V) Makefile
+	@mkdir -p $(@D)
+	$(call IMAGE,"-Pbench_top.PATTERN=64'b0")
+build/vvp/bench_sleep.vvp: $(BENCH_V) Makefile
+	@mkdir -p $(@D)
+	$(call IMAGE,-Pbench_top.SET_RATE=3)
 
-# Each leaf's netlist is generated from its xschem schematic; the header says so.
+# Each leaf's netlist comes from its xschem schematic; the header says so. A failed run leaves none.
 cells/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p $(HOME)/.xschem build/xschem
-	$(XSCHEM) -o build/xschem $<
+	@mkdir -p $(XHOME)/.xschem build/xschem
+	@rm -f build/xschem/$*.spice
+	PDK=ihp-sg13g2 HOME=$(XHOME) $(XSCHEM) -o build/xschem $<
+	@test -s build/xschem/$*.spice || { rm -f $@; echo "xschem wrote no netlist for $*"; exit 1; }
 	@{ echo "* GENERATED from xschem/$*.sch by 'make cells/$*.spice' (xschem -n -s -q -x); do not edit."; \
-	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@
-	@test -s build/xschem/$*.spice
+	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@.tmp && mv $@.tmp $@
 
 # each bench at the typical corner, while designing
-BENCHES := pulse energy wake wake_warm sleep det
+BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step
 .PHONY: $(BENCHES)
 $(BENCHES): netlists vvp
 	signoff sim $(CONFIG) $@ --corner tt --samples 0

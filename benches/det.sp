@@ -1,59 +1,49 @@
-uwbtx det bench: detector output across the four settings, driven by the sequencer
-* The macro in test mode (TEST = 1) with the sequencer rtl/seq.sv (Icarus through d_cosim, reset by the
-* macro's RSTN, each output through a kit buffer on VDDV) stepping 50 -> 100 -> 200 -> 400 MHz, 8 pulses
-* each, DRST before the first, SMPL the same 80 CLK after DRST at every setting (design review R1).
-* DATA is held at the inverted polarity (0): test mode must force the positive pulse (second review of
-* the plan, case 1). Reads DET at each SMPL rise and prints DET per setting, the ANT peak to peak per
-* setting and its ratios to the 50 MHz one (R6), and step_min_mv, the smallest fall of DET from one
-* setting to the next (negative if DET rises). Feeds row det_step (step_min_mv).
+uwbtx det bench: detector output across the four settings
+* ------------------------------------------------------------------------------------------------
+* det.sp                     test-mode detector at the DET pin
+* ------------------------------------------------------------------------------------------------
+* Feeds det_step (step_min_mv) and the project's rows ratio_100, ratio_200, ratio_400.
+* TEST rises on CLK fall 10; DET is read at the (76 + 72k)-th CLK rise after it, k = 0..3 for
+* 50/100/200/400 MHz (datasheet, test mode). DATA is held at the inverted polarity.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
+.include $ROOT/benches/macro.inc
 
-Xdut vdd 0 clk en rate0 rate1 pen data test drst ant det vddv uwbtx
-
+* clock and enable
 Vclk clk_s 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
 Xclk clk_s clk vdrv 0 pindrv
 Ven en_s 0 pwl(0 0 3.51n 0 3.55n {vdd})
 Xen en_s en vdrv 0 pindrv
-Vhi hi 0 {vdd}
-Vlo lo 0 0
-Xte hi test vdrv 0 pindrv
-Xda lo data vdrv 0 pindrv
 
-* the sequencer: inputs CLK RSTN TEST RATE_IN[1:0] PEN_IN, outputs RATE[1:0] PEN DRST SMPL
-.model seq_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/seq.vvp"]
-.model to_d adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-.model to_a dac_bridge(out_low=0 out_high=1.2 t_rise=40p t_fall=40p)
-Aadc [clk xdut.rstn test lo lo lo] [d_clk d_rstn d_test d_ri1 d_ri0 d_pi] to_d
-Aseq [d_clk d_rstn d_test d_ri1 d_ri0 d_pi] [d_r1 d_r0 d_pen d_drst d_smpl] seq_m
-Adac [d_r1 d_r0 d_pen d_drst] [r1_a r0_a pen_a drst_a] to_a
-Adsm [d_smpl] [smpl] to_a
-Xb1 rate1 r1_a vddv 0 sg13g2_buf_1
-Xb0 rate0 r0_a vddv 0 sg13g2_buf_1
-Xbp pen pen_a vddv 0 sg13g2_buf_1
-Xbd drst drst_a vddv 0 sg13g2_buf_1
+* test mode from CLK fall 10 (24.75 ns)
+Vte te_s 0 pwl(0 0 24.75n 0 24.79n {vdd})
+Xte te_s test vdrv 0 pindrv
+
+* controller idle: RATE_IN 00, PEN_IN and DATA low
+.model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_det.vvp"]
 
 .ic v(vddv)=0
-.save v(ant) v(det) v(smpl)
-.tran 50p 880n 0 50p
+.save v(ant) v(det)
+.tran 50p 755n 0 50p
 .control
 run
-meas tran ts1 when v(smpl)=0.6 rise=1
-meas tran ts2 when v(smpl)=0.6 rise=2
-meas tran ts3 when v(smpl)=0.6 rise=3
-meas tran ts4 when v(smpl)=0.6 rise=4
+* read instants: CLK rise 10 + 76 + 72k, at 1 ns + 2.5 ns (n - 1)
+let ts1 = 1e-9 + 2.5e-9 * 85
+let ts2 = ts1 + 72 * 2.5e-9
+let ts3 = ts2 + 72 * 2.5e-9
+let ts4 = ts3 + 72 * 2.5e-9
 meas tran det1 find v(det) at=$&ts1
 meas tran det2 find v(det) at=$&ts2
 meas tran det3 find v(det) at=$&ts3
 meas tran det4 find v(det) at=$&ts4
-* ANT over each setting's pulses: the 200 ns before its SMPL
-let ta1 = ts1 - 200e-9
+* ANT over each setting's own frame: the 68 CLK before its read
+let ta1 = ts1 - 170e-9
 meas tran pp1 pp v(ant) from=$&ta1 to=$&ts1
-let ta2 = ts2 - 200e-9
+let ta2 = ts2 - 170e-9
 meas tran pp2 pp v(ant) from=$&ta2 to=$&ts2
-let ta3 = ts3 - 200e-9
+let ta3 = ts3 - 170e-9
 meas tran pp3 pp v(ant) from=$&ta3 to=$&ts3
-let ta4 = ts4 - 200e-9
+let ta4 = ts4 - 170e-9
 meas tran pp4 pp v(ant) from=$&ta4 to=$&ts4
 let det_50_mv = det1 * 1e3
 let det_100_mv = det2 * 1e3

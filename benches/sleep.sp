@@ -1,24 +1,22 @@
 uwbtx sleep bench: supply current in power-down, bench clock stopped
-* Measures the macro's supply current (Vsup, behind the bond wire) with EN low and CLK held low,
-* every other input high (the level at which the input gates leak most into the unpowered VDDV
-* side), averaged over the last 200 ns of a 400 ns transient from the operating point (not from
-* .op). Pin drivers sit on their own supply (vdrv) and are not counted.
-* Feeds row sleep (i_ua) at ff_hot.
+* ------------------------------------------------------------------------------------------------
+* sleep.sp                   power-down current, clock stopped
+* ------------------------------------------------------------------------------------------------
+* Feeds sleep (i_ua) at ff_hot: Vsup's current averaged over the last 200 ns of a 400 ns transient
+* (not .op). EN and CLK low; every other pin high, where the input gates leak most.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
+.include $ROOT/benches/macro.inc
 
-Xdut vdd 0 clk en rate0 rate1 pen data test drst ant det vddv uwbtx
-
+* pins
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Xclk lo clk vdrv 0 pindrv
 Xen lo en vdrv 0 pindrv
-Xr0 hi rate0 vdrv 0 pindrv
-Xr1 hi rate1 vdrv 0 pindrv
-Xpe hi pen vdrv 0 pindrv
-Xda hi data vdrv 0 pindrv
 Xte hi test vdrv 0 pindrv
-Xdr hi drst vdrv 0 pindrv
+
+* controller idle: RATE_IN 11 and DATA high; PEN_IN reaches only the sequencer
+.model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_sleep.vvp"]
 
 .save v(vddv) i(vsup)
 .tran 100p 400n

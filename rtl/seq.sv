@@ -13,14 +13,14 @@
 // Timing of one frame (cycle numbers after the frame starts):
 //   0..1  PEN low (RATE still the old setting)       2  RATE moves; DRST high
 //   3     DRST low, PEN high for 8*N cycles           SMPL_AT after DRST: SMPL high one cycle
-// SMPL_AT = 80 > 64 + 1 + 1: at 50 MHz (N = 8) the first pulse can come up to 8 + 1 cycles after PEN
-// rises, and the 8th 56 cycles later, so 80 leaves room for the divider's phase and latency.
+// SMPL_AT = 68: at 50 MHz (N = 8) the divider fires its first pulse a fixed 2 + LATENCY cycles after
+// PEN rises and the 8th 56 cycles later, about cycle 62; DET then settles for 8 cycles.
 
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int FRAME_CLK = 84,  // cycles per setting: SMPL at 82, then 2 more
-    parameter int SMPL_AT   = 80   // cycles from DRST to SMPL, every setting
+    parameter int FRAME_CLK = 72,  // cycles per setting: SMPL at 70, then 2 more
+    parameter int SMPL_AT   = 68   // cycles from DRST to SMPL, every setting
 ) (
     input  logic       CLK,
     input  logic       RSTN,

@@ -1,9 +1,8 @@
-"""Plots a settled positive and negative pulse of a pulse-bench table (time, v(ant), v(pclk)) and
-their energy spectra, for the README and the datasheet: `make plots` writes doc/pulse_tt.png from
-the pulse bench's run at the typical corner. The title names the table it was drawn from.
+# ------------------------------------------------------------------------------------------------
+# plot_pulse.py              settled pulse pair and spectra, for docs
+# ------------------------------------------------------------------------------------------------
+# usage: python3 scripts/plot_pulse.py TABLE PATTERN OUT.png [LABEL]
 
-usage: python3 scripts/plot_pulse.py TABLE PATTERN OUT.png [LABEL]
-"""
 import sys
 import numpy as np
 import matplotlib

@@ -1,11 +1,6 @@
-# pilotpulse uwbtx: post script of the wake benches.
-#
-# Reads the table that the deck wrote (time, v(ant), v(pclk), v(en)) and prints
-#   t_first_ns     from EN crossing half the supply to the main peak of the first pulse whose peak to
-#                  peak is within 10% of the settled one (the median of the last 4 pulses)
-#   ant_glitch_mv  the largest excursion of ANT from 0 between EN and the first pulse-clock rise
-# Exits non-zero, printing no figure, when anything cannot be measured.
-#
+# ------------------------------------------------------------------------------------------------
+# wake_post.tcl              post script of the wake benches
+# ------------------------------------------------------------------------------------------------
 # usage: tclsh scripts/wake_post.tcl --file F [--vdd V] [--win_ns W]
 
 source [file join [file dirname [info script]] pulsemeas.tcl]

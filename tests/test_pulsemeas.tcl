@@ -315,5 +315,61 @@ foreach f {garbled_value.txt empty.txt no_such_file.txt} {
     check "wake_post: fails on $f with no figure" [expr {$rc != 0 && ![regexp { = } $out]}] $out
 }
 
+# --- rate step: each pulse after the change against its spacing's settled pp ------------------------
+# pulses (rise time, amplitude) with a G4 600 ps after each 1.25 ns pulse-clock rise
+proc stepfile {file pulses} {
+    set fh [open $file w]
+    puts $fh "time v(ant) v(pclk)"
+    set dt 5e-12
+    set tend [expr {[lindex $pulses end 0] + 3e-9}]
+    set steps [expr {int($tend / $dt)}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set tt [expr {$k * $dt}]
+        set v 0.0
+        set pclk 0.0
+        foreach p $pulses {
+            lassign $p r a
+            set ph [expr {$tt - $r}]
+            if {$ph >= 0 && $ph < 1.25e-9} { set pclk 1.2 }
+            set tp [expr {$ph - 0.6e-9}]
+            if {abs($tp) < 0.6e-9} { set v [expr {$v + $a / 4.0 * [g4 $tp 5.4e9]}] }
+        }
+        puts $fh "[format %.6e $tt] [format %.6e $v] $pclk"
+    }
+    close $fh
+}
+proc steprun {file} {
+    set rc [catch {exec tclsh [file join $::root scripts rate_step_post.tcl] --file $file --vdd 1.2 --step_ns 49 2>@1} out]
+    set r [expr {[regexp {pp_over_ratio = (\S+)} $out -> x] ? $x : "none"}]
+    return [list $rc $r $out]
+}
+# 400 MHz pulses of 0.1 to 48 ns, then 50 MHz pulses of 0.28 from 60 ns
+set good {}
+for {set r 30e-9} {$r < 49e-9} {set r [expr {$r + 2.5e-9}]} { lappend good [list $r 0.1] }
+set bad $good
+for {set r 60e-9} {$r < 150e-9} {set r [expr {$r + 20e-9}]} { lappend good [list $r 0.28] }
+# the divider's old fault: two pulses after the change still 2.5 ns apart, at the 50 MHz amplitude
+lappend bad {50e-9 0.28} {52.5e-9 0.28}
+for {set r 60e-9} {$r < 150e-9} {set r [expr {$r + 20e-9}]} { lappend bad [list $r 0.28] }
+stepfile [file join $tmp step_good.txt] $good
+lassign [steprun [file join $tmp step_good.txt]] rc r out
+check "rate_step_post: a clean change reads 1.0" [expr {$rc == 0 && [near $r 1.0 0.02]}] $out
+stepfile [file join $tmp step_bad.txt] $bad
+lassign [steprun [file join $tmp step_bad.txt]] rc r out
+check "rate_step_post: 50 MHz amplitude at 400 MHz spacing reads 2.8" [expr {$rc == 0 && [near $r 2.8 0.06]}] $out
+# one 50 MHz pulse 20% high, first or last but one: the worst is picked in both orders
+foreach {label k} {"early" 0 "late" 2} {
+    set p $good
+    set i [expr {[llength $p] - 5 + $k}]
+    lset p $i 1 [expr {1.2 * 0.28}]
+    stepfile [file join $tmp step_hi.txt] $p
+    lassign [steprun [file join $tmp step_hi.txt]] rc r out
+    check "rate_step_post: a pulse 20% over reads 1.2 ($label)" [expr {$rc == 0 && [near $r 1.2 0.02]}] $out
+}
+foreach f {garbled_value.txt empty.txt no_such_file.txt} {
+    lassign [steprun [file join $cases $f]] rc r out
+    check "rate_step_post: fails on $f with no figure" [expr {$rc != 0 && $r eq "none"}] $out
+}
+
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Writes the planted circuit faults of signoff/uwbtx.toml as patches (for patch -p1) against the
-# committed schematics: run from the project's root after a schematic that a fault touches changes.
-# Each patch is a deliberate test bug; its first lines say so and what it breaks.
+# ------------------------------------------------------------------------------------------------
+# make_patches.sh            planted circuit faults, as patches
+# ------------------------------------------------------------------------------------------------
+# Run from anywhere after a schematic that a fault touches changes.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 

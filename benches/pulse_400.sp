@@ -1,0 +1,30 @@
+uwbtx pulse_400 bench: 16-bit BPSK burst at the 400 MHz setting
+* ------------------------------------------------------------------------------------------------
+* pulse_400.sp               BPSK burst at 400 MHz, first pulse on
+* ------------------------------------------------------------------------------------------------
+* Feeds the project's row pulse_400_bits. Pattern 1011001110001011 (build/vvp/bench_pulse_400.vvp).
+.include $ROOT/benches/sources.inc
+.include $ROOT/cells/uwbtx.spice
+.include $ROOT/benches/macro.inc
+
+* clock and enable
+Vclk clk_s 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
+Xclk clk_s clk vdrv 0 pindrv
+Ven en_s 0 pwl(0 0 3.51n 0 3.55n {vdd})
+Xen en_s en vdrv 0 pindrv
+Vlo lo 0 0
+Xte lo test vdrv 0 pindrv
+
+* controller: RATE 11, PEN_IN and DATA on CLK falls
+.model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_pulse_400.vvp"]
+
+.ic v(vddv)=0
+.save v(ant) v(xdut.pclk)
+.tran 50p 76n 0 50p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pulse_ant.txt v(ant) v(xdut.pclk)
+.endc
+.end
