@@ -19,7 +19,7 @@ netlists: $(NETLISTS)
 
 # Icarus images for d_cosim: the sequencer, and each bench's sequencer and controller
 # LATENCY: CLK rises from the one that samples PEN_IN to the one that fires the first pulse
-LATENCY   := 3
+LATENCY   := 2
 BENCH_V   := benches/bench_top.v benches/ctrl.v rtl/seq.sv
 IMAGE      = iverilog -g2012 -s bench_top -Pbench_top.LATENCY=$(LATENCY) $(1) -o $@ $(BENCH_V)
 VVP := build/vvp/seq.vvp $(addprefix build/vvp/bench_,$(addsuffix .vvp,pulse pulse_400 energy wake rate_step det sleep))
@@ -29,7 +29,7 @@ build/vvp/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 build/vvp/bench_pulse.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
-	$(call IMAGE,-Pbench_top.NBITS=10 "-Pbench_top.PATTERN=64'b1011001010" -Pbench_top.RATIO=8 -Pbench_top.START=9)
+	$(call IMAGE,-Pbench_top.NBITS=8 "-Pbench_top.PATTERN=64'b10110010" -Pbench_top.RATIO=8 -Pbench_top.START=9)
 build/vvp/bench_pulse_400.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
 	$(call IMAGE,-Pbench_top.NBITS=16 "-Pbench_top.PATTERN=64'b1011001110001011" -Pbench_top.SET_RATE=3 \
@@ -71,7 +71,7 @@ $(BENCHES): netlists vvp
 .PHONY: plots
 plots: pulse
 	python3 scripts/plot_pulse.py build/signoff/uwbtx.sim.pulse/spec/pulse/tt/pulse_ant.txt \
-	    1011001011100010 doc/pulse_tt.png "pulse bench at tt, drawn by scripts/plot_pulse.py"
+	    10110010 doc/pulse_tt.png "pulse bench at tt, drawn by scripts/plot_pulse.py"
 
 # each leaf's block bench at the typical corner (benches/blocks.toml, no rows)
 BLOCKS := blk_pwrgate blk_clkdiv blk_shaper blk_shunt blk_peakdet

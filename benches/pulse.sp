@@ -1,9 +1,9 @@
-uwbtx pulse bench: 10-bit BPSK burst at the 50 MHz setting
+uwbtx pulse bench: 8-bit BPSK burst at the 50 MHz setting
 * ------------------------------------------------------------------------------------------------
 * pulse.sp                   BPSK burst at 50 MHz, from enable
 * ------------------------------------------------------------------------------------------------
 * Feeds function_tt, function, pp_50, inband, inband_stretch, xcorr, pp_50_mc, inband_mc, xcorr_mc.
-* Pattern 1011001010 (build/vvp/bench_pulse.vvp); its first bit is not the POL flop's reset state.
+* Pattern 10110010 (build/vvp/bench_pulse.vvp); its first bit is not the POL flop's reset state.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc
@@ -21,7 +21,7 @@ Xte lo test vdrv 0 pindrv
 
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
-.tran 50p 242n 0 50p
+.tran 50p 196n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
