@@ -1,83 +1,145 @@
-* blk_clkdiv: block bench of clkdiv alone (not a sign-off row). CLK 400 MHz and every input through
-* pindrv; RSTN released; RATE walked through 00, 01, 10, 11 with PEN = 1, then PEN dropped in the middle
-* of a PCLK pulse and raised again. Prints the PCLK period at each setting, the release delay (RSTN
-* rising to PRE falling), the first PCLK rise after release, the CLK-to-PCLK delay, the number of PCLK
-* (complete) pulses against the 39 the schedule should give, and the shortest PCLK high pulse seen (no runt).
-* VDDV is the bench supply node vdd; PCLK carries 15 fF (shaper latch gate and delay chain), PRE 10 fF.
+blk_clkdiv: clock divider alone, restart, burst counts and RATEQ timing
+* ------------------------------------------------------------------------------------------------
+* blk_clkdiv.sp                divider latency, counts, widths, RATEQ
+* ------------------------------------------------------------------------------------------------
+* Block bench, not a sign-off row. A 16-rise PEN window at each setting (00, 01, 10, 11), then
+* RATE moved 11 -> 00 and 00 -> 11 with PEN high. PEN and RATE are launched on the CLK fall.
+* Prints L (CLK rises from the rise that samples PEN high to the first PCLK rise) and the PCLK
+* count in each window, the PCLK high width, and RATEQ against the pulses around each change.
 .include $ROOT/benches/sources.inc
 
-Xdut vdd 0 clk rstn rate0 rate1 pen pclk pre clkdiv
-Cpclk pclk 0 15f
-Cpre pre 0 10f
+* ---- device and its loads ----------------------------------------------------------------------
+Xdut vdd 0 clk rstn rate0 rate1 pen pclk pre rateq0 rateq1 clkdiv
+Xwpclk pclk 0 cparasitic c=15f
+Xwpre  pre  0 cparasitic c=10f
+Xwq0   rateq0 0 cparasitic c=15f
+Xwq1   rateq1 0 cparasitic c=15f
+Xsn vdd 0 rateq0 rateq1 ant shunt
 
-* CLK rises at 1.25 + k x 2.5 ns
+* ---- pins --------------------------------------------------------------------------------------
+* CLK rises at 1.25 + k x 2.5 ns and falls at 2.5 + k x 2.5 ns
 Vclk clkin 0 PULSE(0 {vdd} 1.25n 40p 40p 1.21n 2.5n)
-Xdclk clkin clk vdd 0 pindrv
-* RSTN rises at 10.3 ns: 1st CLK rise 11.25, release 13.75, first PCLK 16.25
+Xdclk clkin clk vdrv 0 pindrv
+* RSTN released at 10.3 ns
 Vrst rstin 0 PWL(0 0 10.3n 0 10.34n {vdd})
-Xdrst rstin rstn vdd 0 pindrv
-* RATE: 00 until 60 ns, 01 until 120 ns, 10 until 160 ns, then 11 (each loads at the next wrap)
-Vr0 r0in 0 PWL(0 0 60n 0 60.04n {vdd} 120n {vdd} 120.04n 0 160n 0 160.04n {vdd})
-Xdr0 r0in rate0 vdd 0 pindrv
-Vr1 r1in 0 PWL(0 0 120n 0 120.04n {vdd})
-Xdr1 r1in rate1 vdd 0 pindrv
-* PEN: high, dropped at 201.5 ns (inside a /1 PCLK pulse), high again at 230 ns
-Vpen penin 0 PWL(0 {vdd} 201.5n {vdd} 201.54n 0 230n 0 230.04n {vdd})
-Xdpen penin pen vdd 0 pindrv
+Xdrst rstin rstn vdrv 0 pindrv
+
+* PEN windows open at the falls 20, 67.5, 115, 162.5 ns, each for 16 rises; the last one stays
+* open through both RATE changes. RATE moves at 62.5, 110, 157.5 (PEN low), 202.5, 232.5 (PEN high).
+Vpen penin 0 PWL(0 0 20n 0 20.04n {vdd} 60n {vdd} 60.04n 0 67.5n 0 67.54n {vdd} 107.5n {vdd} 107.54n 0
++ 115n 0 115.04n {vdd} 155n {vdd} 155.04n 0 162.5n 0 162.54n {vdd} 257.5n {vdd} 257.54n 0)
+Xdpen penin pen vdrv 0 pindrv
+Vr0 r0in 0 PWL(0 0 62.5n 0 62.54n {vdd} 110n {vdd} 110.04n 0 157.5n 0 157.54n {vdd} 202.5n {vdd} 202.54n 0
++ 232.5n 0 232.54n {vdd})
+Xdr0 r0in rate0 vdrv 0 pindrv
+Vr1 r1in 0 PWL(0 0 110n 0 110.04n {vdd} 202.5n {vdd} 202.54n 0 232.5n 0 232.54n {vdd})
+Xdr1 r1in rate1 vdrv 0 pindrv
+
+* A digital bench: the default reltol holds the edges to a few ps and runs faster.
+.options reltol=1e-3
 
 .control
-save v(clk) v(rstn) v(pclk) v(pre) v(vdd)
-tran 5p 250.8n 0 20p
+save v(clk) v(rstn) v(pen) v(pclk) v(pre) v(rateq0) v(rateq1) v(vdd)
+tran 10p 262n 0 25p
 meas tran vref avg v(vdd) from=1n to=9n
 let hv = vref/2
-* release
+let per = 2.5n
+
+* release, and no pulse before PEN is sampled high
 meas tran trst when v(rstn)=$&hv rise=1
 meas tran tpre when v(pre)=$&hv fall=1
-meas tran tp1 when v(pclk)=$&hv rise=1
-let release_ns = (tpre-trst)*1e9
-let first_pclk_ns = (tp1-tpre)*1e9
-* periods, each well after its setting took effect
-meas tran p8 trig v(pclk) val=$&hv rise=1 td=30n targ v(pclk) val=$&hv rise=2 td=30n
-meas tran p4 trig v(pclk) val=$&hv rise=1 td=90n targ v(pclk) val=$&hv rise=2 td=90n
-meas tran p2 trig v(pclk) val=$&hv rise=1 td=140n targ v(pclk) val=$&hv rise=2 td=140n
-meas tran p1 trig v(pclk) val=$&hv rise=1 td=180n targ v(pclk) val=$&hv rise=2 td=180n
-let period_50_ns = p8*1e9
-let period_100_ns = p4*1e9
-let period_200_ns = p2*1e9
-let period_400_ns = p1*1e9
-* CLK pin to PCLK, rising, at the /1 setting
-meas tran tckp trig v(clk) val=$&hv rise=1 td=190n targ v(pclk) val=$&hv rise=1 td=190n
-let clk_to_pclk_ps = tckp*1e12
-* no pulse while PEN is low (loaded at the wrap at 213.75 ns, back at 233.75 ns)
-meas tran pmax_pen0 max v(pclk) from=216n to=233n
-let pclk_max_pen0_v = pmax_pen0
-* count the pulses, then the shortest high pulse over all of them
-let d = v(pclk) gt hv
-let n = length(d)
-let e = d[1,n-1] - d[0,n-2]
-let falls = e lt -0.5
-let pulses = mean(falls)*length(falls)
+let release_ns = (tpre - trst)*1e9
+meas tran pclk_idle max v(pclk) from=10n to=21n
+echo "release_ns = $&release_ns"
+echo "pclk_idle_max_v = $&pclk_idle"
+
+* PCLK rises as a vector, for the counts
+let hi = v(pclk) gt hv
+let n = length(hi)
+let up = (hi[1,n-1] - hi[0,n-2]) gt 0.5
+let tup = time[1,n-1]
+
+* each window: the sampling rise, L and the count of PCLK rises over the next 16 rises
+set names = ( 50 100 200 400 )
+set b = 1
+foreach name $names
+  let tpen = 0
+  let tsamp = 0
+  let tfirst = 0
+  meas tran tpen when v(pen)=$&hv rise=$b
+  meas tran tsamp when v(clk)=$&hv rise=1 td=$&tpen
+  meas tran tfirst when v(pclk)=$&hv rise=1 td=$&tsamp
+  let lrises = (tfirst - tsamp)/per
+  let l = floor(lrises + 0.5)
+  let tend = tsamp + 16*per + 1n
+  let inwin = up * (tup gt tsamp) * (tup lt tend)
+  let count = mean(inwin)*length(inwin)
+  let ckp = (tfirst - tsamp - l*per)*1e12
+  echo "l_$name = $&l"
+  echo "count_$name = $&count"
+  echo "clk_to_pclk_ps_$name = $&ckp"
+  let bn = $b + 1
+  set b = "$&bn"
+end
+
+* RATE 11 -> 00 with PEN high: RATEQ against the last 400 MHz pulse and the first 50 MHz one
+meas tran tq1 when v(rateq1)=$&hv fall=1 td=190n
+meas tran tq0 when v(rateq0)=$&hv fall=1 td=190n
+meas tran tlast when v(pclk)=$&hv rise=last from=190n to=$&tq1
+meas tran tnew when v(pclk)=$&hv rise=1 td=$&tq1
+meas tran tnext when v(pclk)=$&hv rise=2 td=$&tq1
+let down_rq_after_last_ns = (tq1 - tlast)*1e9
+let down_first_after_rq_ns = (tnew - tq1)*1e9
+let down_spacing_ns = (tnew - tlast)*1e9
+let down_next_ns = (tnext - tnew)*1e9
+let down_rq_skew_ps = (tq1 - tq0)*1e12
+echo "down_rq_after_last_ns = $&down_rq_after_last_ns"
+echo "down_first_after_rq_ns = $&down_first_after_rq_ns"
+echo "down_spacing_ns = $&down_spacing_ns"
+echo "down_next_ns = $&down_next_ns"
+echo "down_rq_skew_ps = $&down_rq_skew_ps"
+
+* RATE 00 -> 11 with PEN high
+meas tran tq1u when v(rateq1)=$&hv rise=1 td=230n
+meas tran tlastu when v(pclk)=$&hv rise=last from=210n to=$&tq1u
+meas tran tnewu when v(pclk)=$&hv rise=1 td=$&tq1u
+meas tran tnextu when v(pclk)=$&hv rise=2 td=$&tq1u
+let up_rq_after_last_ns = (tq1u - tlastu)*1e9
+let up_first_after_rq_ns = (tnewu - tq1u)*1e9
+let up_next_ns = (tnextu - tnewu)*1e9
+echo "up_rq_after_last_ns = $&up_rq_after_last_ns"
+echo "up_first_after_rq_ns = $&up_first_after_rq_ns"
+echo "up_next_ns = $&up_next_ns"
+
+* PEN low: the burst ends with a whole pulse, none after
+meas tran tpenlow when v(pen)=$&hv fall=4
+let tquiet = tpenlow + 3n
+meas tran pclk_after max v(pclk) from=$&tquiet to=262n
+echo "pclk_after_pen_max_v = $&pclk_after"
+
+* high width of every pulse
+let pulses = mean(up)*length(up)
 let k = 1
 let wmin = 1
+let wmax = 0
 while k le pulses
+  let tr = 0
+  let tf = 0
   meas tran tr when v(pclk)=$&hv rise=$&k
   meas tran tf when v(pclk)=$&hv fall=$&k
   let w = tf - tr
   if w lt wmin
     let wmin = w
   end
+  if w gt wmax
+    let wmax = w
+  end
   let k = k + 1
 end
-let min_high_ns = wmin*1e9
-echo "release_ns = $&release_ns"
-echo "first_pclk_ns = $&first_pclk_ns"
-echo "period_50_ns = $&period_50_ns"
-echo "period_100_ns = $&period_100_ns"
-echo "period_200_ns = $&period_200_ns"
-echo "period_400_ns = $&period_400_ns"
-echo "clk_to_pclk_ps = $&clk_to_pclk_ps"
-echo "pclk_max_pen0_v = $&pclk_max_pen0_v"
+let width_min_ns = wmin*1e9
+let width_max_ns = wmax*1e9
 echo "pulses = $&pulses"
-echo "min_high_ns = $&min_high_ns"
+echo "width_min_ns = $&width_min_ns"
+echo "width_max_ns = $&width_max_ns"
 .endc
 .end

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 225 130 225 {}
-L 4 -130 -20 -130 225 {}
-L 4 130 -20 130 225 {}
+L 4 -130 275 130 275 {}
+L 4 -130 -20 -130 275 {}
+L 4 130 -20 130 275 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 135 -45 0 0 0.2 0.2 {}
 L 7 -150 0 -130 0 {}
@@ -40,3 +40,9 @@ T {PCLK} -125 171 0 0 0.2 0.2 {}
 L 7 -150 200 -130 200 {}
 B 5 -152.5 197.5 -147.5 202.5 {name=PRE dir=out}
 T {PRE} -125 196 0 0 0.2 0.2 {}
+L 7 -150 225 -130 225 {}
+B 5 -152.5 222.5 -147.5 227.5 {name=RATEQ0 dir=out}
+T {RATEQ0} -125 221 0 0 0.2 0.2 {}
+L 7 -150 250 -130 250 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=RATEQ1 dir=out}
+T {RATEQ1} -125 246 0 0 0.2 0.2 {}
