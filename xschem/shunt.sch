@@ -40,8 +40,8 @@ N 700 0 700 70 {lab=ANT}
 N 700 130 700 180 {lab=d1}
 C {devices/lab_pin.sym} 700 180 0 1 {name=l9 sig_type=std_logic lab=d1}
 N 700 240 700 320 {lab=VSS}
-N 660 210 630 210 {lab=en1}
-C {devices/lab_pin.sym} 630 210 0 0 {name=l10 sig_type=std_logic lab=en1}
+N 660 210 630 210 {lab=g1}
+C {devices/lab_pin.sym} 630 210 0 0 {name=l10 sig_type=std_logic lab=g1}
 N 700 210 730 210 {lab=VSS}
 C {devices/lab_pin.sym} 730 210 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {61 ohm; leg 80 ohm: ratio_100 0.704 at tt} 730 60 0 0 0.2 0.2 {}
@@ -52,8 +52,8 @@ N 1200 0 1200 70 {lab=ANT}
 N 1200 130 1200 180 {lab=d2}
 C {devices/lab_pin.sym} 1200 180 0 1 {name=l12 sig_type=std_logic lab=d2}
 N 1200 240 1200 320 {lab=VSS}
-N 1160 210 1130 210 {lab=en2}
-C {devices/lab_pin.sym} 1130 210 0 0 {name=l13 sig_type=std_logic lab=en2}
+N 1160 210 1130 210 {lab=g2}
+C {devices/lab_pin.sym} 1130 210 0 0 {name=l13 sig_type=std_logic lab=g2}
 N 1200 210 1230 210 {lab=VSS}
 C {devices/lab_pin.sym} 1230 210 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {45 ohm; legs 1-2: ratio_200 0.496 at tt} 1230 60 0 0 0.2 0.2 {}
@@ -64,8 +64,8 @@ N 1700 0 1700 70 {lab=ANT}
 N 1700 130 1700 180 {lab=d3}
 C {devices/lab_pin.sym} 1700 180 0 1 {name=l15 sig_type=std_logic lab=d3}
 N 1700 240 1700 320 {lab=VSS}
-N 1660 210 1630 210 {lab=en3}
-C {devices/lab_pin.sym} 1630 210 0 0 {name=l16 sig_type=std_logic lab=en3}
+N 1660 210 1630 210 {lab=g3}
+C {devices/lab_pin.sym} 1630 210 0 0 {name=l16 sig_type=std_logic lab=g3}
 N 1700 210 1730 210 {lab=VSS}
 C {devices/lab_pin.sym} 1730 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {32 ohm; legs 1-3: ratio_400 0.350 at tt} 1730 60 0 0 0.2 0.2 {}
@@ -79,3 +79,15 @@ N 1200 320 1700 320 {lab=VSS}
 N 1700 320 1900 320 {lab=VSS}
 C {devices/lab_pin.sym} 1900 320 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {switches 94 fF on ANT (budget 100 fF); rppd legs: flat in temperature, +-8.5% over process} 1760 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 550 380 0 0 {name=RG1 w=0.5u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 550 350 0 0 {name=lg1a sig_type=std_logic lab=en1}
+C {devices/lab_pin.sym} 550 410 0 0 {name=lg1b sig_type=std_logic lab=g1}
+T {4 kohm: gate edge about 0.3 ns, ANT kick 41 -> few mV} 580 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1050 380 0 0 {name=RG2 w=0.5u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1050 350 0 0 {name=lg2a sig_type=std_logic lab=en2}
+C {devices/lab_pin.sym} 1050 410 0 0 {name=lg2b sig_type=std_logic lab=g2}
+T {4 kohm: gate edge about 0.3 ns, ANT kick 41 -> few mV} 1080 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1550 380 0 0 {name=RG3 w=0.5u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1550 350 0 0 {name=lg3a sig_type=std_logic lab=en3}
+C {devices/lab_pin.sym} 1550 410 0 0 {name=lg3b sig_type=std_logic lab=g3}
+T {4 kohm: gate edge about 0.3 ns, ANT kick 41 -> few mV} 1580 420 0 0 0.2 0.2 {}
