@@ -19,6 +19,8 @@ Xte lo test vdrv 0 pindrv
 * controller: RATE 11, 40 bits
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_energy.vvp"]
 
+* reltol 1e-3: pp within 1.3% of 1e-4, bits and timing unchanged (pulse bench at tt, design notes)
+.options reltol=1e-3
 .ic v(vddv)=0
 .save v(xdut.pclk) v(vsup) i(vsup)
 .tran 50p 135n 0 50p

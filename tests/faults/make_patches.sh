@@ -21,17 +21,17 @@ mkfault() {
     rm -rf "$tmp"
 }
 
-mkfault xschem/shaper.sch '/name=\w+ lab=pclkb/ { /l2_GATE|GATE/ s/lab=pclkb/lab=PCLK/ }' pol_latch_wrong_edge \
-'Deliberate test bug: the POL latch closing on the wrong PCLK edge.
-(Written by tests/faults/make_patches.sh.) The latch gate takes PCLK instead of its inverse, so the
-latch is transparent while PCLK is high and closes on the fall; after reset the first pulse starts
-before the latch has taken DATA (design review R2). The function_tt row is expected to fail.
+mkfault xschem/shaper.sch '/name=l_flop_CLK lab=PCLK/ s/lab=PCLK/lab=q0/' pol_flop_wrong_edge \
+'Deliberate test bug: the POL flip-flop clocked on the wrong PCLK edge.
+(Written by tests/faults/make_patches.sh.) The clock pin of the flip-flop is wired to the fire gate,
+PCLK inverted while PRE is low, so it takes DATA on the PCLK fall, after its pulse has left: each pulse
+carries the bit before it (design review R2). The function_tt row is expected to fail.
 
 '
 
-mkfault xschem/shunt.sch '/name=l[012]_[AB] lab=RATE[01]/ s/lab=RATE[01]/lab=VSS/' shunt_stuck_50 \
+mkfault xschem/shunt.sch '/sig_type=std_logic lab=RATEQ[01]\}/ s/lab=RATEQ[01]/lab=VSS/' shunt_stuck_50 \
 'Deliberate test bug: the shunt decoder stuck at the 50 MHz code.
-(Written by tests/faults/make_patches.sh.) Every decoder input is tied to VSS instead of RATE0/RATE1,
+(Written by tests/faults/make_patches.sh.) Every decoder input is tied to VSS instead of RATEQ0/RATEQ1,
 so no shunt leg turns on at any setting and the pulse keeps its 50 MHz amplitude at 100, 200 and
 400 MHz. The det_step row is expected to fail.
 

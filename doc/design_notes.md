@@ -43,6 +43,27 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     to -0.78 .. -0.82; the chain stays at 15 um (4.82 GHz at tt), which leaves the in-band row short at
     the slow corners.
 
+
+13. **Second design: a cmim-loaded chain could not reach a 1.5 step spread** (chain test, shaper block
+    bench). rppd and cmim both go high at ss and low at ff (1.49 over the five corners), and an inverter
+    fed by a slow RC ramp switches far above its DC trip point (a 5 kohm, 6 fF stage took 57-117 ps after
+    the 50% crossing). Fix: rppd into a large inverter gate with a light output load; spread 1.79 in the
+    shaper (126 ps ss_cold, 70.5 ps ff_cold).
+14. **Windows arrived as triangles** (second design, tt): tap nodes that drove the next resistor, the
+    complement inverter and two window gates had 100 ps edges against 75-90 ps windows. Fix: each tap
+    drives only its next resistor and one buffer; two buffers give both pulse families.
+15. **Slot 3 of the positive family starved at ss_cold** (P3 1.68 mA, main lobes 0.64): its first tap
+    buffer drove the second buffer and two gates. Fix: an 8/14 um first buffer (P3 2.35 mA).
+16. **Enables twice their window's width, 113 ps overlap**: weak end devices in the NOR3/NAND3 window
+    gates fought the stacks. Fix: the window ends through single 3 um (NOR3) and 5 um (NAND3) devices;
+    27-40 ps of overlap were left after this pass.
+17. **Every enable lost when the chain's parity changed**: an odd count of stages ahead of tap 0 swaps
+    which family is positive. Fix: taps named by pulse family from the parity.
+18. **The first pulse after a short sleep was 17% over the settled one** (wake_warm at ss_hot, 31.3 ns
+    against 20): the X divider (Thevenin about 4.7 kohm into Cc) had not brought X to VDDV/2 when the
+    first pulse fired. Fix: a 0.6 kohm divider pair switched on while PRE is high; the first pulse is
+    within 0.9% of the settled one in the block bench, and wake_warm at ss_hot reads 11.5 ns.
+
 ## pwrgate
 
 1. **Power-good alone let RSTN rise early.** A NAND of VDDV and EN with a weak NMOS trips near 0.7 VDD,
@@ -64,11 +85,27 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    past the end of the run, and the failed measure kept its old value. Fix: the bench counts completed
    pulses and stops after the last fall.
 
+2. **RATE and PEN taken only at the counter's wrap** (first cut's review, V1 and C4): the shunt followed
+   the RATE pins, so after a change 0-7 pulses left at 400 MHz spacing with the 50 MHz amplitude, and the
+   first pulse came 1-8 CLK rises after PEN. Fix: PEN rising restarts the count (first pulse one CLK
+   rise after PEN is sampled); a registered RATEQ, loaded only while idle or on a due rise that sends no
+   pulse, sets both the divide ratio and the shunt.
+
 ## shunt
 
 1. **rsil legs moved the ratios over temperature** (0.77 / 0.58 / 0.42 at ss_hot, 0.63 / 0.41 / 0.28 at
    ff_cold against 0.707 / 0.5 / 0.354): rsil changes by about +-18% over -40..85 C. Fix: rppd legs,
    nearly flat over temperature.
+
+2. **Legs sized from R alone read 5-8% high** (0.741 / 0.537 / 0.381 at tt, shunt block bench with
+   284 fF on ANT at 5.74 GHz). Fix: legs sized from simulated ratios at each corner's pulse frequency;
+   0.704 / 0.496 / 0.350 at tt, 2.9% worst at ss_hot.
+3. **A switch share of 15% at ss_hot does not fit the ANT budget**: it needs about 320 um of switch and
+   218 fF on ANT, and costs 6-9% of pp_50. The 94 fF design was kept, its switches 28% of their legs at
+   ss_hot; at a fixed pulse frequency the rppd's spread, not the switch, sets the ratios' spread.
+4. **A 41 mV kick on ANT when RATEQ loaded 11** (pulse_400 at tt): the decoder drove 34-64 um switch
+   gates with 50 ps edges through their overlap capacitance, and the post script counted the kick as an
+   extra pulse. Fix: 4 kohm of rppd in series with each switch gate.
 
 ## peakdet
 
@@ -134,3 +171,18 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    errors, and ss_hot and ss_cold read 16: there the positive pulse's largest lobe is negative, a real
    miss, listed in signoff/pending.
 
+4. **A second Icarus image in one deck saw no ports** (pulse_400 at tt: "mismatched XSPICE/co-simulator
+   input counts: 1/0" for the controller beside the sequencer). Cause: ngspice runs one Icarus image a
+   deck. Fix: benches/bench_top.v holds the product's sequencer and the bench's controller in one image;
+   the two meet only through the deck's pin drivers.
+5. **Each bit left one pulse late** (pulse_400 at tt, 8 bit errors): the controller assumed 3 CLK rises
+   from the sequencer's sampling of PEN_IN to the first pulse; the divider's restart gives 2. Fix:
+   LATENCY 2 in the Makefile, the figure of the datasheet's pin timing.
+6. **The det bench took 21.5 minutes at tt** (755 ns): about 150 time steps a CLK period, most of the time
+   in the PSP models' load. Fix: reltol 1e-3 in the long decks (det, wake, wake_warm, energy, pulse_400,
+   rate_step); the pulse bench, which judges pp, in band and xcorr, keeps 1e-4. On the pulse bench at tt
+   (second-design shaper) 1e-3 read pp 267.2 against 270.6 mV, in band 90.64 against 90.49%, xcorr
+   -0.9715 against -0.9714; det at tt took 10.4 minutes.
+7. **The POL fault is caught now** (pulse bench at tt on a patched copy: 6 bit errors, xcorr -0.74). With
+   the POL flip-flop clocked on the PCLK fall, each pulse carries the bit before it; the controller
+   holds each bit from the CLK fall before its firing rise to the fall before the next one.
