@@ -79,6 +79,28 @@ BLOCKS := blk_pwrgate blk_clkdiv blk_shaper blk_shunt blk_peakdet
 $(BLOCKS): netlists
 	signoff sim benches/blocks.toml $@ --corner tt
 
+# each block bench once at each crossing of benches/crossings.toml, two at a time, outside CI;
+# XBENCHES picks some benches (default all), and build/crossings/table.md holds the figures
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build/crossings
+	for b in $${XBENCHES:-$(BLOCKS)}; do for c in x_ss_cold_lv x_ff_hot_lv x_ss_bcs x_ff_wcs x_sf x_fs; do echo $$b $$c; done; done | \
+	  xargs -P 2 -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1: run failed"'
+	@{ echo "| bench | crossing | figures |"; echo "|---|---|---|"; \
+	  for b in $${XBENCHES:-$(BLOCKS)}; do for c in x_ss_cold_lv x_ff_hot_lv x_ss_bcs x_ff_wcs x_sf x_fs; do \
+	    case $$b in \
+	      blk_pwrgate) k="t90_full_ns trstn_full_ns margin_full_ns margin_part_ns vpg_full_pct i_sleep_ua inrush_ma";; \
+	      blk_peakdet) k="standin_fpk_ghz step_min_mv step_min_early_mv step_min_late_mv det_50_mv det_400_mv";; \
+	      *) k="";; \
+	    esac; \
+	    v=$$(awk -v k="$$k" 'BEGIN { n = split(k, a, " "); for (i = 1; i <= n; i++) w[a[i]] = 1 } \
+	      /^[a-z_0-9]+ = [^ ]+$$/ && (n == 0 || ($$1 in w)) { printf "%s %s, ", $$1, $$3 }' \
+	      build/crossings/$$b.$$c/spec/$$b/$$c/run.log 2>/dev/null); \
+	    echo "| $$b | $$c | $${v:-no figures} |"; \
+	  done; done; } > build/crossings/table.md
+	@cat build/crossings/table.md
+
 # the measurement code's tests
 test:
 	tclsh tests/test_pulsemeas.tcl

@@ -22,9 +22,9 @@ XMRT rm drstb s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPT2 cs pb VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMP1 d1 hold cs VDDV sg13_lv_pmos w=10u l=0.2u ng=4 m=1
 XMP2 d2 r cs VDDV sg13_lv_pmos w=10u l=0.2u ng=4 m=1
-XR1 d1 VSS VSS rhigh w=0.5u l=8u m=1 b=0
-XR2 d2 VSS VSS rhigh w=0.5u l=8u m=1 b=0
-XMPF VSS d2 DET DET sg13_lv_pmos w=10u l=0.13u ng=4 m=1
+XR1 d1 VSS VSS rhigh w=0.5u l=9.5u m=1 b=0
+XR2 d2 VSS VSS rhigh w=0.5u l=9.5u m=1 b=0
+XMPF VSS d2 DET DET sg13_lv_pmos w=30u l=0.13u ng=12 m=1
 XMPB DET pb VDDV VDDV sg13_lv_pmos w=5u l=0.13u ng=2 m=1
 XMPD pb pb VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNM pb nb VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1

@@ -1,0 +1,115 @@
+# uwbtx: block benches at the crossings
+
+## 1. Crossings
+
+Each block bench runs once, outside CI, at six crossings of process, supply, temperature and
+passives that the ranges allow. They are listed in benches/crossings.toml, whose cells, [spice]
+and benches repeat benches/blocks.toml. The crossings are given in the table below.
+
+| crossing | MOS | VDD (V) | temperature (C) | res, cap, hbt | case |
+|---|---|---|---|---|---|
+| x_ss_cold_lv | ss | 1.08 | -40 | wcs | slow and cold (the same point as ss_cold) |
+| x_ff_hot_lv | ff | 1.08 | 85 | bcs | fast and hot at low supply |
+| x_ss_bcs | ss | 1.08 | 85 | bcs | slow transistors, fast passives |
+| x_ff_wcs | ff | 1.32 | -40 | wcs | fast transistors, slow passives |
+| x_sf | sf | 1.2 | 27 | typical | skewed process |
+| x_fs | fs | 1.2 | 27 | typical | skewed process |
+
+## 2. Runs
+
+The figures below come from runs made on 2026-12-24 with
+
+    XBENCHES="blk_pwrgate blk_peakdet blk_clkdiv blk_shunt" make crossings
+
+which runs `signoff sim benches/crossings.toml BENCH --corner C --out build/crossings/BENCH.C`
+two at a time and writes the figures to build/crossings/table.md. Every figure is schematic, from
+a block bench with stand-in neighbours. The power gate's and the peak detector's runs were
+repeated by hand with the same command line after their mends (sections 3 and 4). blk_shaper was
+not run, because the shaper is being redesigned. The divider and the shunt ran as they stood in
+the work tree on that date, and must be run again when their redesigns land.
+
+## 3. Power gate
+
+The targets are VDDV at 0.9 VDD within 6 ns of EN, RSTN after VDDV is good with margin from a
+discharged rail and from 0.7 VDD, and a sleep current of at most 0.6 uA at ff_hot (limit 2 uA).
+The first cut's power-good (a NAND that trips near 0.7 VDD) left RSTN to an RC delay on VDD, which
+tracks the passives and not the header. At x_ss_bcs RSTN rose with VDDV at 0.9 VDD, and at
+x_ff_hot_lv 0.08 ns after it. The mend is a comparator of VDDV against a fraction of VDD (two rhigh
+dividers of equal length), on from EN until RSTN rises, with RSTN latched until EN falls. The
+table gives both cuts, the first with the bench of that cut. The margin is the time from VDDV at
+0.9 VDD to RSTN, from a discharged rail and from 0.7 VDD, and VDDV at power-good is the rail when
+the comparator fires.
+
+| crossing | cut | VDDV 0.9 VDD (ns) | EN to RSTN (ns) | margin full / 0.7 VDD (ns) | VDDV at power-good (% VDD) | sleep (uA) | inrush (mA) | result |
+|---|---|---|---|---|---|---|---|---|
+| x_ss_cold_lv | first | 3.54 | 4.85 | 1.31 / 2.56 | | 0.0001 | 7.7 | holds |
+| x_ff_hot_lv | first | 2.86 | 2.94 | 0.08 / 1.24 | | 0.24 | 10.4 | misses: no margin |
+| x_ss_bcs | first | 3.38 | 3.38 | -0.003 / 1.24 | | 0.013 | 8.0 | misses: RSTN early |
+| x_ff_wcs | first | 2.50 | 3.86 | 1.36 / 2.31 | | 0.002 | 15.6 | holds |
+| x_sf | first | 2.72 | 3.26 | 0.54 / 1.57 | | 0.009 | 11.7 | holds |
+| x_fs | first | 2.95 | 3.71 | 0.76 / 1.92 | | 0.002 | 11.2 | holds |
+| x_ss_cold_lv | mended | 3.56 | 4.67 | 1.10 / 2.32 | 97.4 | 0.0001 | 7.7 | holds |
+| x_ff_hot_lv | mended | 2.88 | 3.22 | 0.34 / 1.06 | 93.5 | 0.25 | 10.5 | holds |
+| x_ss_bcs | mended | 3.41 | 4.06 | 0.65 / 1.11 | 94.1 | 0.013 | 8.1 | holds |
+| x_ff_wcs | mended | 2.51 | 3.56 | 1.05 / 2.02 | 96.4 | 0.002 | 15.6 | holds |
+| x_sf | mended | 2.74 | 3.29 | 0.56 / 1.37 | 97.1 | 0.009 | 11.7 | holds |
+| x_fs | mended | 2.96 | 3.48 | 0.52 / 1.68 | 93.3 | 0.002 | 11.3 | holds |
+
+## 4. Peak detector
+
+The det_step target is a fall of at least 3 mV a step (6 mV as a design target) in DET across the
+four settings, read after the 8th pulse, with DET between 0.3 and 0.9 V. The block bench's
+stand-in pulse peaks at 5.75 GHz at tt and follows the corner (0.75x at ss, 1.3x at ff_cold), and
+WIN is swept 40 ps early and late on the ANT peak. The first cut read 2.85 mV at x_ss_bcs, where
+the bcs rhigh loads and the hot pair lower the gain stage's gain. The mend is 19% longer loads with
+a wider output follower, whose lower Vsg keeps DET below 0.9 V at x_ff_wcs. The table gives the
+smallest step with WIN on the peak, 40 ps early and 40 ps late.
+
+| crossing | cut | pulse peak (GHz) | step on peak (mV) | 40 ps early (mV) | 40 ps late (mV) | DET 50 / 400 MHz (mV) | result |
+|---|---|---|---|---|---|---|---|
+| x_ss_cold_lv | first | 4.30 | 5.43 | 2.86 | 3.21 | 744 / 720 | holds on peak; misses early |
+| x_ff_hot_lv | first | 5.68 | 3.28 | 1.33 | 0.19 | 644 / 629 | holds on peak; misses off peak |
+| x_ss_bcs | first | 4.33 | 2.85 | 1.84 | 0.96 | 696 / 684 | misses |
+| x_ff_wcs | first | 7.36 | 7.21 | 0.23 | 0.10 | 869 / 835 | holds on peak; misses off peak |
+| x_sf | first | 5.77 | 5.40 | 1.73 | 1.11 | 734 / 710 | holds on peak; misses off peak |
+| x_fs | first | 5.77 | 5.24 | 1.81 | 1.11 | 795 / 771 | holds on peak; misses off peak |
+| x_ss_cold_lv | mended | 4.33 | 6.34 | 3.30 | 3.61 | 737 / 709 | holds |
+| x_ff_hot_lv | mended | 5.68 | 3.84 | 1.57 | 0.23 | 612 / 594 | holds on peak; misses off peak |
+| x_ss_bcs | mended | 4.33 | 3.40 | 2.19 | 1.14 | 662 / 647 | holds on peak; misses off peak |
+| x_ff_wcs | mended | 7.36 | 7.96 | 0.14 | -0.03 | 882 / 844 | holds on peak; misses off peak |
+| x_sf | mended | 5.77 | 6.27 | 1.99 | 1.30 | 720 / 692 | holds on peak; misses off peak |
+| x_fs | mended | 5.77 | 6.10 | 2.10 | 1.32 | 783 / 754 | holds on peak; misses off peak |
+
+The step with WIN on the peak holds at every crossing after the mend, and reaches the 6 mV target
+at four of them. With WIN 40 ps off the peak it misses at every crossing except x_ss_cold_lv,
+where the slowest pulse has the widest lobe. The detector averages the follower over the window,
+and a main lobe about 60 ps wide (at 5.75 GHz) keeps only a small share of its amplitude in a
+window whose centre is 40 ps off its peak.
+
+## 5. Divider and shunt
+
+The divider's bench prints the latency L in CLK rises, the PCLK count in a 16-rise window at each
+setting, the PCLK high width and the RATEQ change against the pulses. It holds at every crossing.
+
+| crossing | L (rises) | counts 50 / 100 / 200 / 400 | PCLK high (ns) | RATEQ after last pulse / first pulse after RATEQ (ns) | result |
+|---|---|---|---|---|---|
+| x_ss_cold_lv | 1 | 2 / 4 / 8 / 16 | 1.200-1.203 | 2.75 / 2.25 | holds |
+| x_ff_hot_lv | 1 | 2 / 4 / 8 / 16 | 1.218-1.219 | 2.66 / 2.34 | holds |
+| x_ss_bcs | 1 | 2 / 4 / 8 / 16 | 1.202-1.205 | 2.74 / 2.26 | holds |
+| x_ff_wcs | 1 | 2 / 4 / 8 / 16 | 1.228-1.232 | 2.61 / 2.39 | holds |
+| x_sf | 1 | 2 / 4 / 8 / 16 | 1.219-1.220 | 2.66 / 2.34 | holds |
+| x_fs | 1 | 2 / 4 / 8 / 16 | 1.225-1.227 | 2.65 / 2.35 | holds |
+
+The shunt's bench prints the antenna pp ratios of the 100, 200 and 400 MHz settings to the 50 MHz
+one, their largest error against 1/sqrt(2), 1/2 and 1/sqrt(8) (budget 5%), and each switch's share
+of its leg (budget 15%). Its stand-in pulse frequency is chosen from VDD, so x_ff_hot_lv runs at
+the slow corners' 4.3 GHz. The ratios miss where passives and transistors cross.
+
+| crossing | pulse (GHz) | pp 50 MHz (mV) | ratios 100 / 200 / 400 | largest error (%) | switch share (%) | result |
+|---|---|---|---|---|---|---|
+| x_ss_cold_lv | 4.31 | 245.5 | 0.700 / 0.494 / 0.351 | 1.2 | 23.7-24.5 | ratios hold, share misses |
+| x_ff_hot_lv | 4.31 | 249.4 | 0.674 / 0.462 / 0.322 | 8.8 | 28.5-29.5 | misses |
+| x_ss_bcs | 4.31 | 249.0 | 0.681 / 0.470 / 0.330 | 6.7 | 30.5-31.5 | misses |
+| x_ff_wcs | 7.46 | 207.1 | 0.735 / 0.532 / 0.381 | 7.9 | 17.7-18.4 | misses |
+| x_sf | 5.74 | 229.4 | 0.701 / 0.492 / 0.347 | 1.9 | 22.8-23.7 | ratios hold, share misses |
+| x_fs | 5.74 | 229.7 | 0.699 / 0.490 / 0.345 | 2.3 | 22.4-23.3 | ratios hold, share misses |
