@@ -1,8 +1,7 @@
-* Sources and loads shared by every bench of uwbtx (architecture: "Benches", sources).
-* The supply comes through a bond wire; each digital pin is driven from a 50 ohm source with
-* real edges through a kit buffer, as a pad driver would; ANT sees the antenna and the pad, DET a meter.
-* Nodes: vdd (chip supply after the bond wire), vdrv (pin drivers' supply), 0 (ground).
-* A bench makes its own pin waveforms.
+* ------------------------------------------------------------------------------------------------
+* sources.inc                bench sources and loads, every bench
+* ------------------------------------------------------------------------------------------------
+* Nodes: vdd (after the bond wire), vdrv (pin drivers, not counted in the macro's current), 0.
 
 * supply: ideal source, 0.5 ohm + 1 nH bond wire
 Vsup vsup 0 {vdd}

@@ -113,3 +113,80 @@ review of their own by reviewers who had no part in them; that review stands in 
      - not fixed yet: bringing a buffered PCLK out changes the architecture's ports and needs the
        review; a bit check at 400 MHz from the first pulse after EN is also not built
      - pending (signoff/pending, c4_pclk_out)
+
+Review of the first cut
+-----------------------
+
+A reviewer who had no part in the first cut read the specification, the plan, the netlists, the
+sequencer and the benches (V1-V5, by hand calculation); a second reading took waveforms from the
+shaper's block bench and the pulse bench (V6-V8). Each row below names the fix and the test or run that
+covers it; figures are schematic, and the runs are named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The shunt followed the RATE pins while the divider took RATE only at its wrap: with PEN high at
+       400 MHz and RATE moved to 50 MHz, 0-7 pulses left 2.5 ns apart with the 50 MHz amplitude.
+     - moderate
+     - the divider registers RATE as RATEQ, loaded only between pulses with the divide ratio, and RATEQ
+       drives the shunt
+     - rate_step bench at tt and ss_hot (the project's row rate_step: no pulse after the change over
+       1.1 times the pp of the setting its spacing belongs to)
+   * - V2
+     - The sequencer sat in the product's path but only the det bench ran it; a clock gate planned for
+       TEST = 0 would have stopped the normal-mode path on silicon while the other benches passed.
+     - blocks function, pp_50, inband, xcorr, wake, energy on silicon
+     - no clock gate; every whole-macro bench runs the product through benches/macro.inc, sequencer
+       included, and drives only the product's pins
+     - pulse, pulse_400, energy, wake, wake_warm, sleep, det and rate_step benches
+   * - V3
+     - DET was read at the sequencer's SMPL, which no pin carries.
+     - minor
+     - DET's read instants are given in CLK rises after TEST rises (76 + 72k, k = 0..3)
+     - det bench reads DET at those CLK rises, not at SMPL
+   * - V4
+     - The 1/sqrt(PRF) ratios read 0.750 / 0.550 / 0.397 at tt and 0.796 / 0.614 / 0.478 at ss_hot.
+     - moderate
+     - legs sized from simulated ratios at each corner's pulse frequency; the switches stay 28% of
+       their legs at ss_hot, because 15% needs about 218 fF on ANT and costs 6-9% of pp_50
+     - the project's rows ratio_100, ratio_200, ratio_400 (within 5%) on the det bench, every corner
+   * - V5
+     - The bit decision built its template from the pulses that the pattern says are positive, so it
+       adapted to a fault that mixes two bits in one pulse.
+     - verification
+     - a fixed bank of G4 templates, each window aligned on its energy centroid; a pulse matching no
+       template reads as an error; the POL fault is now a flip-flop clocked on the wrong edge
+     - tests/test_pulsemeas.tcl (late lobes of the next bit read 3 errors in 1010); the fault
+       pol_flop_wrong_edge fails function_tt (6 bit errors at tt)
+   * - V6
+     - Slot 3's PMOS enable was eaten by the steering gate and buffer at ss (87 ps runt, P3 2.0 mA); the
+       positive pulse's largest lobe came out negative.
+     - blocks function, pp_50, inband, xcorr, det_step at ss
+     - POL taken by a flip-flop and folded into NOR3 / NAND3 window gates; only a pre-driver, a gate
+       ramp and the driver follow each window, both families through equal stages
+     - shaper block bench at seven corners (driver currents, charges, enable widths and overlaps);
+       pulse bench at every corner
+   * - V7
+     - The tap step was 62-78% inverter delay (1.9x spread) and the spectral peak 4.85 GHz at tt; the
+       negative pulse's main lobe was weak.
+     - blocks inband at ss; the stretch row
+     - rppd into large inverter gates; main lobes within 10%; each polarity's in band printed
+     - pulse bench at every corner (fpeak_ghz, inband_pos_pct, inband_neg_pct); crossings
+   * - V8
+     - Slot 4 ended 1.26 ns after the PCLK rise at ss_cold, as the latch reopened.
+     - moderate
+     - POL is a flip-flop on the PCLK rise and holds until the next rise
+     - pulse bench at ss_hot and ss_cold with DATA launched on CLK falls
+   * - V9
+     - The whole CI took 60 minutes on 8 cores.
+     - the CI's 30-minute aim
+     - an 8-bit burst, reads and frames cut to the rows' need, reltol 1e-3 in the long decks, only
+       measured nodes saved
+     - the CI log's time per bench and total

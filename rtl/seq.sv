@@ -1,20 +1,7 @@
-// pilotpulse uwbtx: test-mode sequencer.
-//
-// TEST = 1: steps the pulse rate 50 -> 100 -> 200 -> 400 MHz and over again. Each setting is one
-// frame of FRAME_CLK bench-clock cycles: PEN low and RATE moved (PEN has been low for 2 CLK before
-// RATE moves, design review R8), DRST for one cycle to empty the detector's hold capacitor, then PEN
-// high for exactly 8 pulses (8 * divide-ratio cycles: any window of that length holds 8 of the
-// divider's pulse slots), and SMPL one cycle at SMPL_AT cycles after DRST, the same count at every
-// setting, so the detector is read after the 8th pulse with equal windows (R1).
-// TEST = 0: RATE_IN and PEN_IN pass through (registered). TEST is synchronised; a TEST change
-// holds PEN low for 2 CLK before RATE moves, and TEST rising restarts at 50 MHz with a DRST (R8).
-// Reset: asynchronous, active low, by RSTN (the macro's power-good AND enable, R3).
-//
-// Timing of one frame (cycle numbers after the frame starts):
-//   0..1  PEN low (RATE still the old setting)       2  RATE moves; DRST high
-//   3     DRST low, PEN high for 8*N cycles           SMPL_AT after DRST: SMPL high one cycle
-// SMPL_AT = 68: at 50 MHz (N = 8) the divider fires its first pulse a fixed 2 + LATENCY cycles after
-// PEN rises and the 8th 56 cycles later, about cycle 62; DET then settles for 8 cycles.
+// ------------------------------------------------------------------------------------------------
+// seq.sv                     test-mode sequencer and normal-mode pass
+// ------------------------------------------------------------------------------------------------
+// Reset is asynchronous, by RSTN. SMPL_AT counts from DRST, the same at every setting.
 
 `timescale 1ns / 1ps
 
