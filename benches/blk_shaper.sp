@@ -267,6 +267,23 @@ let win_lead_ps = 1e12*(tpk - wr)
 let win_lag_ps = 1e12*(wf - tpk)
 echo "win_lead_ps = $&win_lead_ps"
 echo "win_lag_ps = $&win_lag_ps"
+meas tran wneg MAX v(win) from=68n to=70n
+let win_neg_mv = 1000*wneg
+echo "win_neg_mv = $&win_neg_mv"
+
+* ---- idle drivers: the other pulse's driver gates, largest move towards on
+meas tran gi1 MIN v(xsh.gp2) from=48n to=50n
+meas tran gi2 MIN v(xsh.gp4) from=48n to=50n
+meas tran gi3 MAX v(xsh.gn1) from=48n to=50n
+meas tran gi4 MAX v(xsh.gn3) from=48n to=50n
+meas tran gi5 MIN v(xsh.gp1) from=68n to=70n
+meas tran gi6 MIN v(xsh.gp3) from=68n to=70n
+meas tran gi7 MAX v(xsh.gn2) from=68n to=70n
+meas tran gi8 MAX v(xsh.gn4) from=68n to=70n
+let gip = max(max(vsettled - gi1, vsettled - gi2), max(vsettled - gi5, vsettled - gi6))
+let gin = max(max(gi3, gi4), max(gi7, gi8))
+let idle_gate_mv = 1000*max(gip, gin)
+echo "idle_gate_mv = $&idle_gate_mv"
 
 * ---- energy: the positive pulse's charge over a quiet 10 ns, the static draw for 2.5 ns on top
 meas tran qpulse INTEG i(Vrail) from=47.9n to=57.9n

@@ -17,7 +17,7 @@ mkfault() {
         echo "make_patches: $3 changes nothing in $1" >&2
         exit 1
     fi
-    { printf '%b' "$4"; (cd "$tmp" && diff -u "a/$1" "b/$1" || true); } > "tests/faults/$3.patch"
+    { printf '%b' "$4"; (cd "$tmp" && diff -u --label "a/$1" --label "b/$1" "a/$1" "b/$1" || true); } > "tests/faults/$3.patch"
     rm -rf "$tmp"
 }
 
