@@ -22,8 +22,6 @@ Xte te_s test vdrv 0 pindrv
 * controller idle: RATE_IN 00, PEN_IN and DATA low
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_det.vvp"]
 
-* reltol 1e-3: pp within 1.3% of 1e-4, bits and timing unchanged (pulse bench at tt, design notes)
-.options reltol=1e-3
 .ic v(vddv)=0
 .save v(ant) v(det)
 .tran 50p 755n 0 50p

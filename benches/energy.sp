@@ -19,16 +19,14 @@ Xte lo test vdrv 0 pindrv
 * controller: RATE 11, 40 bits
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_energy.vvp"]
 
-* reltol 1e-3: pp within 1.3% of 1e-4, bits and timing unchanged (pulse bench at tt, design notes)
-.options reltol=1e-3
 .ic v(vddv)=0
 .save v(xdut.pclk) v(vsup) i(vsup)
 .tran 50p 135n 0 50p
 .control
 run
-* pulses 9 .. 40
-meas tran t_a when v(xdut.pclk)=0.6 rise=9
-meas tran t_b when v(xdut.pclk)=0.6 rise=41
+* pulses 7 .. 38 of 40
+meas tran t_a when v(xdut.pclk)=0.6 rise=7
+meas tran t_b when v(xdut.pclk)=0.6 rise=39
 let p_sup = -v(vsup) * i(vsup)
 meas tran e_sup integ p_sup from=$&t_a to=$&t_b
 let pj_per_pulse = e_sup / 32 * 1e12

@@ -18,8 +18,6 @@ Xte lo test vdrv 0 pindrv
 * controller: RATE 11, PEN_IN and DATA on CLK falls
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_pulse_400.vvp"]
 
-* reltol 1e-3: pp within 1.3% of 1e-4, bits and timing unchanged (pulse bench at tt, design notes)
-.options reltol=1e-3
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
 .tran 50p 76n 0 50p

@@ -19,8 +19,6 @@ Xte lo test vdrv 0 pindrv
 * controller: RATE 11, then 00 on fall 20
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_rate_step.vvp"]
 
-* reltol 1e-3: pp within 1.3% of 1e-4, bits and timing unchanged (pulse bench at tt, design notes)
-.options reltol=1e-3
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
 .tran 50p 165n 0 50p

@@ -18,8 +18,6 @@ Xte lo test vdrv 0 pindrv
 * controller: RATE 00, PEN_IN high from the first CLK fall, DATA 1
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_wake.vvp"]
 
-* reltol 1e-3: pp within 1.3% of 1e-4, bits and timing unchanged (pulse bench at tt, design notes)
-.options reltol=1e-3
 .ic v(vddv)={vddv0}
 .save v(ant) v(xdut.pclk) v(en)
 .tran 50p 140n 0 50p

@@ -64,6 +64,26 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     first pulse fired. Fix: a 0.6 kohm divider pair switched on while PRE is high; the first pulse is
     within 0.9% of the settled one in the block bench, and wake_warm at ss_hot reads 11.5 ns.
 
+19. **Third pass: a shorter step starved P3 at ss** (shaper block bench): the NOR3 (POL header and two
+    12 um PMOS) rose only to 0.90 V in a 113 ps window at ss_hot, giving 1.4 mA; a wider stack loaded
+    the taps and stretched P3 by 60 ps. Fix: every enable from a NAND3 on a POL footer, the P paths one
+    inverter earlier and one inverter longer (a third tap family); P3 2.7 mA at ss_hot.
+20. **Idle-polarity drivers half on**: the off POL footer left a shared stack node floating, which
+    charge-shared into the other polarity's driver gates (idle N1 gate 0.57 V at tt). Fix: 1 um clamps
+    hold idle footers at VDDV; idle gates move at most 125 mV.
+21. **WIN rose 36 ps after the main lobe's peak at tt**: three 0.5-2 um inverters took 35-40 ps each.
+    Fix: one 1.5/3 um inverter on the P3 pre-driver's node; WIN leads by 38-45 ps at every corner and
+    fires on positive pulses only (test mode forces them).
+22. **Neighbouring enables overlapped 10-30 ps**: turn-off through the NAND's single 4 um PMOS and the
+    pre-driver was slower than the neighbour's turn-on. Fix: 2 um start and 8 um end PMOS, the
+    turn-off device straight on the driver gate with the rppd in the turn-on leg only, slot 4's
+    turn-on slowed; the worst case now touches (-0.6 ps at sf).
+23. **Steps alternated 66 / 72 ps** (the chain's rise step 10% longer than its fall), which shortened
+    the odd windows and starved P3. Fix: chain PMOS 7 to 8.5 um.
+24. **Main lobes followed the P/N skew** (sf 1.13, fs 0.92, ss_hot 0.89): weakening P3's turn-on mended
+    sf and fs but dropped ss_hot to 0.74. Fix: N3's turn-on through a weak 6 um PMOS into a 3 um wide
+    rppd; 0.90-1.06 over seven corners.
+
 ## pwrgate
 
 1. **Power-good alone let RSTN rise early.** A NAND of VDDV and EN with a weak NMOS trips near 0.7 VDD,
@@ -78,6 +98,15 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 3. **A slow input into an inv_1 added delay at ss_cold** (RC node at VDD/2 at 3.80 ns, RSTN at 4.86 ns):
    the trip point sits below VDD/2 where the RC slope is shallow. Kept, and the delay resistor sized
    with it included.
+
+4. **Crossings: RSTN rose with VDDV at 0.9 VDD at x_ss_bcs** (0.003 ns early) and 0.08 ns after it at
+   x_ff_hot_lv (pwrgate block bench): the RC delay tracks the passives, not the header. Fix: a
+   comparator of VDDV against a fraction of VDD (two rhigh dividers of equal length), on from EN until
+   RSTN rises, with RSTN latched until EN falls; margins 0.25-1.10 ns from a discharged rail.
+5. **The comparator's dividers lagged VDDV by 1.1 ns and drew 106 uA awake**. Fix: 12 um strings and a
+   tail switched off once RSTN rises.
+6. **Power-good blipped at the second wake**: the dividers start from 0 V at enable. Fix: 14 fF across
+   the reference resistor.
 
 ## clkdiv
 
@@ -138,6 +167,14 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 11. **DET went above 0.9 V at ff_cold** with larger loads on the gain stage. Fix: 8 um loads and a
     wider output follower.
 
+12. **Crossings: 2.85 mV at x_ss_bcs**: the gain stage loses gain with fast resistors at 85 C. Fix:
+    9.5 um loads and a 30 um output follower; 3.40 mV there.
+13. **The sample needs WIN within about 20 ps of the main lobe's centre**: with WIN 40 ps early or late
+    the smallest step reads -1.5 to 3.6 mV (block bench, seven points): the follower is averaged over a
+    94 ps window and the main lobe is about 58 ps wide. A rectifying follower in weak inversion read
+    1-2.5 mV and was abandoned; an RF gain stage ahead of it would change the architecture. Kept: the
+    shaper's WIN centred on the lobe.
+
 ## benches and simulation
 
 1. **A pulse bench run took over 15 minutes** at tt (360 ns, 10 ps maximum step): the deck's XSPICE
@@ -178,11 +215,11 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 5. **Each bit left one pulse late** (pulse_400 at tt, 8 bit errors): the controller assumed 3 CLK rises
    from the sequencer's sampling of PEN_IN to the first pulse; the divider's restart gives 2. Fix:
    LATENCY 2 in the Makefile, the figure of the datasheet's pin timing.
-6. **The det bench took 21.5 minutes at tt** (755 ns): about 150 time steps a CLK period, most of the time
-   in the PSP models' load. Fix: reltol 1e-3 in the long decks (det, wake, wake_warm, energy, pulse_400,
-   rate_step); the pulse bench, which judges pp, in band and xcorr, keeps 1e-4. On the pulse bench at tt
-   (second-design shaper) 1e-3 read pp 267.2 against 270.6 mV, in band 90.64 against 90.49%, xcorr
-   -0.9715 against -0.9714; det at tt took 10.4 minutes.
+6. **reltol 1e-3 read the slow corner's pulses 11-21% low** (wake bench at ss_hot: pulses 147-166 mV
+   against 180-187 mV at 1e-4, so the first good pulse moved from 11.5 to 31.5 ns). It had been taken to
+   cut the det bench's 21.5 minutes at tt (about 150 time steps a CLK period, most of the time in the PSP
+   models' load), after the pulse bench at tt read pp only 1.3% low with it. Every deck keeps 1e-4; the
+   CI time stays over its aim (signoff/pending).
 7. **The POL fault is caught now** (pulse bench at tt on a patched copy: 6 bit errors, xcorr -0.74). With
    the POL flip-flop clocked on the PCLK fall, each pulse carries the bit before it; the controller
    holds each bit from the CLK fall before its firing rise to the fall before the next one.
