@@ -8,9 +8,10 @@ Each finding is kept here with its failing case, its severity, the fix or the re
 the test or run in this project that covers it. "Pending" means the covering test is not built yet;
 each such item stands in signoff/pending.
 
-The fixes of C1, C2 and C3 change the architecture (a gate on DATA in the top level, four PMOS and four
-NMOS drivers, power-good built from an RC delay and a VDDV sense). They have not yet been through a
-review of their own by reviewers who had no part in them; that review stands in signoff/pending.
+The fixes of C1, C2 and C3, and those of the first cut's review below, change the architecture (a
+gate on DATA in the top level, four PMOS and four NMOS drivers, power-good from an RC delay and a VDDV
+comparator, the divider's registered rate, the X divider's pre-bias). They have not yet been through
+a review of their own by reviewers who had no part in them; that review stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +34,11 @@ review of their own by reviewers who had no part in them; that review stands in 
      - DATA taken on the pulse-clock fall: after reset or a PEN rise the first edge is a rise, so the
        first pulse takes the stale polarity; a pattern starting with the other bit gives one error.
      - blocks function, function_tt
-     - POL latch transparent while PCLK is low, closing on the rise; reset state 0
-     - pulse bench from EN rising with a pattern whose first bit is 1, each next bit launched on the
-       pulse-clock rise that fires the current one (function_tt, function); the planted fault
-       pol_latch_wrong_edge is meant to fail function_tt but is not caught yet (pending: it misshapes
-       the pulses, cross-correlation -0.63 at tt, without turning a bit)
+     - POL taken by a flip-flop on the PCLK rise (first cut: a latch transparent while PCLK is low);
+       reset state 0
+     - pulse bench from EN rising with a pattern whose first bit is 1, each bit launched on the CLK
+       fall before its firing rise (function_tt, function); the planted fault pol_flop_wrong_edge
+       fails function_tt (6 bit errors at tt)
    * - R3
      - Flops on VDDV "reset while EN = 0" are unpowered then; they wake in any state, and the first
        pulse comes into a rail at 85-92% or a full divide period late. The wake budget added steps
@@ -59,7 +60,7 @@ review of their own by reviewers who had no part in them; that review stands in 
        at 6 GHz, 131 mV at ss_hot.
      - blocks pp_50 at ss_hot
      - +3.9 / -2.5 mA at typical; X swing +-200 mV; C_X 100 fF or less
-     - pulse bench at every corner (pp_50); printing the driver peak current beside pp is pending
+     - pulse bench at every corner (pp_50), printing the drivers' peak currents (drv_p_ma, drv_n_ma)
    * - R6
      - The shunt's R alone does not set the pp: at 6 GHz, R || C_ANT does, so a conductance-scaled
        400 MHz pp reads 12% high, and so would a model scaled the same way.
@@ -85,108 +86,28 @@ review of their own by reviewers who had no part in them; that review stands in 
      - blocks det_step for a user who leaves DATA low
      - in the top level, DATA is ORed with TEST before the POL latch, so test mode always sends the
        positive pulse
-     - det bench runs with the DATA pin at the inverted polarity (0), every corner: DET falls by 9.2 mV
-       or more a step at tt, ff_cold and ff_hot; the slow corners miss for another cause (pending)
+     - det bench with DATA at the inverted polarity (0), every corner (det_step)
    * - C2
      - Two PMOS and two NMOS drivers: the "negative" pulse is the positive one reversed in time, not
        inverted; its cross-correlation is about -0.86 against the -0.9 limit.
      - blocks xcorr
      - every slot has its own PMOS and NMOS driver of matched strength (four of each); POL picks which
        one fires
-     - pulse bench at every corner and in mismatch (xcorr, xcorr_mc); schematic run A reads -0.952 at
-       tt and -0.918 to -0.968 over 10 mismatch samples, but -0.864 to -0.885 at ss_cold, ss_hot and
-       ff_hot (pending: the PMOS and NMOS strengths do not track over corners)
+     - pulse bench at every corner and in mismatch (xcorr, xcorr_mc)
    * - C3
      - A VDD-powered inverter cannot sense 0.9 VDD; after a short sleep VDDV is still about 0.72 VDD,
        power-good never drops, RSTN rises with EN and the first pulse comes on a rail still ramping.
      - blocks wake after a short sleep
-     - RSTN = (VDD-powered RC delay from EN) AND (VDDV sensed by a skewed NAND with EN); the delay
-       (rppd into a MIM capacitor, about 1.3 times the rail's ramp at every corner) covers the ramp to
-       0.9 VDD, and is recharged within about 0.2 ns when EN falls, so a short sleep runs it again
-     - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial): RSTN now
-       waits for the rail, but at ss_hot the first pulse is 17% over the settled one and the second
-       counts (31.3 ns, pending)
+     - RSTN = (VDD-powered RC delay from EN) AND (a comparator of VDDV against a fraction of VDD, on
+       from EN until RSTN rises), latched until EN falls; the first pulse after a short sleep, 17% over
+       the settled one at ss_hot in the first cut, is mended by the X divider's pre-bias while PRE is high
+     - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial); the
+       crossings of the power gate's block bench (doc/crossings.md)
    * - C4
      - The user cannot see which CLK rise sends a bit: the first pulse after EN lands on CLK rise 4 or
        5 depending on power-good's time, and DATA launched on a CLK rise races the latch at 400 MHz.
      - blocks use at 400 MHz (no row of the specification measures it)
-     - not fixed yet: bringing a buffered PCLK out changes the architecture's ports and needs the
-       review; a bit check at 400 MHz from the first pulse after EN is also not built
-     - pending (signoff/pending, c4_pclk_out)
-
-Review of the first cut
------------------------
-
-A reviewer who had no part in the first cut read the specification, the plan, the netlists, the
-sequencer and the benches (V1-V5, by hand calculation); a second reading took waveforms from the
-shaper's block bench and the pulse bench (V6-V8). Each row below names the fix and the test or run that
-covers it; figures are schematic, and the runs are named in the README's results.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 38 12 25 20
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
-   * - V1
-     - The shunt followed the RATE pins while the divider took RATE only at its wrap: with PEN high at
-       400 MHz and RATE moved to 50 MHz, 0-7 pulses left 2.5 ns apart with the 50 MHz amplitude.
-     - moderate
-     - the divider registers RATE as RATEQ, loaded only between pulses with the divide ratio, and RATEQ
-       drives the shunt
-     - rate_step bench at tt and ss_hot (the project's row rate_step: no pulse after the change over
-       1.1 times the pp of the setting its spacing belongs to)
-   * - V2
-     - The sequencer sat in the product's path but only the det bench ran it; a clock gate planned for
-       TEST = 0 would have stopped the normal-mode path on silicon while the other benches passed.
-     - blocks function, pp_50, inband, xcorr, wake, energy on silicon
-     - no clock gate; every whole-macro bench runs the product through benches/macro.inc, sequencer
-       included, and drives only the product's pins
-     - pulse, pulse_400, energy, wake, wake_warm, sleep, det and rate_step benches
-   * - V3
-     - DET was read at the sequencer's SMPL, which no pin carries.
-     - minor
-     - DET's read instants are given in CLK rises after TEST rises (76 + 72k, k = 0..3)
-     - det bench reads DET at those CLK rises, not at SMPL
-   * - V4
-     - The 1/sqrt(PRF) ratios read 0.750 / 0.550 / 0.397 at tt and 0.796 / 0.614 / 0.478 at ss_hot.
-     - moderate
-     - legs sized from simulated ratios at each corner's pulse frequency; the switches stay 28% of
-       their legs at ss_hot, because 15% needs about 218 fF on ANT and costs 6-9% of pp_50
-     - the project's rows ratio_100, ratio_200, ratio_400 (within 5%) on the det bench, every corner
-   * - V5
-     - The bit decision built its template from the pulses that the pattern says are positive, so it
-       adapted to a fault that mixes two bits in one pulse.
-     - verification
-     - a fixed bank of G4 templates, each window aligned on its energy centroid; a pulse matching no
-       template reads as an error; the POL fault is now a flip-flop clocked on the wrong edge
-     - tests/test_pulsemeas.tcl (late lobes of the next bit read 3 errors in 1010); the fault
-       pol_flop_wrong_edge fails function_tt (6 bit errors at tt)
-   * - V6
-     - Slot 3's PMOS enable was eaten by the steering gate and buffer at ss (87 ps runt, P3 2.0 mA); the
-       positive pulse's largest lobe came out negative.
-     - blocks function, pp_50, inband, xcorr, det_step at ss
-     - POL taken by a flip-flop and folded into NOR3 / NAND3 window gates; only a pre-driver, a gate
-       ramp and the driver follow each window, both families through equal stages
-     - shaper block bench at seven corners (driver currents, charges, enable widths and overlaps);
-       pulse bench at every corner
-   * - V7
-     - The tap step was 62-78% inverter delay (1.9x spread) and the spectral peak 4.85 GHz at tt; the
-       negative pulse's main lobe was weak.
-     - blocks inband at ss; the stretch row
-     - rppd into large inverter gates; main lobes within 10%; each polarity's in band printed
-     - pulse bench at every corner (fpeak_ghz, inband_pos_pct, inband_neg_pct); crossings
-   * - V8
-     - Slot 4 ended 1.26 ns after the PCLK rise at ss_cold, as the latch reopened.
-     - moderate
-     - POL is a flip-flop on the PCLK rise and holds until the next rise
-     - pulse bench at ss_hot and ss_cold with DATA launched on CLK falls
-   * - V9
-     - The whole CI took 60 minutes on 8 cores.
-     - the CI's 30-minute aim
-     - an 8-bit burst, reads and frames cut to the rows' need, reltol 1e-3 in the long decks, only
-       measured nodes saved
-     - the CI log's time per bench and total
+     - CLK stays the only reference: the divider restarts on PEN, so the first pulse leaves on the
+       second CLK rise after the one that samples PEN_IN, and each bit is specified against the CLK
+       rise that fires it; no PCLK pin
+     - pulse_400 bench, every corner (the project's row pulse_400_bits), with DATA launched on CLK falls

@@ -17,7 +17,7 @@ half = 0.5 * pclk.max()
 rises = t[1:][(pclk[1:] >= half) & (pclk[:-1] < half)]
 if len(rises) < len(pattern):
     sys.exit(f"plot_pulse: {len(rises)} pulse-clock rises for {len(pattern)} bits")
-dt, win = 2e-12, 1.2e-9
+dt, win = 2e-12, 1.6e-9
 grid = np.arange(0, win, dt)
 pos = next(i for i in range(2, len(pattern)) if pattern[i] == "1")
 neg = next(i for i in range(2, len(pattern)) if pattern[i] == "0")

@@ -24,9 +24,11 @@ The figures below come from runs made on 2026-12-24 with
 which runs `signoff sim benches/crossings.toml BENCH --corner C --out build/crossings/BENCH.C`
 two at a time and writes the figures to build/crossings/table.md. Every figure is schematic, from
 a block bench with stand-in neighbours. The power gate's and the peak detector's runs were
-repeated by hand with the same command line after their mends (sections 3 and 4). blk_shaper was
-not run, because the shaper is being redesigned. The divider and the shunt ran as they stood in
-the work tree on that date, and must be run again when their redesigns land.
+repeated by hand with the same command line after their mends (sections 3 and 4). The divider and
+the shunt ran in their second designs, and again with `XBENCHES="blk_clkdiv blk_shunt" make
+crossings` after the shunt's gate resistors were added, with the same figures. The shaper's third
+pass ran later the same day, one crossing at a time, with `signoff sim benches/crossings.toml
+blk_shaper --corner C` (section 6).
 
 ## 3. Power gate
 
@@ -113,3 +115,21 @@ the slow corners' 4.3 GHz. The ratios miss where passives and transistors cross.
 | x_ff_wcs | 7.46 | 207.1 | 0.735 / 0.532 / 0.381 | 7.9 | 17.7-18.4 | misses |
 | x_sf | 5.74 | 229.4 | 0.701 / 0.492 / 0.347 | 1.9 | 22.8-23.7 | ratios hold, share misses |
 | x_fs | 5.74 | 229.7 | 0.699 / 0.490 / 0.345 | 2.3 | 22.4-23.3 | ratios hold, share misses |
+
+## 6. Shaper
+
+The shaper's block bench prints each polarity's pp and in-band share, the cross-correlation, the ratio
+of the main lobes, the tap steps, the worst overlap of neighbouring enables (negative: they do not
+overlap) and WIN's lead on the main positive lobe's peak. The targets are 80% in band, main lobes
+within 10%, no overlap and a WIN lead of 15 ps or more. It holds at five crossings. At x_ss_bcs the
+slow gates against the fast gate-ramp resistors weaken the negative main lobe (ratio 0.756), and the
+pp falls to 155.5 mV; that case is listed in signoff/pending.
+
+| crossing | pp + / - (mV) | in band + / - (%) | peak (GHz) | xcorr | main lobes | steps (ps) | overlap (ps) | WIN lead (ps) | result |
+|---|---|---|---|---|---|---|---|---|---|
+| x_ss_cold_lv | 228.1 / 220.9 | 83.9 / 87.9 | 4.2 | -0.986 | 0.962 | 104-112 | -5.3 | 44.9 | holds |
+| x_ff_hot_lv | 247.4 / 240.3 | 96.2 / 97.7 | 6.0 | -0.988 | 1.038 | 72-76 | -5.9 | 35.3 | holds |
+| x_ss_bcs | 155.5 / 164.3 | 92.3 / 92.8 | 4.65 | -0.967 | 0.756 | 93-101 | -6.9 | 18.3 | misses: main lobes |
+| x_ff_wcs | 445.1 / 446.3 | 95.5 / 96.0 | 6.45 | -0.979 | 0.963 | 66-67 | -2.1 | 50.6 | holds |
+| x_sf | 312.5 / 307.1 | 93.5 / 97.5 | 5.7 | -0.976 | 1.063 | 74-79 | -0.6 | 44.4 | holds |
+| x_fs | 306.0 / 300.2 | 95.8 / 95.6 | 5.6 | -0.981 | 0.903 | 77-78 | -2.6 | 43.5 | holds |
