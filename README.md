@@ -1,97 +1,137 @@
 # pilotpulse uwbtx
 
-An impulse-radio UWB transmitter macro for a wireless microcontroller, in IHP SG13G2 with 1.2 V
-sg13_lv devices (VDD 1.08-1.32 V, -40..85 C, untrimmed). It sends fourth-derivative-of-Gaussian
-pulses, formed by the four-phase technique, with BPSK, at 50/100/200/400 MHz from a 400 MHz bench
-clock, straight into a 50 ohm antenna through an on-chip MIM capacitor; a shunt bank scales the
-amplitude as 1/sqrt(PRF). A power-down header holds the sleep current, and a test-mode peak detector,
-stepped by a SystemVerilog sequencer, reads the amplitude on an analog pin. This is the first cut:
-every block on transistors (schematic), closed at the typical corner.
+uwbtx is an impulse-radio UWB transmitter macro for a wireless microcontroller, in IHP SG13G2 with
+1.2 V sg13_lv devices (VDD 1.08-1.32 V, -40 to 85 C, untrimmed). It sends fourth-derivative-of-Gaussian
+pulses formed by the four-phase technique, BPSK-modulated, at 50, 100, 200 or 400 MHz from a 400 MHz
+bench clock, straight into a 50 ohm antenna through an on-chip MIM capacitor. A shunt bank scales the
+amplitude as 1/sqrt(PRF), a power-down header holds the sleep current, and a test-mode peak detector,
+stepped by a SystemVerilog sequencer, reads the amplitude on an analog pin. Every block is on
+transistors (schematic); the drawn shaper, the real-number model and the sequencer's flow come next.
 
 ```
-            VDD ──┬──────────────────────────────────────────────────────────┐
-   EN ───────────►│ pwrgate: header, RC-slowed gate, decap,                  │
-                  │ RSTN = EN-delay (RC on VDD) AND VDDV-good                │
-                  ▼ VDDV                                                     │
-   CLK 400M ─►┌────────┐ PCLK  ┌─────────────────────────────────┐ X   Cc   │   ANT pad
-   RATE[1:0]─►│ clkdiv │──────►│ shaper: POL latch, RC delay     │──┤├──┬───┼───► 50 ohm || Cpad
-   PEN ──────►│ /8421  │ PRE   │ chain, four windows, 4 PMOS +   │      │   │
-   RSTN ─────►│ sync   │──────►│ 4 NMOS drivers, X divider       │      │   │
-              └────────┘       └──────────────┬──────────────────┘      │   │
-   DATA ──► OR ◄── TEST ──► POL               WIN (slot 3 window)       │   │
-   RATE[1:0] ─► shunt: decoder → rppd legs + NMOS switches, ANT to VSS ─┤   │
-   TEST, DRST ► peakdet: MIM tap → NMOS follower → WIN switch → Chold → PMOS follower ─► DET
-   seq (rtl/seq.sv, reset by RSTN): TEST=1 steps 50→100→200→400 MHz, 8 pulses each, DRST, SMPL
+            VDD ──┬───────────────────────────────────────────────────────────────┐
+   EN ───────────►│ pwrgate: header (RC-slowed gate), decap, RSTN = RC delay AND  │
+                  │ VDDV comparator, latched until EN falls                       │
+                  ▼ VDDV                                                          │
+   RATE_IN ─►┌─────┐ RATE,PEN ┌────────┐ PCLK ┌────────────────────────────────┐ X  Cc  │  ANT
+   PEN_IN ──►│ seq │─────────►│ clkdiv │─────►│ shaper: POL flop on PCLK rise, │──┤├──┬┼──► 50 ohm
+   TEST ────►│     │ DRST     │ /8421, │ PRE  │ RC chain, NOR3/NAND3 windows,  │      ││   || Cpad
+   CLK ─────►└─────┘          │ restart│─────►│ 4 PMOS + 4 NMOS drivers, X     │      ││
+   CLK ──────────────────────►│ on PEN │      │ divider (pre-bias under PRE)   │      ││
+                              └───┬────┘      └──────────────┬─────────────────┘      ││
+   DATA ──► OR ◄── TEST ──────────│───────────► POL          │ WIN                    ││
+                                  │ RATEQ                    ▼                        ││
+                     shunt: decoder → gate R → NMOS + rppd legs, ANT to VSS ──────────┘│
+                     peakdet: ANT tap → follower → WIN switch → hold (DRST) → DET ─────┘
 ```
 
-## Results
+## 1. Results
 
-Schematic figures (every block on transistors, no layout yet), from a whole `signoff run
-signoff/uwbtx.toml` of this tree before the last bench change (run "A", local, 2026-12-23), except the
-pulse row at tt, which is from `signoff sim signoff/uwbtx.toml pulse energy --corner tt --samples 0`
-after the bench moved to launching each bit on the pulse-clock rise (run "B"; energy there: 2.34 pJ);
-the pulse decisions of run A's other corners were read again with the correlation decision now in
-scripts/pulsemeas.tcl (run A's own bit counts came from the first decision rule). CI's own run prints the
-same table in its log. Every row not met stands in signoff/pending.
+Every figure below is schematic (every block on transistors, no layout yet). They come from run C,
+`.ci/run` on a clean clone of this tree with an empty HOME on 2026-12-24 (8 cores), except the det
+bench at ss_cold: run C's timed out at 30 minutes, and its figures come from run D, `signoff sim
+signoff/uwbtx.toml det --corner ss_cold` on the same netlists; the det bench now has 60 minutes.
+Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pending.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: bit errors, 16-bit burst at 50 MHz | 0 (B) | 16 | 16 | 0 | 0 | 0 | function_tt met; function pending |
-| pp_50: mV into the antenna at 50 MHz | 243.6 (B) | 132.2 | 121.6 | 345 | 302.3 | >= 150 (extracted core) | pending (slow corners; no layout) |
-| inband: % in 3.1-10.6 GHz | 78.9 (B) | 43.8 | 50.1 | 76.2 | 75.2 | >= 75 (extracted core) | pending (slow corners; no layout) |
-| spectral peak, GHz (printed) | 4.8 (B) | 0.75 | 3.55 | 6.2 | 6.2 | 5.3-5.6 target | |
-| xcorr: positive against negative pulse | -0.952 (B) | -0.864 | -0.866 | -0.916 | -0.885 | <= -0.9 | pending |
-| energy: pJ per pulse at 400 MHz | 2.33 | | | | | <= 8 | met |
-| wake: ns from EN to the first good pulse | 10.87 | 13.79 | 11.26 | 10.6 | 10.63 | <= 20 | met |
-| ANT glitch at wake, mV (printed) | 9.9 | 10.5 | 8.2 | 11.8 | 11.4 | 50 target | |
-| wake_partial (own row): from VDDV at 0.7 VDD, ns | 10.87 | 13.79 | 31.26 | 10.6 | 10.63 | <= 20 | pending (ss_hot) |
-| sleep: uA, EN low, CLK stopped | | | | | 0.26 | <= 2 at ff_hot | met |
-| det_step: smallest DET step, mV | 9.16 | -0.27 | 0.38 | 18.3 | 11.4 | >= 3 | pending (slow corners) |
-| DET at 50/100/200/400 MHz, mV (printed) | 784/769/757/748 | 709/708/707/707 | 679/678/678/677 | 895/870/847/829 | 810/793/779/768 | falling | |
-| ANT pp ratio 100/200/400 to 50 MHz (printed) | 0.750/0.550/0.397 | 0.789/0.608/0.464 | 0.796/0.614/0.478 | 0.756/0.554/0.398 | 0.761/0.562/0.406 | 0.707/0.5/0.354 target | |
-| pp_50_mc, xcorr_mc, inband_mc (10 samples at tt) | pp 210-271, xcorr -0.918 to -0.968, inband 64.2-87.9 | | | | | as above | pp and xcorr met; inband_mc pending |
+| function_tt, function: bit errors, 8-bit burst at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pp_50: mV into the antenna at 50 MHz | 295.6 | 208.1 | 176.2 | 423.0 | 367.8 | >= 150 (extracted core) | met on the schematic |
+| inband: % in 3.1-10.6 GHz at 50 MHz | 93.7 | 79.1 | 83.1 | 95.0 | 95.3 | >= 75 (extracted core) | met on the schematic |
+| inband_stretch (stretch, gates nothing) | 93.7 | 79.1 | 83.1 | 95.0 | 95.3 | >= 85 | printed |
+| positive / negative pulse in band, % (printed) | 93.7 / 96.6 | 79.1 / 85.1 | 83.1 / 88.2 | 95.2 / 95.0 | 95.3 / 95.9 | | |
+| spectral peak, GHz (printed) | 5.5 | 4.0 | 4.15 | 7.25 | 6.9 | 5.5-6.0 at tt (target) | |
+| xcorr: positive against negative pulse | -0.979 | -0.983 | -0.985 | -0.975 | -0.976 | <= -0.9 | met |
+| drivers' peak current, P / N, mA (printed) | 4.27 / 4.54 | 2.87 / 3.11 | 2.43 / 2.60 | 6.37 / 6.63 | 5.82 / 5.72 | | |
+| energy: pJ per pulse at 400 MHz | 3.74 | | | | | <= 8 | met |
+| wake: ns from EN to the first good pulse | 11.02 | 14.04 | 11.5 | 10.74 | 10.77 | <= 20 | met |
+| ANT glitch at wake, mV (printed) | 29.6 | 27.3 | 21.7 | 40.7 | 36.6 | 50 (target) | |
+| wake_partial (own row): from VDDV at 0.7 VDD, ns | 11.02 | 14.04 | 11.5 | 10.74 | 10.77 | <= 20 | met |
+| sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
+| det_step: smallest DET step, mV | 11.78 | DSSC | 4.39 | 23.19 | 14.12 | >= 3 | STDET |
+| DET at 50/100/200/400 MHz, mV (printed) | 796/768/749/737 | DETSC | 683/672/665/660 | 933/889/854/831 | 810/781/759/745 | | |
+| ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.712 | R1SC | 0.717 | 0.718 | 0.723 | 0.672-0.743 | STR1 |
+| ratio_200 (own row) | 0.505 | R2SC | 0.514 | 0.512 | 0.517 | 0.475-0.525 | STR2 |
+| ratio_400 (own row) | 0.359 | R4SC | 0.368 | 0.364 | 0.369 | 0.336-0.371 | STR4 |
+| pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.003 | | | <= 1.1 | met |
+| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 285.8-306.1, in band 89.7-95.0, xcorr -0.969 to -0.987 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
+
+The crossings of every block bench (slow and cold, fast and hot at low supply, transistors against
+passives, sf and fs) are in doc/crossings.md; two cases miss there and are listed in signoff/pending.
 
 ![A settled positive and negative pulse at tt and their spectra](doc/pulse_tt.png)
 
-doc/pulse_tt.png (schematic, run B, drawn by scripts/plot_pulse.py; `make plots` redraws it) shows
-why in-band energy and the stretch row sit low: the spectral peak is at 4.8 GHz (target 5.3-5.6),
-and the negative pulse comes about 40 ps late. Its main lobe is weaker than the positive one's, so
-it carries more energy below 3.1 GHz.
+doc/pulse_tt.png (schematic, run C's pulse bench at tt, drawn by scripts/plot_pulse.py; `make plots`
+redraws it) shows a settled positive and negative pulse and their energy spectra. The pulse is
+centred at 5.5 GHz at tt; at ss it falls to 4.0-4.15 GHz, where the stretch row (85% in band) is not
+reached.
 
-Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and ng
-(pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic in
-cells/uwbtx.spice.
+Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and
+ng (pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic
+in cells/uwbtx.spice.
 
-## Set up and run on a fresh machine
+## 2. Pins and timing
 
-The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice 45 with its XSPICE d_cosim, xschem,
-Icarus Verilog and the sign-off command `signoff` come with this kind of machine; `.ci/run` installs
-the Debian packages the project uses (make, tcl8.6, git, rsync, patch) and fails if a tool is missing.
+The macro's pins are given below; RATE_IN and PEN_IN reach the divider through the sequencer.
 
-    make pulse      # netlists from xschem, Icarus images, then the pulse bench at the typical corner
-    make test       # the pulse measurements' tests; closes with "N passed, N failed"
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08-1.32 V |
+| CLK | in | 400 MHz bench clock |
+| EN | in | high: awake; low: power-down |
+| RATE_IN[1:0] | in | 00 50 MHz, 01 100 MHz, 10 200 MHz, 11 400 MHz |
+| PEN_IN | in | pulse enable |
+| DATA | in | 1: positive pulse, 0: negative pulse |
+| TEST | in | test mode: detector on, positive pulses, rates stepped by the sequencer |
+| ANT | out | antenna pad, 50 ohm |
+| DET | out | detector output (test mode) |
+| VDDV | out | gated rail, for test |
 
-`make signoff` (or `.ci/run`, which also installs and prints signoff/pending) runs the whole sign-off.
-`make plots` redraws doc/pulse_tt.png and needs matplotlib (`pip install matplotlib`); CI does not use it.
+The first pulse leaves on the second CLK rise after the rise that samples PEN_IN high (one for the
+sequencer, one for the divider), then every 8, 4, 2 or 1 CLK rises. Each bit must be valid around
+the CLK rise that fires its pulse; the benches launch it on the CLK fall before that rise and hold it
+to the next fall before the following firing rise. A RATE_IN change holds PEN low for 2 CLK, and the
+divider takes the new ratio and shunt code together between pulses.
 
-## Sign-off
+In test mode the sequencer steps 50, 100, 200 and 400 MHz, 72 CLK a setting: the new RATE with a
+one-cycle DRST on cycle 2, PEN high for exactly 8 pulses from cycle 3, and DET read on the
+(76 + 72k)-th CLK rise after TEST rises (k = 0 to 3). The TEST synchroniser can add one cycle; DET holds
+from the 8th pulse (about cycle 61 of the setting) to the next DRST (cycle 74), so that cycle is not
+critical.
+
+## 3. Set up and run on a fresh machine
+
+The kit (IHP SG13G2 under `$PDK_ROOT`, default /opt/pdk), ngspice 45 with its XSPICE d_cosim,
+xschem, Icarus Verilog and the sign-off command `signoff` come with this kind of machine; `.ci/run`
+installs the Debian packages that the project uses (make, tcl8.6, git, rsync, patch) and fails if a
+tool is missing.
+
+    make pulse      # netlists from xschem, Icarus images, then the pulse bench at typical (about 6 minutes)
+    make test       # the measurement tests; closes with "N passed, N failed"
+
+`make signoff` (or `.ci/run`, which also installs and prints signoff/pending) runs the whole
+sign-off. `make crossings` runs every block bench at the crossings (doc/crossings.md), outside CI.
+`make plots` redraws doc/pulse_tt.png and needs matplotlib.
+
+## 4. Sign-off
 
 The project needs `signoff`, this machine's sign-off command: `signoff run signoff/uwbtx.toml`
 judges every row of the specification, locked in signoff/uwbtx.limits.toml, at every corner and in
-mismatch, and plants the faults under tests/faults/. Only a last line of **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that everything still failing stands in signoff/pending, the one list of what is
-unmet or not built yet, which CI prints.
+mismatch, and plants the faults under tests/faults/. Only a last line of **SIGNOFF PASS** is signed
+off; SIGNOFF OPEN means that everything still failing stands in signoff/pending, the one list of
+what is unmet or not built yet, which CI prints.
 
-## Layout of the tree
+## 5. Tree
 
-| folder | what |
+| folder | contents |
 |---|---|
-| xschem/ | the leaves: pwrgate, clkdiv, shaper, shunt, peakdet (.sch and .sym) |
-| cells/ | uwbtx.spice, the top level by hand; the leaves' netlists, generated by `make netlists` |
-| benches/ | one deck a bench, sources.inc (sources and loads), block benches blk_*.sp, patgen.v (bench pattern source) |
-| rtl/ | seq.sv, the test sequencer |
-| scripts/ | pulse measurements in Tcl (pulsemeas.tcl) and the benches' post scripts |
-| tests/ | test_pulsemeas.tcl; cases/ inputs written here; faults/ the planted faults |
+| xschem/ | the leaves: pwrgate, clkdiv, shaper, shunt, peakdet (.sch, the source, and .sym) |
+| cells/ | uwbtx.spice, the top level; the leaves' netlists, generated by `make netlists` |
+| benches/ | one deck a bench; sources.inc and macro.inc (the product at its pins); bench_top.v and ctrl.v (the benches' controller); block benches blk_*.sp with blocks.toml and crossings.toml |
+| rtl/ | seq.sv, the sequencer |
+| scripts/ | the pulse measurements in Tcl (pulsemeas.tcl) and the benches' post scripts |
+| tests/ | test_pulsemeas.tcl; cases/ (inputs written here); faults/ (the planted faults) |
 | signoff/ | the configuration, the locked limits' copy, pending |
-| doc/ | design_review.rst (the review's table), design_notes.md (failures met, cause and fix) |
+| doc/ | design_review.rst, design_notes.md, crossings.md, pulse_tt.png |

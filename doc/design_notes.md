@@ -223,3 +223,6 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 7. **The POL fault is caught now** (pulse bench at tt on a patched copy: 6 bit errors, xcorr -0.74). With
    the POL flip-flop clocked on the PCLK fall, each pulse carries the bit before it; the controller
    holds each bit from the CLK fall before its firing rise to the fall before the next one.
+8. **The det bench timed out at ss_cold in the clean-clone run** (run C: not finished after signoff's
+   30 minutes, with eight runs and a crossings run sharing 8 cores). Fix: the det bench has 60 minutes
+   (signoff/uwbtx.toml); its figures at ss_cold come from a run by hand (run D, README).
