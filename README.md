@@ -31,7 +31,9 @@ Every figure below is schematic (every block on transistors, no layout yet). The
 `.ci/run` on a clean clone of this tree with an empty HOME on 2026-12-24 (8 cores), except the det
 bench at ss_cold: run C's timed out at 30 minutes, and its figures come from run D, `signoff sim
 signoff/uwbtx.toml det --corner ss_cold` on the same netlists; the det bench now has 60 minutes.
-Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pending.
+Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pending. Run C's spec
+part took 2917 s, and its faults part about 40 minutes more (the det bench reruns at five corners
+under the shunt fault), against CI's 30-minute aim (listed as ci_time).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -48,11 +50,11 @@ Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pen
 | ANT glitch at wake, mV (printed) | 29.6 | 27.3 | 21.7 | 40.7 | 36.6 | 50 (target) | |
 | wake_partial (own row): from VDDV at 0.7 VDD, ns | 11.02 | 14.04 | 11.5 | 10.74 | 10.77 | <= 20 | met |
 | sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
-| det_step: smallest DET step, mV | 11.78 | DSSC | 4.39 | 23.19 | 14.12 | >= 3 | STDET |
-| DET at 50/100/200/400 MHz, mV (printed) | 796/768/749/737 | DETSC | 683/672/665/660 | 933/889/854/831 | 810/781/759/745 | | |
-| ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.712 | R1SC | 0.717 | 0.718 | 0.723 | 0.672-0.743 | STR1 |
-| ratio_200 (own row) | 0.505 | R2SC | 0.514 | 0.512 | 0.517 | 0.475-0.525 | STR2 |
-| ratio_400 (own row) | 0.359 | R4SC | 0.368 | 0.364 | 0.369 | 0.336-0.371 | STR4 |
+| det_step: smallest DET step, mV | 11.78 | 6.90 | 4.39 | 23.19 | 14.12 | >= 3 | met |
+| DET at 50/100/200/400 MHz, mV (printed) | 796/768/749/737 | 749/732/720/713 | 683/672/665/660 | 933/889/854/831 | 810/781/759/745 | | |
+| ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.712 | 0.710 | 0.717 | 0.718 | 0.723 | 0.672-0.743 | met |
+| ratio_200 (own row) | 0.505 | 0.507 | 0.514 | 0.512 | 0.517 | 0.475-0.525 | met |
+| ratio_400 (own row) | 0.359 | 0.362 | 0.368 | 0.364 | 0.369 | 0.336-0.371 | met |
 | pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.003 | | | <= 1.1 | met |
 | pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 285.8-306.1, in band 89.7-95.0, xcorr -0.969 to -0.987 | | | | | as above | met |
