@@ -32,8 +32,9 @@ Every figure below is schematic (every block on transistors, no layout yet). The
 bench at ss_cold: run C's timed out at 30 minutes, and its figures come from run D, `signoff sim
 signoff/uwbtx.toml det --corner ss_cold` on the same netlists; the det bench now has 60 minutes.
 Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pending. Run C's spec
-part took 2917 s, and its faults part about 40 minutes more (the det bench reruns at five corners
-under the shunt fault), against CI's 30-minute aim (listed as ci_time).
+part took 2917 s; its faults part (the det bench rerun at five corners under the shunt fault) had run
+for over 40 minutes when this was written and had not finished. Both are against CI's 30-minute aim
+(listed as ci_time).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +111,7 @@ xschem, Icarus Verilog and the sign-off command `signoff` come with this kind of
 installs the Debian packages that the project uses (make, tcl8.6, git, rsync, patch) and fails if a
 tool is missing.
 
-    make pulse      # netlists from xschem, Icarus images, then the pulse bench at typical (about 6 minutes)
+    make pulse      # netlists from xschem, Icarus images, then the pulse bench at typical (5.6 minutes in a run by hand at tt)
     make test       # the measurement tests; closes with "N passed, N failed"
 
 `make signoff` (or `.ci/run`, which also installs and prints signoff/pending) runs the whole
