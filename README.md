@@ -32,9 +32,8 @@ Every figure below is schematic (every block on transistors, no layout yet). The
 bench at ss_cold: run C's timed out at 30 minutes, and its figures come from run D, `signoff sim
 signoff/uwbtx.toml det --corner ss_cold` on the same netlists; the det bench now has 60 minutes.
 Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pending. Run C's spec
-part took 2917 s; its faults part (the det bench rerun at five corners under the shunt fault) had run
-for over 40 minutes when this was written and had not finished. Both are against CI's 30-minute aim
-(listed as ci_time).
+part took 2917 s. The tracker's clean-clone CI of 3e98bbb passed in 6168 s on 8 cores, against
+CI's aim of 30 minutes and 200 CPU-minutes (listed as ci_time; design notes, benches 9).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|

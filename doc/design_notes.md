@@ -226,3 +226,26 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 8. **The det bench timed out at ss_cold in the clean-clone run** (run C: not finished after signoff's
    30 minutes, with eight runs and a crossings run sharing 8 cores). Fix: the det bench has 60 minutes
    (signoff/uwbtx.toml); its figures at ss_cold come from a run by hand (run D, README).
+9. **CI ran 6168 s on 8 cores** (the tracker's clean-clone CI of 3e98bbb; aim 30 minutes and 200
+   CPU-minutes). Where the time goes, measured on the det deck at tt over its first 40-80 ns (runs by
+   hand, ngspice `rusage all`, 2026-12-24):
+   - Device load is 87-89% of the analysis time, about 5 us a PSP device an iteration. The divider
+     holds 640 of the macro's 948 MOS (12 kit flip-flops of 34 devices, clocked at 400 MHz).
+   - Divider removed (a test only): load time 8.1 s against 54.1 s; CLK stopped: 2938 iterations
+     against 10249. The divider and its clock are the cost, not the pulse.
+   - No effect: a bond wire of 1 fH, or a 200 ps maximum step (within 2%). Method trap: 22% fewer
+     iterations; a sine clock source: 6% fewer; neither judged for accuracy.
+   - chgtol 1e-13 at reltol 1e-4: 38% fewer iterations, but pp 278.8 mV at tt (295.6 in run C) and
+     152.8 mV at ss_hot (176.2); chgtol 1e-12 missed xcorr at tt (-0.895). Not kept: the shaper's small
+     nodes need the tight charge floor.
+   - A leaner divider (a sketch, not in the product): 8 kit flip-flops of 32 devices, RATEQ loaded
+     only while PEN is sampled low, the count held at 0 while idle and fired where its bits under the
+     rate's mask are 0. Over 80 ns of the det deck at tt it took 76.6 s against 121.5 s, with the same
+     PCLK rises (51.35 and 71.35 ns) and ANT pp 300.9 against 301.4 mV. It drops the divider's own
+     handling of a RATE change inside a burst, which the sequencer already prevents.
+   - The det bench's frames are 72 CLK at every setting because the architecture reads DET a fixed
+     count after DRST. With the sampling switch closed by WIN, a read a fixed count after each
+     setting's 8th pulse would equalise the same droop, and would cut the deck from 755 to about
+     460 ns; this is an architecture change and needs its review.
+   - Estimate with both, with 6 bits in the pulse bench and shorter wake records: about 200
+     CPU-minutes, still at the aim. Not built yet; ci_time stays listed.
