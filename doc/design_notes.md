@@ -233,9 +233,10 @@ figures. Runs under /work/scratch were working runs outside the repository and a
      holds 640 of the macro's 948 MOS (12 kit flip-flops of 34 devices, clocked at 400 MHz).
    - Divider removed (a test only): load time 8.1 s against 54.1 s; CLK stopped: 2938 iterations
      against 10249. The divider and its clock are the cost, not the pulse.
-   - No effect: a bond wire of 1 fH, or a 200 ps maximum step (within 2%). Method trap: 22% fewer
-     iterations; a sine clock source: 6% fewer; neither judged for accuracy.
-   - chgtol 1e-13 at reltol 1e-4: 38% fewer iterations, but pp 278.8 mV at tt (295.6 in run C) and
+   - Small effect, iterations over the first 60 ns: a 200 ps maximum step, under 1%; a bond wire of
+     1 fH, 6% fewer; both, 10% fewer. Over 40 ns: method trap, 22% fewer; a sine clock source, 6%
+     fewer. None was judged for accuracy.
+   - chgtol 1e-13 at reltol 1e-4: 39% fewer iterations, but pp 278.8 mV at tt (295.6 in run C) and
      152.8 mV at ss_hot (176.2); chgtol 1e-12 missed xcorr at tt (-0.895). Not kept: the shaper's small
      nodes need the tight charge floor.
    - A leaner divider (a sketch, not in the product): 8 kit flip-flops of 32 devices, RATEQ loaded
