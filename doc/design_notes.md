@@ -227,8 +227,10 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    30 minutes, with eight runs and a crossings run sharing 8 cores). Fix: the det bench has 60 minutes
    (signoff/uwbtx.toml); its figures at ss_cold come from a run by hand (run D, README).
 9. **CI ran 6168 s on 8 cores** (the tracker's clean-clone CI of 3e98bbb; aim 30 minutes and 200
-   CPU-minutes). Where the time goes, measured on the det deck at tt over its first 40-80 ns (runs by
-   hand, ngspice `rusage all`, 2026-12-24):
+   CPU-minutes). Where the time goes, measured at tt with ngspice `rusage all` on edited copies of the
+   det deck's run folder, over its first 40-80 ns (runs by hand, 2026-12-24). The 40 and 60 ns runs
+   used the netlists of an earlier run (a 616-MOS divider, 902 MOS in all); the 80 ns runs used this
+   tree's:
    - Device load is 87-89% of the analysis time, about 5 us a PSP device an iteration. The divider
      holds 640 of the macro's 948 MOS (12 kit flip-flops of 34 devices, clocked at 400 MHz).
    - Divider removed (a test only): load time 8.1 s against 54.1 s; CLK stopped: 2938 iterations
@@ -236,8 +238,9 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    - Small effect, iterations over the first 60 ns: a 200 ps maximum step, under 1%; a bond wire of
      1 fH, 6% fewer; both, 10% fewer. Over 40 ns: method trap, 22% fewer; a sine clock source, 6%
      fewer. None was judged for accuracy.
-   - chgtol 1e-13 at reltol 1e-4: 39% fewer iterations, but pp 278.8 mV at tt (295.6 in run C) and
-     152.8 mV at ss_hot (176.2); chgtol 1e-12 missed xcorr at tt (-0.895). Not kept: the shaper's small
+   - chgtol 1e-13 at reltol 1e-4: 39% fewer iterations over 40 ns of the det deck, but the pulse
+     bench (`signoff sim` on a copy of this tree) read pp 278.8 mV at tt (295.6 in run C) and 152.8 mV
+     at ss_hot (176.2); chgtol 1e-12 missed xcorr at tt (-0.895). Not kept: the shaper's small
      nodes need the tight charge floor.
    - A leaner divider (a sketch, not in the product): 8 kit flip-flops of 32 devices, RATEQ loaded
      only while PEN is sampled low, the count held at 0 while idle and fired where its bits under the
