@@ -19,7 +19,7 @@ netlists: $(NETLISTS)
 
 # Icarus images for d_cosim: the sequencer, and each bench's sequencer and controller
 # LATENCY: CLK rises from the one that samples PEN_IN to the one that fires the first pulse
-LATENCY   := 2
+LATENCY   := 1
 BENCH_V   := benches/bench_top.v benches/ctrl.v rtl/seq.sv
 IMAGE      = iverilog -g2012 -s bench_top -Pbench_top.LATENCY=$(LATENCY) $(1) -o $@ $(BENCH_V)
 VVP := build/vvp/seq.vvp $(addprefix build/vvp/bench_,$(addsuffix .vvp,pulse pulse_400 energy wake rate_step det sleep))
@@ -29,14 +29,14 @@ build/vvp/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 build/vvp/bench_pulse.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
-	$(call IMAGE,-Pbench_top.NBITS=8 "-Pbench_top.PATTERN=64'b10110010" -Pbench_top.RATIO=8 -Pbench_top.START=9)
+	$(call IMAGE,-Pbench_top.NBITS=6 "-Pbench_top.PATTERN=64'b100110" -Pbench_top.RATIO=8 -Pbench_top.START=9)
 build/vvp/bench_pulse_400.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
 	$(call IMAGE,-Pbench_top.NBITS=16 "-Pbench_top.PATTERN=64'b1011001110001011" -Pbench_top.SET_RATE=3 \
 	    -Pbench_top.RATIO=1 -Pbench_top.START=9)
 build/vvp/bench_energy.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
-	$(call IMAGE,-Pbench_top.NBITS=40 "-Pbench_top.PATTERN=64'b1011001011100010110100111001001011011000" \
+	$(call IMAGE,-Pbench_top.NBITS=24 "-Pbench_top.PATTERN=64'b101100101110001011010011" \
 	    -Pbench_top.SET_RATE=3 -Pbench_top.RATIO=1 -Pbench_top.START=9)
 build/vvp/bench_wake.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)

@@ -3,9 +3,9 @@ blk_clkdiv: clock divider alone, restart, burst counts and RATEQ timing
 * blk_clkdiv.sp                divider latency, counts, widths, RATEQ
 * ------------------------------------------------------------------------------------------------
 * Block bench, not a sign-off row. A 16-rise PEN window at each setting (00, 01, 10, 11), then
-* RATE moved 11 -> 00 and 00 -> 11 with PEN high. PEN and RATE are launched on the CLK fall.
-* Prints L (CLK rises from the rise that samples PEN high to the first PCLK rise) and the PCLK
-* count in each window, the PCLK high width, and RATEQ against the pulses around each change.
+* RATE moved 11 -> 00 with PEN high. PEN and RATE are launched on the CLK fall.
+* Prints L (CLK rises from the first rise that sees PEN high to the first PCLK rise), the PCLK
+* count in each window, the PCLK high width, and RATEQ held through the burst and loaded after it.
 .include $ROOT/benches/sources.inc
 
 * ---- device and its loads ----------------------------------------------------------------------
@@ -25,14 +25,14 @@ Vrst rstin 0 PWL(0 0 10.3n 0 10.34n {vdd})
 Xdrst rstin rstn vdrv 0 pindrv
 
 * PEN windows open at the falls 20, 67.5, 115, 162.5 ns, each for 16 rises; the last one stays
-* open through both RATE changes. RATE moves at 62.5, 110, 157.5 (PEN low), 202.5, 232.5 (PEN high).
+* open to 257.5 ns. RATE moves at 62.5, 110, 157.5 (PEN low) and 207.5 (PEN high, after the
+* 400 MHz window's 16 rises).
 Vpen penin 0 PWL(0 0 20n 0 20.04n {vdd} 60n {vdd} 60.04n 0 67.5n 0 67.54n {vdd} 107.5n {vdd} 107.54n 0
 + 115n 0 115.04n {vdd} 155n {vdd} 155.04n 0 162.5n 0 162.54n {vdd} 257.5n {vdd} 257.54n 0)
 Xdpen penin pen vdrv 0 pindrv
-Vr0 r0in 0 PWL(0 0 62.5n 0 62.54n {vdd} 110n {vdd} 110.04n 0 157.5n 0 157.54n {vdd} 202.5n {vdd} 202.54n 0
-+ 232.5n 0 232.54n {vdd})
+Vr0 r0in 0 PWL(0 0 62.5n 0 62.54n {vdd} 110n {vdd} 110.04n 0 157.5n 0 157.54n {vdd} 207.5n {vdd} 207.54n 0)
 Xdr0 r0in rate0 vdrv 0 pindrv
-Vr1 r1in 0 PWL(0 0 110n 0 110.04n {vdd} 202.5n {vdd} 202.54n 0 232.5n 0 232.54n {vdd})
+Vr1 r1in 0 PWL(0 0 110n 0 110.04n {vdd} 207.5n {vdd} 207.54n 0)
 Xdr1 r1in rate1 vdrv 0 pindrv
 
 * A digital bench: the default reltol holds the edges to a few ps and runs faster.
@@ -71,7 +71,7 @@ foreach name $names
   meas tran tfirst when v(pclk)=$&hv rise=1 td=$&tsamp
   let lrises = (tfirst - tsamp)/per
   let l = floor(lrises + 0.5)
-  let tend = tsamp + 16*per + 1n
+  let tend = tsamp + 16*per - 1n
   let inwin = up * (tup gt tsamp) * (tup lt tend)
   let count = mean(inwin)*length(inwin)
   let ckp = (tfirst - tsamp - l*per)*1e12
@@ -82,40 +82,28 @@ foreach name $names
   set b = "$&bn"
 end
 
-* RATE 11 -> 00 with PEN high: RATEQ against the last 400 MHz pulse and the first 50 MHz one
-meas tran tq1 when v(rateq1)=$&hv fall=1 td=190n
-meas tran tq0 when v(rateq0)=$&hv fall=1 td=190n
-meas tran tlast when v(pclk)=$&hv rise=last from=190n to=$&tq1
-meas tran tnew when v(pclk)=$&hv rise=1 td=$&tq1
-meas tran tnext when v(pclk)=$&hv rise=2 td=$&tq1
-let down_rq_after_last_ns = (tq1 - tlast)*1e9
-let down_first_after_rq_ns = (tnew - tq1)*1e9
-let down_spacing_ns = (tnew - tlast)*1e9
-let down_next_ns = (tnext - tnew)*1e9
-let down_rq_skew_ps = (tq1 - tq0)*1e12
-echo "down_rq_after_last_ns = $&down_rq_after_last_ns"
-echo "down_first_after_rq_ns = $&down_first_after_rq_ns"
-echo "down_spacing_ns = $&down_spacing_ns"
-echo "down_next_ns = $&down_next_ns"
-echo "down_rq_skew_ps = $&down_rq_skew_ps"
-
-* RATE 00 -> 11 with PEN high
-meas tran tq1u when v(rateq1)=$&hv rise=1 td=230n
-meas tran tlastu when v(pclk)=$&hv rise=last from=210n to=$&tq1u
-meas tran tnewu when v(pclk)=$&hv rise=1 td=$&tq1u
-meas tran tnextu when v(pclk)=$&hv rise=2 td=$&tq1u
-let up_rq_after_last_ns = (tq1u - tlastu)*1e9
-let up_first_after_rq_ns = (tnewu - tq1u)*1e9
-let up_next_ns = (tnextu - tnewu)*1e9
-echo "up_rq_after_last_ns = $&up_rq_after_last_ns"
-echo "up_first_after_rq_ns = $&up_first_after_rq_ns"
-echo "up_next_ns = $&up_next_ns"
+* RATE 11 -> 00 with PEN high: RATEQ holds and the pulses keep the 400 MHz spacing
+meas tran rqmin0 min v(rateq0) from=208n to=257n
+meas tran rqmin1 min v(rateq1) from=208n to=257n
+let rateq_min_in_burst_v = rqmin0
+if rqmin1 lt rateq_min_in_burst_v
+  let rateq_min_in_burst_v = rqmin1
+end
+let inb = up * (tup gt 208n) * (tup lt 257.5n)
+let count_after_change = mean(inb)*length(inb)
+echo "rateq_min_in_burst_v = $&rateq_min_in_burst_v"
+echo "count_after_change = $&count_after_change"
 
 * PEN low: the burst ends with a whole pulse, none after
 meas tran tpenlow when v(pen)=$&hv fall=4
 let tquiet = tpenlow + 3n
 meas tran pclk_after max v(pclk) from=$&tquiet to=262n
 echo "pclk_after_pen_max_v = $&pclk_after"
+
+* PEN low: RATEQ takes the new code on the next CLK rise
+meas tran tq1 when v(rateq1)=$&hv fall=1 td=$&tpenlow
+let rq_load_after_pen_ns = (tq1 - tpenlow)*1e9
+echo "rq_load_after_pen_ns = $&rq_load_after_pen_ns"
 
 * high width of every pulse
 let pulses = mean(up)*length(up)

@@ -3,8 +3,8 @@ uwbtx det bench: detector output across the four settings
 * det.sp                     test-mode detector at the DET pin
 * ------------------------------------------------------------------------------------------------
 * Feeds det_step (step_min_mv) and the project's rows ratio_100, ratio_200, ratio_400.
-* TEST rises on CLK fall 10; DET is read at the (76 + 72k)-th CLK rise after it, k = 0..3 for
-* 50/100/200/400 MHz (datasheet, test mode). DATA is held at the inverted polarity.
+* TEST rises on CLK fall 10; DET is read at the 76th, 120th, 150th and 173rd CLK rise after it,
+* for 50/100/200/400 MHz (datasheet, test mode). DATA is held at the inverted polarity.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc
@@ -24,26 +24,26 @@ Xte te_s test vdrv 0 pindrv
 
 .ic v(vddv)=0
 .save v(ant) v(det)
-.tran 50p 755n 0 50p
+.tran 50p 458n 0 50p
 .control
 run
-* read instants: CLK rise 10 + 76 + 72k, at 1 ns + 2.5 ns (n - 1)
+* read instants: CLK rise 10 + 76, 120, 150, 173, at 1 ns + 2.5 ns (n - 1)
 let ts1 = 1e-9 + 2.5e-9 * 85
-let ts2 = ts1 + 72 * 2.5e-9
-let ts3 = ts2 + 72 * 2.5e-9
-let ts4 = ts3 + 72 * 2.5e-9
+let ts2 = ts1 + 44 * 2.5e-9
+let ts3 = ts2 + 30 * 2.5e-9
+let ts4 = ts3 + 23 * 2.5e-9
 meas tran det1 find v(det) at=$&ts1
 meas tran det2 find v(det) at=$&ts2
 meas tran det3 find v(det) at=$&ts3
 meas tran det4 find v(det) at=$&ts4
-* ANT over each setting's own frame: the 68 CLK before its read
-let ta1 = ts1 - 170e-9
+* ANT over each setting's own frame: the 12 + 7N CLK before its read, N the divide ratio
+let ta1 = ts1 - 68 * 2.5e-9
 meas tran pp1 pp v(ant) from=$&ta1 to=$&ts1
-let ta2 = ts2 - 170e-9
+let ta2 = ts2 - 40 * 2.5e-9
 meas tran pp2 pp v(ant) from=$&ta2 to=$&ts2
-let ta3 = ts3 - 170e-9
+let ta3 = ts3 - 26 * 2.5e-9
 meas tran pp3 pp v(ant) from=$&ta3 to=$&ts3
-let ta4 = ts4 - 170e-9
+let ta4 = ts4 - 19 * 2.5e-9
 meas tran pp4 pp v(ant) from=$&ta4 to=$&ts4
 let det_50_mv = det1 * 1e3
 let det_100_mv = det2 * 1e3

@@ -2,7 +2,7 @@ uwbtx energy bench: energy per pulse at the 400 MHz setting, detector off
 * ------------------------------------------------------------------------------------------------
 * energy.sp                  supply energy per pulse at 400 MHz
 * ------------------------------------------------------------------------------------------------
-* Feeds energy (pj_per_pulse): Vsup's energy over 32 settled pulses, divided by 32. TEST low, so
+* Feeds energy (pj_per_pulse): Vsup's energy over 16 settled pulses, divided by 16. TEST low, so
 * the detector is off; the pin drivers sit on vdrv and are not counted.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
@@ -16,20 +16,20 @@ Xen en_s en vdrv 0 pindrv
 Vlo lo 0 0
 Xte lo test vdrv 0 pindrv
 
-* controller: RATE 11, 40 bits
+* controller: RATE 11, 24 bits
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_energy.vvp"]
 
 .ic v(vddv)=0
 .save v(xdut.pclk) v(vsup) i(vsup)
-.tran 50p 135n 0 50p
+.tran 50p 95n 0 50p
 .control
 run
-* pulses 7 .. 38 of 40
+* pulses 7 .. 22 of 24
 meas tran t_a when v(xdut.pclk)=0.6 rise=7
-meas tran t_b when v(xdut.pclk)=0.6 rise=39
+meas tran t_b when v(xdut.pclk)=0.6 rise=23
 let p_sup = -v(vsup) * i(vsup)
 meas tran e_sup integ p_sup from=$&t_a to=$&t_b
-let pj_per_pulse = e_sup / 32 * 1e12
+let pj_per_pulse = e_sup / 16 * 1e12
 echo "pj_per_pulse = $&pj_per_pulse"
 .endc
 .end

@@ -1,10 +1,10 @@
-uwbtx pulse bench: 8-bit BPSK burst at the 50 MHz setting
+uwbtx pulse bench: 6-bit BPSK burst at the 50 MHz setting
 * ------------------------------------------------------------------------------------------------
 * pulse.sp                   BPSK burst at 50 MHz, from enable
 * ------------------------------------------------------------------------------------------------
 * Feeds function_tt, function, pp_50, inband, inband_stretch, xcorr, pp_50_mc, inband_mc, xcorr_mc;
 * prints the drivers' peak currents beside them.
-* Pattern 10110010 (build/vvp/bench_pulse.vvp); its first bit is not the POL flop's reset state.
+* Pattern 100110 (build/vvp/bench_pulse.vvp); its first bit is not the POL flop's reset state.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc
@@ -26,7 +26,7 @@ Xte lo test vdrv 0 pindrv
 .save @n.xdut.xsh.xmp3.nsg13_lv_pmos[ids] @n.xdut.xsh.xmp4.nsg13_lv_pmos[ids]
 .save @n.xdut.xsh.xmn1.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn2.nsg13_lv_nmos[ids]
 .save @n.xdut.xsh.xmn3.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn4.nsg13_lv_nmos[ids]
-.tran 50p 196n 0 50p
+.tran 50p 156n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -34,24 +34,24 @@ run
 wrdata pulse_ant.txt v(ant) v(xdut.pclk)
 
 * drivers' peak currents over the last two pulses (bits 1 then 0)
-meas tran t7 when v(xdut.pclk)=0.6 rise=7
-let t9 = t7 + 22e-9
+meas tran ta when v(xdut.pclk)=0.6 rise=5
+let tb = ta + 22e-9
 let ap1 = abs(@n.xdut.xsh.xmp1.nsg13_lv_pmos[ids])
-meas tran ip1 max ap1 from=$&t7 to=$&t9
+meas tran ip1 max ap1 from=$&ta to=$&tb
 let ap2 = abs(@n.xdut.xsh.xmp2.nsg13_lv_pmos[ids])
-meas tran ip2 max ap2 from=$&t7 to=$&t9
+meas tran ip2 max ap2 from=$&ta to=$&tb
 let ap3 = abs(@n.xdut.xsh.xmp3.nsg13_lv_pmos[ids])
-meas tran ip3 max ap3 from=$&t7 to=$&t9
+meas tran ip3 max ap3 from=$&ta to=$&tb
 let ap4 = abs(@n.xdut.xsh.xmp4.nsg13_lv_pmos[ids])
-meas tran ip4 max ap4 from=$&t7 to=$&t9
+meas tran ip4 max ap4 from=$&ta to=$&tb
 let an1 = abs(@n.xdut.xsh.xmn1.nsg13_lv_nmos[ids])
-meas tran in1 max an1 from=$&t7 to=$&t9
+meas tran in1 max an1 from=$&ta to=$&tb
 let an2 = abs(@n.xdut.xsh.xmn2.nsg13_lv_nmos[ids])
-meas tran in2 max an2 from=$&t7 to=$&t9
+meas tran in2 max an2 from=$&ta to=$&tb
 let an3 = abs(@n.xdut.xsh.xmn3.nsg13_lv_nmos[ids])
-meas tran in3 max an3 from=$&t7 to=$&t9
+meas tran in3 max an3 from=$&ta to=$&tb
 let an4 = abs(@n.xdut.xsh.xmn4.nsg13_lv_nmos[ids])
-meas tran in4 max an4 from=$&t7 to=$&t9
+meas tran in4 max an4 from=$&ta to=$&tb
 let drv_p_ma = 1e3 * ip1
 foreach v ip2 ip3 ip4
   if 1e3 * $v > drv_p_ma

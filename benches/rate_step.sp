@@ -21,7 +21,7 @@ Xte lo test vdrv 0 pindrv
 
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
-.tran 50p 165n 0 50p
+.tran 50p 112n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,13 +4,16 @@ Design review of uwbtx
 The architecture was reviewed before design work by reviewers who had no part in it and read only
 the specification, the architecture and the locked limits; they worked by reading and hand
 calculation. A second review of the plan later added four cases (C1-C4), also found by reading.
+A review of the first cut added V1-V9, from its netlists and benches and from waveforms of the
+shaper's block bench and the pulse bench.
 Each finding is kept here with its failing case, its severity, the fix or the reason for none, and
 the test or run in this project that covers it. "Pending" means the covering test is not built yet;
 each such item stands in signoff/pending.
 
 The fixes of C1, C2 and C3, and those of the first cut's review below, change the architecture (a
 gate on DATA in the top level, four PMOS and four NMOS drivers, power-good from an RC delay and a VDDV
-comparator, the divider's registered rate, the X divider's pre-bias). They have not yet been through
+comparator, the divider's registered rate, the X divider's pre-bias, DET read a fixed count after
+each setting's 8th pulse). They have not yet been through
 a review of their own by reviewers who had no part in them; that review stands in signoff/pending.
 
 .. list-table::
@@ -28,7 +31,8 @@ a review of their own by reviewers who had no part in them; that review stands i
        time), so the detector's steps pass on timing alone even with the shunt stuck.
      - blocks det_step (passes for the wrong reason)
      - the follower tracks and a switch closed by WIN (the shaper's main-lobe slot) samples it onto
-       the hold capacitor; the sequencer reads SMPL the same 80 CLK after DRST at every setting
+       the hold capacitor; SMPL comes 9 CLK after each setting's 8th pulse (the plan had it a fixed
+       count after DRST; changed for CI time, listed as arch_change_review)
      - det bench, every corner (det_step); planted fault shunt_stuck_50 must fail det_step
    * - R2
      - DATA taken on the pulse-clock fall: after reset or a PEN rise the first edge is a rise, so the
@@ -111,3 +115,65 @@ a review of their own by reviewers who had no part in them; that review stands i
        second CLK rise after the one that samples PEN_IN, and each bit is specified against the CLK
        rise that fires it; no PCLK pin
      - pulse_400 bench, every corner (the project's row pulse_400_bits), with DATA launched on CLK falls
+   * - V1
+     - The shunt took RATE from the pins while the divider loaded RATE only at its counter's wrap: a
+       RATE change from 400 to 50 MHz with PEN high sent 0-7 pulses at 2.5 ns spacing with the 50 MHz
+       amplitude.
+     - moderate (emission above the density the shunt holds)
+     - the divider's registered RATEQ, loaded only while idle or on a due rise that sends no pulse,
+       sets both the divide ratio and the shunt
+     - rate_step bench at tt and ss_hot (the project's row rate_step); the divider's block bench
+   * - V2
+     - Only the det bench ran the sequencer; a clock gate planned for normal mode would have frozen
+       the product's RATE and PEN path on silicon while the other benches passed.
+     - blocks function, pp_50, inband, xcorr, wake and energy on silicon
+     - no clock gate; every whole-macro bench runs the product with its sequencer from one include
+       (benches/macro.inc) and drives only the product's pins
+     - pulse, pulse_400, rate_step, energy, wake, wake_warm, sleep and det benches
+   * - V3
+     - DET was read at the sequencer's SMPL, which no pin carries.
+     - minor (testability of the row)
+     - DET's read instants are given as CLK counts after TEST rises (README, pin timing)
+     - det bench, which reads DET at those counts, every corner
+   * - V4
+     - The 1/sqrt(PRF) ratios read 0.750/0.550/0.397 at tt and 0.796/0.614/0.478 at ss_hot against
+       0.707/0.5/0.354: each switch was about 23% of its leg.
+     - moderate (the specification's stated function)
+     - rppd legs sized from the simulated ratios; the switches stay 28% of their legs at ss_hot
+       against a 15% budget (listed as crossing_shunt_ratios)
+     - det bench, every corner (the project's rows ratio_100, ratio_200, ratio_400)
+   * - V5
+     - The POL fault read xcorr -0.63 and 0 bit errors: the decision's template adapted to a fault
+       that mixes two bits in one pulse.
+     - verification
+     - a fixed G4 template bank, not built from the expected pattern; the POL fault is a flip-flop
+       clocked on the wrong edge
+     - the faults check (pol_flop_wrong_edge fails function_tt); the measurement tests' case of a
+       pulse whose late lobes carry the next bit
+   * - V6
+     - Slot 3's PMOS enable was lost at ss: the steering gate and buffer ate most of its window, and
+       the positive pulse's largest lobe turned negative.
+     - blocks function, pp_50, inband, xcorr and det_step at ss_hot and ss_cold
+     - NAND3 window, pre-driver, gate ramp and driver only; POL chooses the pre-driver before the edge
+     - the shaper's block bench at every corner (drivers' peak current and charge); pulse bench at
+       every corner
+   * - V7
+     - The tap step was 62-78% inverter delay, so the spectral peak moved 3.55-6.25 GHz over the
+       corners; the negative pulse held 78% in band against 92% for the positive one.
+     - blocks inband at the slow corners; the stretch row
+     - more of each step from rppd, tt peak 5.5 GHz, equal main lobes; the stretch row still misses
+       at ss_cold and ss_hot and is printed only
+     - pulse bench at every corner, printing fpeak_ghz and each polarity's in-band share; the crossings
+   * - V8
+     - Slot 4's gate pulse ended after PCLK fell at ss_cold, when the POL latch had opened to the
+       next bit.
+     - moderate
+     - POL is a flip-flop on the PCLK rise, held until the next rise
+     - pulse bench at ss_hot and ss_cold, DATA launched on CLK falls by the bench's controller
+   * - V9
+     - The whole CI took 60 minutes on 8 cores against its 30-minute aim; the pulse bench took about
+       8 minutes at tt.
+     - the CI's 30-minute aim
+     - benches cut to what their rows need (6 bits in the pulse bench, 5 wake pulses, 16 energy
+       pulses, det frames of 16 + 7N CLK); a divider of 8 flip-flops; method trap
+     - the clean-clone .ci/run's time, in the README

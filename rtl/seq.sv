@@ -1,13 +1,12 @@
 // ------------------------------------------------------------------------------------------------
 // seq.sv                     test-mode sequencer and normal-mode pass
 // ------------------------------------------------------------------------------------------------
-// Reset is asynchronous, by RSTN. SMPL_AT counts from DRST, the same at every setting.
+// Reset is asynchronous, by RSTN. SMPL comes a fixed count after each setting's 8th pulse slot.
 
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int FRAME_CLK = 72,  // cycles per setting: SMPL at 70, then 2 more
-    parameter int SMPL_AT   = 68   // cycles from DRST to SMPL, every setting
+    parameter int SMPL_LEAD = 14   // SMPL at cycle SMPL_LEAD + 7N of a frame, N the divide ratio
 ) (
     input  logic       CLK,
     input  logic       RSTN,
@@ -29,13 +28,19 @@ module seq #(
     wire test_change = test_s ^ test_d;
 
     // frame counter and setting, running while in test mode
-    logic [6:0] cyc;       // cycle within the frame, 0 .. FRAME_CLK-1
+    logic [6:0] cyc;       // cycle within the frame, 0 .. smpl_cyc + 1
     logic [1:0] setting;   // 0: 50 MHz, 1: 100, 2: 200, 3: 400 (the RATE code)
     logic [1:0] hold;      // cycles left with PEN forced low after a TEST change
 
-    // pulse window length, 8 pulses at divide ratio N = 8 >> setting
-    logic [6:0] pen_len;
-    always_comb pen_len = 7'd64 >> setting;
+    // divide ratio N = 8 >> setting: 8 pulses in 8N cycles; SMPL 7N cycles after the first
+    // slot plus SMPL_LEAD; frames of 72, 44, 30 and 23 cycles
+    logic [6:0] n_div, pen_len, smpl_cyc, last_cyc;
+    always_comb begin
+        n_div    = 7'd8 >> setting;
+        pen_len  = n_div << 3;
+        smpl_cyc = 7'(SMPL_LEAD) + 7'd7 * n_div;
+        last_cyc = smpl_cyc + 7'd1;
+    end
 
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN) begin
@@ -70,14 +75,14 @@ module seq #(
             end
         end else begin
             // test mode: one frame per setting
-            cyc  <= (cyc == 7'(FRAME_CLK - 1)) ? '0 : cyc + 7'd1;
-            if (cyc == 7'(FRAME_CLK - 1))
+            cyc  <= (cyc == last_cyc) ? '0 : cyc + 7'd1;
+            if (cyc == last_cyc)
                 setting <= setting + 2'd1;
             if (cyc == 7'd2)
                 RATE <= setting;
             DRST <= (cyc == 7'd2);
             PEN  <= (cyc >= 7'd3) && (cyc < 7'd3 + pen_len);
-            SMPL <= (cyc == 7'(2 + SMPL_AT));
+            SMPL <= (cyc == smpl_cyc);
         end
     end
 

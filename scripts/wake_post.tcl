@@ -36,7 +36,7 @@ proc main {argv} {
     if {[llength $ens] != 1} { fail "expected one EN rise, found [llength $ens]" }
     set ten [lindex $ens 0]
     set rises [pulsemeas::rising_edges $t $vpclk $half]
-    if {[llength $rises] < 6} { fail "only [llength $rises] pulse-clock rises in the record" }
+    if {[llength $rises] < 5} { fail "only [llength $rises] pulse-clock rises in the record, need 5" }
 
     set pps {}
     set tpk {}
@@ -54,7 +54,7 @@ proc main {argv} {
         }
         lappend tpk [expr {$r + $ibest * $dt}]
     }
-    set k [pulsemeas::first_within $pps 0.10 4]
+    set k [pulsemeas::first_within $pps 0.10 3]
     set tfirst [expr {([lindex $tpk $k] - $ten) * 1e9}]
 
     # ANT between EN and the first pulse-clock rise

@@ -310,6 +310,14 @@ set gl [expr {[regexp {ant_glitch_mv = (\S+)} $out -> x] ? $x : "none"}]
 # third pulse: rise at 45 ns, main peak 0.6 ns later; EN at 1 ns -> 44.6 ns
 check "wake_post: t_first_ns reads 44.6" [expr {$rc == 0 && [near $tf 44.6 0.05]}] $out
 check "wake_post: ant_glitch_mv reads 20" [expr {$rc == 0 && [near $gl 20.0 0.5]}] $out
+# five pulses, the bench's record: the settled level is the median of the last three
+wakefile [file join $tmp wake5.txt] {0.05 0.25 0.25 0.26 0.25} 0.0
+set rc [catch {exec tclsh $wake --file [file join $tmp wake5.txt] --vdd 1.2 2>@1} out]
+set tf [expr {[regexp {t_first_ns = (\S+)} $out -> x] ? $x : "none"}]
+check "wake_post: five pulses, the second good: t_first_ns reads 24.6" [expr {$rc == 0 && [near $tf 24.6 0.05]}] $out
+wakefile [file join $tmp wake4.txt] {0.05 0.25 0.25 0.25} 0.0
+set rc [catch {exec tclsh $wake --file [file join $tmp wake4.txt] --vdd 1.2 2>@1} out]
+check "wake_post: four pulses fail with no figure" [expr {$rc != 0 && ![regexp { = } $out]}] $out
 foreach f {garbled_value.txt empty.txt no_such_file.txt} {
     set rc [catch {exec tclsh $wake --file [file join $cases $f] --vdd 1.2 2>@1} out]
     check "wake_post: fails on $f with no figure" [expr {$rc != 0 && ![regexp { = } $out]}] $out

@@ -91,17 +91,18 @@ The macro's pins are given below; RATE_IN and PEN_IN reach the divider through t
 | DET | out | detector output (test mode) |
 | VDDV | out | gated rail, for test |
 
-The first pulse leaves on the second CLK rise after the rise that samples PEN_IN high (one for the
-sequencer, one for the divider), then every 8, 4, 2 or 1 CLK rises. Each bit must be valid around
+The first pulse leaves on the CLK rise after the one at which the sequencer samples PEN_IN high,
+then every 8, 4, 2 or 1 CLK rises. Each bit must be valid around
 the CLK rise that fires its pulse; the benches launch it on the CLK fall before that rise and hold it
 to the next fall before the following firing rise. A RATE_IN change holds PEN low for 2 CLK, and the
-divider takes the new ratio and shunt code together between pulses.
+divider takes the new ratio and shunt code together while PEN is low.
 
-In test mode the sequencer steps 50, 100, 200 and 400 MHz, 72 CLK a setting: the new RATE with a
-one-cycle DRST on cycle 2, PEN high for exactly 8 pulses from cycle 3, and DET read on the
-(76 + 72k)-th CLK rise after TEST rises (k = 0 to 3). The TEST synchroniser can add one cycle; DET holds
-from the 8th pulse (about cycle 61 of the setting) to the next DRST (cycle 74), so that cycle is not
-critical.
+In test mode the sequencer steps 50, 100, 200 and 400 MHz in frames of 72, 44, 30 and 23 CLK
+(16 + 7N, N the divide ratio): the new RATE with a one-cycle DRST on cycle 2, PEN high for exactly 8
+pulses from cycle 3, and DET read on the 76th, 120th, 150th and 173rd CLK rise after TEST rises. The
+TEST synchroniser can add one cycle; DET holds from the 8th pulse (about cycle 5 + 7N of the setting)
+to the next DRST (cycle 18 + 7N), and the read comes 9 cycles after that pulse at every setting, so
+that cycle is not critical.
 
 ## 3. Set up and run on a fresh machine
 

@@ -119,6 +119,19 @@ figures. Runs under /work/scratch were working runs outside the repository and a
    first pulse came 1-8 CLK rises after PEN. Fix: PEN rising restarts the count (first pulse one CLK
    rise after PEN is sampled); a registered RATEQ, loaded only while idle or on a due rise that sends no
    pulse, sets both the divide ratio and the shunt.
+3. **The divider was most of every deck's time** (benches 9 and 10): 12 flip-flops, 640 of the
+   macro's 948 MOS, clocked at 400 MHz. With the divider replaced by ideal sources, 80 ns of the pulse
+   deck took 19.7 s against 94.0 s (runs by hand at tt, 2026-12-24). Fix: 7 flip-flops, 390 MOS.
+   - PEN, the sequencer's registered output after its hold gate, gates the count and the fire
+     directly. The first pulse leaves on the first CLK rise that sees PEN high, one rise earlier
+     than before (LATENCY 1 in the Makefile).
+   - RATEQ loads only while PEN is low. The sequencer holds PEN low for 2 CLK around every RATE
+     change, so the divider's compare of RATE against RATEQ and its registered copy of RATE went.
+     RATE needs no hold gate, since it never moves on the rise that raises PEN.
+   - PRE and RATEQ come straight from the flip-flops.
+   - Block bench at tt: L 0; counts 2/4/8/16; PCLK 1.224-1.226 ns high. A RATE change with PEN high
+     leaves RATEQ at 1.187 V or more through the burst, with 20 pulses at 400 MHz spacing. RATEQ loads
+     1.60 ns after PEN falls.
 
 ## shunt
 
@@ -253,3 +266,23 @@ figures. Runs under /work/scratch were working runs outside the repository and a
      460 ns; this is an architecture change and needs its review.
    - Estimate with both, with 6 bits in the pulse bench and shorter wake records: about 200
      CPU-minutes, still at the aim. Not built yet; ci_time stays listed.
+10. **CI time, the mend** (runs by hand with `signoff sim ... --corner tt`, about eight at once on 8
+    cores, 2026-12-24; user time of each run):
+    - Method trap at reltol 1e-4: the pulse bench (8 bits, earlier divider) read pp 296.1 / 176.6 mV,
+      in band 93.76 / 83.03%, xcorr -0.9794 / -0.9855 at tt / ss_hot, against gear's 295.6 / 176.2 mV,
+      93.7 / 83.1% and -0.979 / -0.985 (run C); 349 s against 444 s at tt. Kept.
+    - Trap at a looser reltol, pulse bench at ss_hot: 3e-4 read pp 171.3 mV and the drivers' peak
+      2.58 mA; 1e-3 read 159.9 mV and 2.43 mA. Not kept: a 3-9% low pp is a numerical error.
+    - Divider of 7 flip-flops and 390 MOS (clkdiv 3). Of 80 ns of the pulse deck at tt, 94.0 s; the
+      same with the divider replaced by ideal sources, 19.7 s.
+    - Benches cut to what their rows need: the pulse bench to 6 bits (100110, 156 ns); the wake
+      records to 5 pulses (98 ns), the settled level the median of the last 3; the energy bench to
+      16 settled pulses of 24 (95 ns); rate_step to 4 pulses after the change (112 ns).
+    - Det frames of 16 + 7N CLK, DET read 9 CLK after each setting's 8th pulse (458 ns, from 755).
+      At tt the four DET levels moved by 0.05 mV or less against the 72-CLK frames (796.05 / 768.13 /
+      749.21 / 737.29 mV against 796.05 / 768.14 / 749.26 / 737.29), so the hold's droop does not
+      set the steps; with the shunt fault, det_step read -0.056 mV (fails, as it must).
+    - The benches at tt with all of it: pulse 163 s, pulse_400 135, rate_step 166, energy 192,
+      wake 113, wake_warm 119, sleep 50, det 549 (user time, about eight runs at once). Figures at tt:
+      pp 295.7 mV, in band 93.76%, xcorr -0.9789, 0 bit errors; energy 3.70 pJ; wake 11 ns;
+      det_step 11.83 mV, ratios 0.712 / 0.504 / 0.359.
