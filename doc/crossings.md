@@ -91,16 +91,18 @@ window whose centre is 40 ps off its peak.
 ## 5. Divider and shunt
 
 The divider's bench prints the latency L in CLK rises, the PCLK count in a 16-rise window at each
-setting, the PCLK high width and the RATEQ change against the pulses. It holds at every crossing.
+setting, the PCLK high width, RATEQ's lowest level while RATE moves with PEN high, and when RATEQ
+loads after PEN falls. These figures are from its third design (7 flip-flops), run again on
+2026-12-24 with `XBENCHES="blk_clkdiv" make crossings`. It holds at every crossing.
 
-| crossing | L (rises) | counts 50 / 100 / 200 / 400 | PCLK high (ns) | RATEQ after last pulse / first pulse after RATEQ (ns) | result |
+| crossing | L (rises) | counts 50 / 100 / 200 / 400 | PCLK high (ns) | RATEQ in the burst, lowest (V) / loaded after PEN falls (ns) | result |
 |---|---|---|---|---|---|
-| x_ss_cold_lv | 1 | 2 / 4 / 8 / 16 | 1.200-1.203 | 2.75 / 2.25 | holds |
-| x_ff_hot_lv | 1 | 2 / 4 / 8 / 16 | 1.218-1.219 | 2.66 / 2.34 | holds |
-| x_ss_bcs | 1 | 2 / 4 / 8 / 16 | 1.202-1.205 | 2.74 / 2.26 | holds |
-| x_ff_wcs | 1 | 2 / 4 / 8 / 16 | 1.228-1.232 | 2.61 / 2.39 | holds |
-| x_sf | 1 | 2 / 4 / 8 / 16 | 1.219-1.220 | 2.66 / 2.34 | holds |
-| x_fs | 1 | 2 / 4 / 8 / 16 | 1.225-1.227 | 2.65 / 2.35 | holds |
+| x_ss_cold_lv | 0 | 2 / 4 / 8 / 16 | 1.206-1.209 | 1.075 / 1.81 | holds |
+| x_ff_hot_lv | 0 | 2 / 4 / 8 / 16 | 1.218-1.220 | 1.069 / 1.61 | holds |
+| x_ss_bcs | 0 | 2 / 4 / 8 / 16 | 1.206-1.208 | 1.075 / 1.80 | holds |
+| x_ff_wcs | 0 | 2 / 4 / 8 / 16 | 1.230-1.233 | 1.294 / 1.49 | holds |
+| x_sf | 0 | 2 / 4 / 8 / 16 | 1.219-1.222 | 1.187 / 1.61 | holds |
+| x_fs | 0 | 2 / 4 / 8 / 16 | 1.228-1.232 | 1.188 / 1.60 | holds |
 
 The shunt's bench prints the antenna pp ratios of the 100, 200 and 400 MHz settings to the 50 MHz
 one, their largest error against 1/sqrt(2), 1/2 and 1/sqrt(8) (budget 5%), and each switch's share
