@@ -20,7 +20,7 @@ Xte lo test vdrv 0 pindrv
 
 .ic v(vddv)={vddv0}
 .save v(ant) v(xdut.pclk) v(en)
-.tran 50p 98n 0 50p
+.tran 50p 103n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

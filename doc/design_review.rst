@@ -175,5 +175,5 @@ a review of their own by reviewers who had no part in them; that review stands i
        8 minutes at tt.
      - the CI's 30-minute aim
      - benches cut to what their rows need (6 bits in the pulse bench, 5 wake pulses, 16 energy
-       pulses, det frames of 16 + 7N CLK); a divider of 8 flip-flops; method trap
+       pulses, det frames of 16 + 7N CLK); a divider of 7 flip-flops; method trap
      - the clean-clone .ci/run's time, in the README
