@@ -3,7 +3,7 @@ uwbtx det bench: detector output across the four settings
 * det.sp                     test-mode detector at the DET pin
 * ------------------------------------------------------------------------------------------------
 * Feeds det_step (step_min_mv) and the project's rows ratio_100, ratio_200, ratio_400.
-* TEST rises on CLK fall 10; DET is read at the 76th, 120th, 150th and 173rd CLK rise after it,
+* TEST rises on CLK fall 10; DET is read at the 73rd, 114th, 141st and 161st CLK rise after it,
 * for 50/100/200/400 MHz (datasheet, test mode). DATA is held at the inverted polarity.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
@@ -11,39 +11,39 @@ uwbtx det bench: detector output across the four settings
 
 * clock and enable
 Vclk clk_s 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
-Xclk clk_s clk vdrv 0 pindrv
+Xclk clk_s clk vdrv 0 pinr
 Ven en_s 0 pwl(0 0 3.51n 0 3.55n {vdd})
-Xen en_s en vdrv 0 pindrv
+Xen en_s en vdrv 0 pinr
 
 * test mode from CLK fall 10 (24.75 ns)
 Vte te_s 0 pwl(0 0 24.75n 0 24.79n {vdd})
-Xte te_s test vdrv 0 pindrv
+Xte te_s test vdrv 0 pinr
 
 * controller idle: RATE_IN 00, PEN_IN and DATA low
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_det.vvp"]
 
 .ic v(vddv)=0
 .save v(ant) v(det)
-.tran 50p 458n 0 50p
+.tran 50p 428n 0 50p
 .control
 run
-* read instants: CLK rise 10 + 76, 120, 150, 173, at 1 ns + 2.5 ns (n - 1)
-let ts1 = 1e-9 + 2.5e-9 * 85
-let ts2 = ts1 + 44 * 2.5e-9
-let ts3 = ts2 + 30 * 2.5e-9
-let ts4 = ts3 + 23 * 2.5e-9
+* read instants: CLK rise 10 + 73, 114, 141, 161, at 1 ns + 2.5 ns (n - 1)
+let ts1 = 1e-9 + 2.5e-9 * 82
+let ts2 = ts1 + 41 * 2.5e-9
+let ts3 = ts2 + 27 * 2.5e-9
+let ts4 = ts3 + 20 * 2.5e-9
 meas tran det1 find v(det) at=$&ts1
 meas tran det2 find v(det) at=$&ts2
 meas tran det3 find v(det) at=$&ts3
 meas tran det4 find v(det) at=$&ts4
-* ANT over each setting's own frame: the 12 + 7N CLK before its read, N the divide ratio
-let ta1 = ts1 - 68 * 2.5e-9
+* ANT over each setting's own frame: the 9 + 7N CLK before its read, N the divide ratio
+let ta1 = ts1 - 65 * 2.5e-9
 meas tran pp1 pp v(ant) from=$&ta1 to=$&ts1
-let ta2 = ts2 - 40 * 2.5e-9
+let ta2 = ts2 - 37 * 2.5e-9
 meas tran pp2 pp v(ant) from=$&ta2 to=$&ts2
-let ta3 = ts3 - 26 * 2.5e-9
+let ta3 = ts3 - 23 * 2.5e-9
 meas tran pp3 pp v(ant) from=$&ta3 to=$&ts3
-let ta4 = ts4 - 19 * 2.5e-9
+let ta4 = ts4 - 16 * 2.5e-9
 meas tran pp4 pp v(ant) from=$&ta4 to=$&ts4
 let det_50_mv = det1 * 1e3
 let det_100_mv = det2 * 1e3

@@ -3,18 +3,18 @@ uwbtx energy bench: energy per pulse at the 400 MHz setting, detector off
 * energy.sp                  supply energy per pulse at 400 MHz
 * ------------------------------------------------------------------------------------------------
 * Feeds energy (pj_per_pulse): Vsup's energy over 16 settled pulses, divided by 16. TEST low, so
-* the detector is off; the pin drivers sit on vdrv and are not counted.
+* the detector is off; the pins have sources of their own and are not counted.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc
 
 * clock and enable
 Vclk clk_s 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
-Xclk clk_s clk vdrv 0 pindrv
+Xclk clk_s clk vdrv 0 pinr
 Ven en_s 0 pwl(0 0 3.51n 0 3.55n {vdd})
-Xen en_s en vdrv 0 pindrv
+Xen en_s en vdrv 0 pinr
 Vlo lo 0 0
-Xte lo test vdrv 0 pindrv
+Xte lo test vdrv 0 pinr
 
 * controller: RATE 11, 24 bits
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_energy.vvp"]

@@ -22,7 +22,7 @@ Xsbp pen pen_a vddv 0 sg13g2_buf_1
 Xsbd drst drst_a vddv 0 sg13g2_buf_1
 
 * controller pins
-Xcr1 cr1_s rate_in1 vdrv 0 pindrv
-Xcr0 cr0_s rate_in0 vdrv 0 pindrv
-Xcpe cpe_s pen_in vdrv 0 pindrv
-Xcda cda_s data vdrv 0 pindrv
+Xcr1 cr1_s rate_in1 vdrv 0 pinr
+Xcr0 cr0_s rate_in0 vdrv 0 pinr
+Xcpe cpe_s pen_in vdrv 0 pinr
+Xcda cda_s data vdrv 0 pinr

@@ -10,11 +10,11 @@ uwbtx rate_step bench: RATE moved from 400 to 50 MHz with PEN high
 
 * clock and enable
 Vclk clk_s 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
-Xclk clk_s clk vdrv 0 pindrv
+Xclk clk_s clk vdrv 0 pinr
 Ven en_s 0 pwl(0 0 3.51n 0 3.55n {vdd})
-Xen en_s en vdrv 0 pindrv
+Xen en_s en vdrv 0 pinr
 Vlo lo 0 0
-Xte lo test vdrv 0 pindrv
+Xte lo test vdrv 0 pinr
 
 * controller: RATE 11, then 00 on fall 20
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_rate_step.vvp"]

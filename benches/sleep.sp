@@ -11,9 +11,9 @@ uwbtx sleep bench: supply current in power-down, bench clock stopped
 * pins
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Xclk lo clk vdrv 0 pindrv
-Xen lo en vdrv 0 pindrv
-Xte hi test vdrv 0 pindrv
+Xclk lo clk vdrv 0 pinr
+Xen lo en vdrv 0 pinr
+Xte hi test vdrv 0 pinr
 
 * controller idle: RATE_IN 11 and DATA high; PEN_IN reaches only the sequencer
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_sleep.vvp"]

@@ -9,11 +9,11 @@
 
 * clock and enable
 Vclk clk_s 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
-Xclk clk_s clk vdrv 0 pindrv
+Xclk clk_s clk vdrv 0 pinr
 Ven en_s 0 pwl(0 0 3.51n 0 3.55n {vdd})
-Xen en_s en vdrv 0 pindrv
+Xen en_s en vdrv 0 pinr
 Vlo lo 0 0
-Xte lo test vdrv 0 pindrv
+Xte lo test vdrv 0 pinr
 
 * controller: RATE 00, PEN_IN high from the first CLK fall, DATA 1
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_wake.vvp"]

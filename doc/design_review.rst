@@ -31,7 +31,7 @@ a review of their own by reviewers who had no part in them; that review stands i
        time), so the detector's steps pass on timing alone even with the shunt stuck.
      - blocks det_step (passes for the wrong reason)
      - the follower tracks and a switch closed by WIN (the shaper's main-lobe slot) samples it onto
-       the hold capacitor; SMPL comes 9 CLK after each setting's 8th pulse (the plan had it a fixed
+       the hold capacitor; SMPL comes 6 CLK after each setting's 8th pulse (the plan had it a fixed
        count after DRST; changed for CI time, listed as arch_change_review)
      - det bench, every corner (det_step); planted fault shunt_stuck_50 must fail det_step
    * - R2
@@ -175,5 +175,5 @@ a review of their own by reviewers who had no part in them; that review stands i
        8 minutes at tt.
      - the CI's 30-minute aim
      - benches cut to what their rows need (6 bits in the pulse bench, 5 wake pulses, 16 energy
-       pulses, det frames of 16 + 7N CLK); a divider of 7 flip-flops; method trap
+       pulses, det frames of 13 + 7N CLK); a divider of 7 flip-flops; method trap
      - the clean-clone .ci/run's time, in the README

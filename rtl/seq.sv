@@ -6,7 +6,7 @@
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int SMPL_LEAD = 14   // SMPL at cycle SMPL_LEAD + 7N of a frame, N the divide ratio
+    parameter int SMPL_LEAD = 11   // SMPL at cycle SMPL_LEAD + 7N of a frame, N the divide ratio
 ) (
     input  logic       CLK,
     input  logic       RSTN,
@@ -33,7 +33,7 @@ module seq #(
     logic [1:0] hold;      // cycles left with PEN forced low after a TEST change
 
     // divide ratio N = 8 >> setting: 8 pulses in 8N cycles; SMPL 7N cycles after the first
-    // slot plus SMPL_LEAD; frames of 72, 44, 30 and 23 cycles
+    // slot plus SMPL_LEAD; frames of 69, 41, 27 and 20 cycles
     logic [6:0] n_div, pen_len, smpl_cyc, last_cyc;
     always_comb begin
         n_div    = 7'd8 >> setting;

@@ -97,12 +97,12 @@ the CLK rise that fires its pulse; the benches launch it on the CLK fall before 
 to the next fall before the following firing rise. A RATE_IN change holds PEN low for 2 CLK, and the
 divider takes the new ratio and shunt code together while PEN is low.
 
-In test mode the sequencer steps 50, 100, 200 and 400 MHz in frames of 72, 44, 30 and 23 CLK
-(16 + 7N, N the divide ratio): the new RATE with a one-cycle DRST on cycle 2, PEN high for exactly 8
-pulses from cycle 3, and DET read on the 76th, 120th, 150th and 173rd CLK rise after TEST rises. The
-TEST synchroniser can add one cycle; DET holds from the 8th pulse (about cycle 5 + 7N of the setting)
-to the next DRST (cycle 18 + 7N), and the read comes 9 cycles after that pulse at every setting, so
-that cycle is not critical.
+In test mode the sequencer steps 50, 100, 200 and 400 MHz in frames of 69, 41, 27 and 20 CLK
+(13 + 7N, N the divide ratio): the new RATE with a one-cycle DRST on cycle 2, PEN high for exactly 8
+pulses from cycle 3, and DET read on the 73rd, 114th, 141st and 161st CLK rise after TEST rises. The
+read comes 6 CLK after each setting's 8th pulse; DET then holds to the next DRST. At ss_cold DET is
+within 0.15 mV of its final level 3 CLK before the read (design notes, benches 12), so the TEST
+synchroniser's one cycle of uncertainty is not critical.
 
 ## 3. Set up and run on a fresh machine
 

@@ -276,7 +276,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     - Divider of 7 flip-flops and 390 MOS (clkdiv 3). Of 80 ns of the pulse deck at tt, 94.0 s; the
       same with the divider replaced by ideal sources, 19.7 s.
     - Benches cut to what their rows need: the pulse bench to 6 bits (100110, 156 ns); the wake
-      records to 5 pulses (98 ns), the settled level the median of the last 3; the energy bench to
+      records to 5 pulses (103 ns), the settled level the median of the last 3; the energy bench to
       16 settled pulses of 24 (95 ns); rate_step to 4 pulses after the change (112 ns).
     - Det frames of 16 + 7N CLK, DET read 9 CLK after each setting's 8th pulse (458 ns, from 755).
       At tt the four DET levels moved by 0.05 mV or less against the 72-CLK frames (796.05 / 768.13 /
@@ -286,3 +286,18 @@ figures. Runs under /work/scratch were working runs outside the repository and a
       wake 113, wake_warm 119, sleep 50, det 549 (user time, about eight runs at once). Figures at tt:
       pp 295.7 mV, in band 93.76%, xcorr -0.9789, 0 bit errors; energy 3.70 pJ; wake 11 ns;
       det_step 11.83 mV, ratios 0.712 / 0.504 / 0.359.
+11. **The wake bench gave no value at ss_cold in the first clean-clone run of the cut benches** (run
+    E1, `.ci/run` on a clean clone of 2730022 with an empty HOME, 8 cores): its first pulse comes one
+    CLK later than at tt, so the fifth pulse's window ended at 98.5 ns, after the 98 ns record. Fix:
+    103 ns. Run E1 took 2033 s and 169.8 CPU-minutes; its spec part 963 s, its faults part 1032 s,
+    where the shunt fault's five det runs share 4 cores and so run in two waves of about 8 minutes.
+12. **Still over 30 minutes, so the det bench and every pin were cut again** (runs by hand at tt and
+    ss_cold, 2026-12-24):
+    - DET read 6 CLK after each setting's 8th pulse, 3 fewer (frames of 13 + 7N CLK, 428 ns). With
+      the DET waveform written out, DET 3 CLK before the old read instant was within 0.14 / 0.09 /
+      0.05 / 0.06 mV of its level there at ss_cold (7.07 mV smallest step), and within 0.13 mV at tt.
+    - The whole-macro benches' pins: a 50 ohm source behind a 40 ps edge (pinr) in place of a kit
+      buffer (pindrv, which the block benches keep). Over 100 ns of the det deck at tt, 79.2 s
+      against 94.8 s; with only CLK's buffer gone, 82.8 s. Figures at tt with it: pp 295.7 mV, in band
+      93.78%, xcorr -0.9796, energy 3.704 pJ, wake 11.02 ns, rate_step 1.000.
+
