@@ -27,37 +27,36 @@ transistors (schematic); the drawn shaper, the real-number model and the sequenc
 
 ## 1. Results
 
-Every figure below is schematic (every block on transistors, no layout yet). They come from run C,
-`.ci/run` on a clean clone of this tree with an empty HOME on 2026-12-24 (8 cores), except the det
-bench at ss_cold: run C's timed out at 30 minutes, and its figures come from run D, `signoff sim
-signoff/uwbtx.toml det --corner ss_cold` on the same netlists; the det bench now has 60 minutes.
-Mismatch is 10 fixed-seed samples at tt. Every row not met stands in signoff/pending. Run C's spec
-part took 2917 s. The tracker's clean-clone CI of 3e98bbb passed in 6168 s on 8 cores, against
-CI's aim of 30 minutes and 200 CPU-minutes (listed as ci_time; design notes, benches 9).
+Every figure below is schematic (every block on transistors, no layout yet). They come from run E2,
+`.ci/run` on a clean clone of ab9401f with an empty HOME on 2026-12-24 (8 cores). Mismatch is 10
+fixed-seed samples at tt. Every row not met stands in signoff/pending. Run E2 took 1766 s
+(29.4 minutes) and 155.1 CPU-minutes (user plus system time of `.ci/run`), within CI's aim of 30
+minutes and 200 CPU-minutes: spec part 920 s, faults part 815 s. On a machine of 2 cores the same
+CPU time spread over 2 cores is about 78 minutes, under CI's 120-minute cut (an estimate; not run).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: bit errors, 8-bit burst at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| pp_50: mV into the antenna at 50 MHz | 295.6 | 208.1 | 176.2 | 423.0 | 367.8 | >= 150 (extracted core) | met on the schematic |
-| inband: % in 3.1-10.6 GHz at 50 MHz | 93.7 | 79.1 | 83.1 | 95.0 | 95.3 | >= 75 (extracted core) | met on the schematic |
-| inband_stretch (stretch, gates nothing) | 93.7 | 79.1 | 83.1 | 95.0 | 95.3 | >= 85 | printed |
-| positive / negative pulse in band, % (printed) | 93.7 / 96.6 | 79.1 / 85.1 | 83.1 / 88.2 | 95.2 / 95.0 | 95.3 / 95.9 | | |
-| spectral peak, GHz (printed) | 5.5 | 4.0 | 4.15 | 7.25 | 6.9 | 5.5-6.0 at tt (target) | |
-| xcorr: positive against negative pulse | -0.979 | -0.983 | -0.985 | -0.975 | -0.976 | <= -0.9 | met |
-| drivers' peak current, P / N, mA (printed) | 4.27 / 4.54 | 2.87 / 3.11 | 2.43 / 2.60 | 6.37 / 6.63 | 5.82 / 5.72 | | |
-| energy: pJ per pulse at 400 MHz | 3.74 | | | | | <= 8 | met |
-| wake: ns from EN to the first good pulse | 11.02 | 14.04 | 11.5 | 10.74 | 10.77 | <= 20 | met |
-| ANT glitch at wake, mV (printed) | 29.6 | 27.3 | 21.7 | 40.7 | 36.6 | 50 (target) | |
-| wake_partial (own row): from VDDV at 0.7 VDD, ns | 11.02 | 14.04 | 11.5 | 10.74 | 10.77 | <= 20 | met |
+| function_tt, function: bit errors, 6-bit burst at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pp_50: mV into the antenna at 50 MHz | 295.7 | 209.0 | 177.3 | 422.4 | 369.2 | >= 150 (extracted core) | met on the schematic |
+| inband: % in 3.1-10.6 GHz at 50 MHz | 93.78 | 79.18 | 83.2 | 94.98 | 95.35 | >= 75 (extracted core) | met on the schematic |
+| inband_stretch (stretch, gates nothing) | 93.78 | 79.18 | 83.2 | 94.98 | 95.35 | >= 85 | stretch, missed at ss_cold and ss_hot |
+| positive / negative pulse in band, % (printed) | 93.8 / 96.5 | 79.2 / 85.3 | 83.2 / 88.3 | 95.4 / 95.0 | 95.4 / 95.8 | | |
+| spectral peak, GHz (printed) | 5.5 | 4.0 | 4.15 | 7.2 | 6.9 | 5.5-6.0 at tt (target) | |
+| xcorr: positive against negative pulse | -0.980 | -0.983 | -0.986 | -0.977 | -0.975 | <= -0.9 | met |
+| drivers' peak current, P / N, mA (printed) | 4.29 / 4.54 | 2.97 / 3.13 | 2.59 / 2.61 | 6.34 / 6.63 | 5.82 / 5.72 | | |
+| energy: pJ per pulse at 400 MHz | 3.70 | | | | | <= 8 | met |
+| wake: ns from EN to the first good pulse | 11.02 | 11.52 | 11.48 | 10.74 | 10.77 | <= 20 | met |
+| ANT glitch at wake, mV (printed) | 29.7 | 26.5 | 21.3 | 40.7 | 36.3 | 50 (target) | |
+| wake_partial (own row): from VDDV at 0.7 VDD, ns | 11.02 | 11.52 | 11.48 | 10.74 | 10.77 | <= 20 | met |
 | sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
-| det_step: smallest DET step, mV | 11.78 | 6.90 | 4.39 | 23.19 | 14.12 | >= 3 | met |
-| DET at 50/100/200/400 MHz, mV (printed) | 796/768/749/737 | 749/732/720/713 | 683/672/665/660 | 933/889/854/831 | 810/781/759/745 | | |
-| ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.712 | 0.710 | 0.717 | 0.718 | 0.723 | 0.672-0.743 | met |
-| ratio_200 (own row) | 0.505 | 0.507 | 0.514 | 0.512 | 0.517 | 0.475-0.525 | met |
-| ratio_400 (own row) | 0.359 | 0.362 | 0.368 | 0.364 | 0.369 | 0.336-0.371 | met |
+| det_step: smallest DET step, mV | 11.90 | 7.12 | 4.50 | 23.54 | 14.32 | >= 3 | met |
+| DET at 50/100/200/400 MHz, mV (printed) | 796/768/749/737 | 750/732/720/713 | 683/672/665/660 | 934/889/855/831 | 811/781/760/745 | | |
+| ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.710 | 0.715 | 0.714 | 0.719 | 0.722 | 0.672-0.743 | met |
+| ratio_200 (own row) | 0.502 | 0.510 | 0.511 | 0.512 | 0.515 | 0.475-0.525 | met |
+| ratio_400 (own row) | 0.359 | 0.364 | 0.365 | 0.364 | 0.367 | 0.336-0.371 | met |
 | pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.003 | | | <= 1.1 | met |
-| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 285.8-306.1, in band 89.7-95.0, xcorr -0.969 to -0.987 | | | | | as above | met |
+| rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.000 | | | <= 1.1 | met |
+| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 286.6-303.7, in band 89.95-96.24, xcorr -0.970 to -0.985 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
 
 The crossings of every block bench (slow and cold, fast and hot at low supply, transistors against
@@ -65,7 +64,7 @@ passives, sf and fs) are in doc/crossings.md; two cases miss there and are liste
 
 ![A settled positive and negative pulse at tt and their spectra](doc/pulse_tt.png)
 
-doc/pulse_tt.png (schematic, run C's pulse bench at tt, drawn by scripts/plot_pulse.py; `make plots`
+doc/pulse_tt.png (schematic, run E2's pulse bench at tt, drawn by scripts/plot_pulse.py; `make plots`
 redraws it) shows a settled positive and negative pulse and their energy spectra. The pulse is
 centred at 5.5 GHz at tt; at ss it falls to 4.0-4.15 GHz, where the stretch row (85% in band) is not
 reached.
@@ -111,7 +110,7 @@ xschem, Icarus Verilog and the sign-off command `signoff` come with this kind of
 installs the Debian packages that the project uses (make, tcl8.6, git, rsync, patch) and fails if a
 tool is missing.
 
-    make pulse      # netlists from xschem, Icarus images, then the pulse bench at typical (5.6 minutes in a run by hand at tt)
+    make pulse      # netlists from xschem, Icarus images, then the pulse bench at typical (144 s at tt in a run by hand beside six others)
     make test       # the measurement tests; closes with "N passed, N failed"
 
 `make signoff` (or `.ci/run`, which also installs and prints signoff/pending) runs the whole
