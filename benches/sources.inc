@@ -27,7 +27,7 @@ Xbuf out a vdd vss sg13g2_buf_1
 .ends pindrv
 
 * macro pin: 50 ohm source resistance behind a 40 ps edge, the whole-macro benches' pins. A kit
-* buffer here cost 13-16% of each deck's time (design notes, benches 11); vdd and vss are unused.
+* buffer here cost 13-16% of each deck's time (design notes, benches 12); vdd and vss are unused.
 .subckt pinr in out vdd vss
 Rs in out 50
 .ends pinr

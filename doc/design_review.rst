@@ -120,8 +120,8 @@ a review of their own by reviewers who had no part in them; that review stands i
        RATE change from 400 to 50 MHz with PEN high sent 0-7 pulses at 2.5 ns spacing with the 50 MHz
        amplitude.
      - moderate (emission above the density the shunt holds)
-     - the divider's registered RATEQ, loaded only while idle or on a due rise that sends no pulse,
-       sets both the divide ratio and the shunt
+     - the divider's registered RATEQ sets both the divide ratio and the shunt; it loads only while
+       PEN is low, and the sequencer holds PEN low for 2 CLK around every RATE change
      - rate_step bench at tt and ss_hot (the project's row rate_step); the divider's block bench
    * - V2
      - Only the det bench ran the sequencer; a clock gate planned for normal mode would have frozen
