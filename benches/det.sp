@@ -4,7 +4,7 @@ uwbtx det bench: detector output across the four settings
 * ------------------------------------------------------------------------------------------------
 * Feeds det_step (step_min_mv) and the project's rows ratio_100, ratio_200, ratio_400.
 * TEST rises on CLK fall 10; DET is read at the 73rd, 114th, 141st and 161st CLK rise after it,
-* for 50/100/200/400 MHz (datasheet, test mode). DATA is held at the inverted polarity.
+* for 50/100/200/400 MHz (README, pins and timing). DATA is held at the inverted polarity.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc
