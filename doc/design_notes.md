@@ -304,3 +304,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     1766 s and 155.1 CPU-minutes (user plus system), SIGNOFF OPEN with only the pending rows failing;
     spec part 920 s, faults part 815 s. Both faults caught: the POL fault read 4 bit errors and xcorr
     -0.718 at tt; the shunt fault read det_step -0.27 to -0.06 mV at the five corners.
+    Run E3 (clean clone of 3b9db1d, docs changed only) took 1831 s and 157.4 CPU-minutes: spec part
+    934 s, faults part 861 s. The wall time is at the aim, not under it with margin, and stays
+    listed. The spec part is bound by its CPU time (about 117 CPU-minutes on 8 cores); the faults
+    part by the shunt fault's det runs, four at once and then one alone.
