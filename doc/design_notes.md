@@ -300,7 +300,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
       buffer (pindrv, which the block benches keep). Over 100 ns of the det deck at tt, 79.2 s
       against 94.8 s; with only CLK's buffer gone, 82.8 s. Figures at tt with it: pp 295.7 mV, in band
       93.78%, xcorr -0.9796, energy 3.704 pJ, wake 11.02 ns, rate_step 1.000.
-13. **CI within its aim** (run E2, `.ci/run` on a clean clone of ab9401f with an empty HOME, 8 cores):
+13. **CI at its aim** (run E2, `.ci/run` on a clean clone of ab9401f with an empty HOME, 8 cores):
     1766 s and 155.1 CPU-minutes (user plus system), SIGNOFF OPEN with only the pending rows failing;
     spec part 920 s, faults part 815 s. Both faults caught: the POL fault read 4 bit errors and xcorr
     -0.718 at tt; the shunt fault read det_step -0.27 to -0.06 mV at the five corners.
