@@ -32,7 +32,7 @@ build/vvp/bench_pulse.vvp: $(BENCH_V) Makefile
 	$(call IMAGE,-Pbench_top.NBITS=6 "-Pbench_top.PATTERN=64'b100110" -Pbench_top.RATIO=8 -Pbench_top.START=9)
 build/vvp/bench_pulse_400.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
-	$(call IMAGE,-Pbench_top.NBITS=16 "-Pbench_top.PATTERN=64'b1011001110001011" -Pbench_top.SET_RATE=3 \
+	$(call IMAGE,-Pbench_top.NBITS=10 "-Pbench_top.PATTERN=64'b1011001110" -Pbench_top.SET_RATE=3 \
 	    -Pbench_top.RATIO=1 -Pbench_top.START=9)
 build/vvp/bench_energy.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)

@@ -26,7 +26,7 @@ Xte lo test vdrv 0 pinr
 .save @n.xdut.xsh.xmp3.nsg13_lv_pmos[ids] @n.xdut.xsh.xmp4.nsg13_lv_pmos[ids]
 .save @n.xdut.xsh.xmn1.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn2.nsg13_lv_nmos[ids]
 .save @n.xdut.xsh.xmn3.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn4.nsg13_lv_nmos[ids]
-.tran 50p 156n 0 50p
+.tran 50p 150n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

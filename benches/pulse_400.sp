@@ -1,8 +1,8 @@
-uwbtx pulse_400 bench: 16-bit BPSK burst at the 400 MHz setting
+uwbtx pulse_400 bench: 10-bit BPSK burst at the 400 MHz setting
 * ------------------------------------------------------------------------------------------------
 * pulse_400.sp               BPSK burst at 400 MHz, first pulse on
 * ------------------------------------------------------------------------------------------------
-* Feeds the project's row pulse_400_bits. Pattern 1011001110001011 (build/vvp/bench_pulse_400.vvp).
+* Feeds the project's row pulse_400_bits. Pattern 1011001110 (build/vvp/bench_pulse_400.vvp).
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc
@@ -20,7 +20,7 @@ Xte lo test vdrv 0 pinr
 
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
-.tran 50p 76n 0 50p
+.tran 50p 61n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -56,7 +56,7 @@ CPU time spread over 2 cores is about 78 minutes, under CI's 120-minute cut (an 
 | ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.710 | 0.715 | 0.714 | 0.719 | 0.722 | 0.672-0.743 | met |
 | ratio_200 (own row) | 0.502 | 0.510 | 0.511 | 0.512 | 0.515 | 0.475-0.525 | met |
 | ratio_400 (own row) | 0.359 | 0.364 | 0.365 | 0.364 | 0.367 | 0.336-0.371 | met |
-| pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz (10 bits since run E3) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.000 | | | <= 1.1 | met |
 | pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 286.6-303.7, in band 89.95-96.24, xcorr -0.970 to -0.985 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
