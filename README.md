@@ -32,8 +32,10 @@ Every figure below is schematic (every block on transistors, no layout yet). The
 fixed-seed samples at tt. Every row not met stands in signoff/pending. Run E2 took 1766 s
 (29.4 minutes) and 155.1 CPU-minutes (user plus system time of `.ci/run`), within CI's aim of 30
 minutes and 200 CPU-minutes: spec part 920 s, faults part 815 s. A second clean-clone run, E3 of
-3b9db1d (docs changed only), took 1831 s and 157.4 CPU-minutes, 31 s over the 30-minute aim, so
-the wall time stands listed as ci_time. On a machine of 2 cores the same
+3b9db1d (docs changed only), took 1831 s and 157.4 CPU-minutes, 31 s over the 30-minute aim. After
+pulse_400 went to 10 bits and the pulse record to 150 ns, run E4 of c05406f took 1742 s (29.0
+minutes) and 146.8 CPU-minutes, SIGNOFF OPEN with the same rows open; its margin on the wall-time
+aim is under a minute. On a machine of 2 cores the same
 CPU time spread over 2 cores is about 78 minutes, under CI's 120-minute cut (an estimate; not run).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |

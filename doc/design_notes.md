@@ -308,3 +308,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     934 s, faults part 861 s. The wall time is at the aim, not under it with margin, and stays
     listed. The spec part is bound by its CPU time (about 117 CPU-minutes on 8 cores); the faults
     part by the shunt fault's det runs, four at once and then one alone.
+    Fix: pulse_400 to 10 bits (61 ns) and the pulse record to 150 ns. Run E4 (clean clone of
+    c05406f) took 1742 s and 146.8 CPU-minutes: spec part 860 s, faults part 847 s; pulse_400 read 0
+    bit errors at every corner, and both faults were caught as in E2. The margin on the 30-minute
+    aim is under a minute.
