@@ -8,23 +8,6 @@ amplitude as 1/sqrt(PRF), a power-down header holds the sleep current, and a tes
 stepped by a SystemVerilog sequencer, reads the amplitude on an analog pin. Every block is on
 transistors (schematic); the drawn shaper, the real-number model and the sequencer's flow come next.
 
-```
-            VDD ──┬───────────────────────────────────────────────────────────────┐
-   EN ───────────►│ pwrgate: header (RC-slowed gate), decap, RSTN = RC delay AND  │
-                  │ VDDV comparator, latched until EN falls                       │
-                  ▼ VDDV                                                          │
-   RATE_IN ─►┌─────┐ RATE,PEN ┌────────┐ PCLK ┌────────────────────────────────┐ X  Cc  │  ANT
-   PEN_IN ──►│ seq │─────────►│ clkdiv │─────►│ shaper: POL flop on PCLK rise, │──┤├──┬┼──► 50 ohm
-   TEST ────►│     │ DRST     │ /8421, │ PRE  │ RC chain, NOR3/NAND3 windows,  │      ││   || Cpad
-   CLK ─────►└─────┘          │ restart│─────►│ 4 PMOS + 4 NMOS drivers, X     │      ││
-   CLK ──────────────────────►│ on PEN │      │ divider (pre-bias under PRE)   │      ││
-                              └───┬────┘      └──────────────┬─────────────────┘      ││
-   DATA ──► OR ◄── TEST ──────────│───────────► POL          │ WIN                    ││
-                                  │ RATEQ                    ▼                        ││
-                     shunt: decoder → gate R → NMOS + rppd legs, ANT to VSS ──────────┘│
-                     peakdet: ANT tap → follower → WIN switch → hold (DRST) → DET ─────┘
-```
-
 ## 1. Results
 
 Every figure below is schematic (every block on transistors, no layout yet). They come from run E2,
@@ -58,7 +41,7 @@ CPU time spread over 2 cores is about 78 minutes, under CI's 120-minute cut (an 
 | ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.710 | 0.715 | 0.714 | 0.719 | 0.722 | 0.672-0.743 | met |
 | ratio_200 (own row) | 0.502 | 0.510 | 0.511 | 0.512 | 0.515 | 0.475-0.525 | met |
 | ratio_400 (own row) | 0.359 | 0.364 | 0.365 | 0.364 | 0.367 | 0.336-0.371 | met |
-| pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz (10 bits since run E3) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz (run E2; 10 bits in run E4, also 0 at every corner) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.000 | | | <= 1.1 | met |
 | pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 286.6-303.7, in band 89.95-96.24, xcorr -0.970 to -0.985 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
@@ -78,6 +61,25 @@ ng (pre_layout); the kit's cells carry their own. Wire loads between blocks are 
 in cells/uwbtx.spice.
 
 ## 2. Pins and timing
+
+The blocks and the signals between them:
+
+```
+            VDD ──┬───────────────────────────────────────────────────────────────┐
+   EN ───────────►│ pwrgate: header (RC-slowed gate), decap, RSTN = RC delay AND  │
+                  │ VDDV comparator, latched until EN falls                       │
+                  ▼ VDDV                                                          │
+   RATE_IN ─►┌─────┐ RATE,PEN ┌────────┐ PCLK ┌────────────────────────────────┐ X  Cc  │  ANT
+   PEN_IN ──►│ seq │─────────►│ clkdiv │─────►│ shaper: POL flop on PCLK rise, │──┤├──┬┼──► 50 ohm
+   TEST ────►│     │ DRST     │ /8421, │ PRE  │ RC chain, NOR3/NAND3 windows,  │      ││   || Cpad
+   CLK ─────►└─────┘          │ restart│─────►│ 4 PMOS + 4 NMOS drivers, X     │      ││
+   CLK ──────────────────────►│ on PEN │      │ divider (pre-bias under PRE)   │      ││
+                              └───┬────┘      └──────────────┬─────────────────┘      ││
+   DATA ──► OR ◄── TEST ──────────│───────────► POL          │ WIN                    ││
+                                  │ RATEQ                    ▼                        ││
+                     shunt: decoder → gate R → NMOS + rppd legs, ANT to VSS ──────────┘│
+                     peakdet: ANT tap → follower → WIN switch → hold (DRST) → DET ─────┘
+```
 
 The macro's pins are given below; RATE_IN and PEN_IN reach the divider through the sequencer.
 
