@@ -174,6 +174,6 @@ a review of their own by reviewers who had no part in them; that review stands i
      - The whole CI took 60 minutes on 8 cores against its 30-minute aim; the pulse bench took about
        8 minutes at tt.
      - the CI's 30-minute aim
-     - benches cut to what their rows need (6 bits in the pulse bench, 10 at 400 MHz, 5 wake pulses, 16 energy
-       pulses, det frames of 13 + 7N CLK); a divider of 7 flip-flops; method trap
+     - benches cut to what their rows need (6 bits in the pulse bench, 10 at 400 MHz, 5 wake
+       pulses, 16 energy pulses, det frames of 13 + 7N CLK); a divider of 7 flip-flops; method trap
      - the clean-clone .ci/run's time, in the README
