@@ -28,11 +28,12 @@ module bench_top #(
     output wire [1:0] RATE,
     output wire       PEN,
     output wire       DRST,
-    output wire       SMPL
+    output wire       SMPL,
+    output wire       TEST_S
 );
     seq u_seq (
         .CLK(CLK), .RSTN(RSTN), .TEST(TEST), .RATE_IN(RATE_IN), .PEN_IN(PEN_IN),
-        .RATE(RATE), .PEN(PEN), .DRST(DRST), .SMPL(SMPL)
+        .RATE(RATE), .PEN(PEN), .DRST(DRST), .SMPL(SMPL), .TEST_S(TEST_S)
     );
 
     ctrl #(

@@ -88,9 +88,11 @@ a review of their own by reviewers who had no part in them; that review stands i
      - In test mode DATA still sets the polarity; with DATA at the inverted level, WIN's slot carries
        the main negative lobe, the sampled value falls below the bias and DET rises at each step.
      - blocks det_step for a user who leaves DATA low
-     - in the top level, DATA is ORed with TEST before the POL latch, so test mode always sends the
-       positive pulse
-     - det bench with DATA at the inverted polarity (0), every corner (det_step)
+     - in the top level, DATA is ORed with TEST before the POL flip-flop, so test mode always sends
+       the positive pulse; the OR takes the sequencer's synchronised TEST (TESTS), which moves only
+       while PEN is low, since the TEST pin moved DATA at any instant of a burst (W4)
+     - det bench with DATA at the inverted polarity (0), every corner (det_step); TESTS moving only
+       with PEN low was checked in Icarus by hand; the sequencer's bench asserting it is pending
    * - C2
      - Two PMOS and two NMOS drivers: the "negative" pulse is the positive one reversed in time, not
        inverted; its cross-correlation is about -0.86 against the -0.9 limit.

@@ -16,7 +16,8 @@ module seq #(
     output logic [1:0] RATE,
     output logic       PEN,
     output logic       DRST,
-    output logic       SMPL
+    output logic       SMPL,
+    output logic       TEST_S
 );
 
     // TEST through a two-flop synchroniser
@@ -51,6 +52,7 @@ module seq #(
             PEN     <= 1'b0;
             DRST    <= 1'b0;
             SMPL    <= 1'b0;
+            TEST_S  <= 1'b0;
         end else if (test_change) begin
             // any change of mode: PEN low now, RATE held for 2 more cycles, restart at 50 MHz
             cyc     <= '0;
@@ -60,8 +62,10 @@ module seq #(
             DRST    <= 1'b0;
             SMPL    <= 1'b0;
         end else if (hold != 2'd0) begin
+            // PEN was already low at this rise, so no pulse fires on it and DATA's OR may move
             hold    <= hold - 2'd1;
             PEN     <= 1'b0;
+            TEST_S  <= test_s;
         end else if (!test_s) begin
             // normal mode: pass through, PEN low for 2 CLK before RATE_IN is taken
             SMPL    <= 1'b0;

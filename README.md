@@ -75,7 +75,7 @@ The blocks and the signals between them:
    CLK ─────►└─────┘          │ restart│─────►│ 4 PMOS + 4 NMOS drivers, X     │      ││
    CLK ──────────────────────►│ on PEN │      │ divider (pre-bias under PRE)   │      ││
                               └───┬────┘      └──────────────┬─────────────────┘      ││
-   DATA ──► OR ◄── TEST ──────────│───────────► POL          │ WIN                    ││
+   DATA ──► OR ◄── seq TESTS ─────│───────────► POL          │ WIN                    ││
                                   │ RATEQ                    ▼                        ││
                      shunt: decoder → gate R → NMOS + rppd legs, ANT to VSS ──────────┘│
                      peakdet: ANT tap → follower → WIN switch → hold (DRST) → DET ─────┘
@@ -101,6 +101,12 @@ then every 8, 4, 2 or 1 CLK rises. Each bit must be valid around
 the CLK rise that fires its pulse; the benches launch it on the CLK fall before that rise and hold it
 to the next fall before the following firing rise. A RATE_IN change holds PEN low for 2 CLK, and the
 divider takes the new ratio and shunt code together while PEN is low.
+
+In test mode every pulse is positive: DATA is ORed with TESTS, the sequencer's synchronised copy of
+TEST, and not with the TEST pin. TESTS takes the new mode on the CLK rise after the one at which the
+sequencer sees a TEST change, when PEN is already held low, so it never moves on a CLK rise that
+fires a pulse. A pulse fired on the rise that sees the change keeps the old mode's polarity, and the
+first pulse of the new mode fires on the third CLK rise after TESTS moves or later.
 
 In test mode the sequencer steps 50, 100, 200 and 400 MHz in frames of 69, 41, 27 and 20 CLK
 (13 + 7N, N the divide ratio): the new RATE with a one-cycle DRST on cycle 2, PEN high for exactly 8
