@@ -62,7 +62,7 @@ cells/%.spice: xschem/%.sch xschem/%.sym
 	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@.tmp && mv $@.tmp $@
 
 # each bench at the typical corner, while designing
-BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step
+BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step idle_noclk sleep_entry
 .PHONY: $(BENCHES)
 $(BENCHES): netlists vvp
 	signoff sim $(CONFIG) $@ --corner tt --samples 0

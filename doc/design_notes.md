@@ -312,3 +312,46 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     c05406f) took 1742 s and 146.8 CPU-minutes: spec part 860 s, faults part 847 s; pulse_400 read 0
     bit errors at every corner, and both faults were caught as in E2. The margin on the 30-minute
     aim is under a minute.
+14. **`signoff sim` of the pulse bench started eleven ngspice runs at once** (the tt run and its ten
+    mismatch samples; runs by hand on 2026-12-24). Cause: without `--samples 0` the command also runs
+    the mismatch samples of a bench that feeds a mismatch row. Fix: every run by hand passes
+    `--samples 0`, as `make pulse` does.
+15. **The transient-fallback note of the design review (W6) did not come back** on this tree (runs by
+    hand with `signoff sim`, schematic, 2026-12-24). No ngspice log held "Transient op finished":
+    - wake_warm at ss_hot and ff_hot: gmin stepping failed and source stepping converged; at
+      ss_cold and ff_cold dynamic gmin stepping converged. At tt source stepping was needed before
+      the TESTS port was added and dynamic gmin stepping after it, so the path moves with small
+      netlist changes. The operating point has every flop in reset (RSTN is low while EN is low,
+      PRE resets the POL flip-flop, CLK low keeps the clock gate's latch transparent), so its
+      state is defined; only the solver's path differs. Its log must be read again after the
+      pre-bias change (W5).
+    - pulse, pulse_400, rate_step, energy, wake, det, idle_noclk and sleep_entry at tt converged
+      directly; sleep at tt by dynamic gmin stepping.
+    - Nodesets on all 193 named nets of wake_warm's solution made Newton converge directly at ff_hot;
+      those on one block's nets alone did not (a copy of the run, by hand). No deck was changed.
+      wake_warm read 11.02 ns at tt, 11.48 ns at ss_hot, 11.52 at ss_cold, 10.75 at ff_cold and
+      10.77 at ff_hot (wake_partial, at most 20).
+16. **Baseline of the W5 decks** (runs by hand with `signoff sim`, schematic, before the pre-bias is
+    changed; run folders idle_tt_base, idle_ffhot_base and se_tt_base):
+    - idle_noclk: 841.6 uA at tt and 1046.7 uA at ff_hot with EN high and CLK held low, against
+      121.7 and 153.8 uA once four CLK rises have released PRE. The row idle_noclk (at most 200 uA)
+      fails and stands in signoff/pending until the pre-bias is timed from EN.
+    - sleep_entry at tt: the negative family's drivers peak at 0.63 nA (wrong_family_ma 6.3e-7), the
+      positive family's at 4.15 mA against 4.43 mA in the pulse before; EN falls 100.8 ps after the
+      PCLK rise. The pulse was not malformed: PRE rose 0.56 ns after the PCLK rise and POL fell at
+      0.97 ns, after slot 4 had ended at 0.86 ns. With EN 150 ps before the PCLK rise (a copy of the
+      deck, by hand) POL fell between slots 2 and 3, and P3 and N4 still fired on the positive
+      family (4.16 and 1.85 mA), with the negative family at 0.62 nA. The row sleep_entry holds.
+    - CPU time at tt: 34.4 s for idle_noclk (32.7 s at ff_hot) and 34.8 s for sleep_entry, so both
+      are sign-off benches.
+17. **The TEST pin moved DATA at any instant of a burst** (design review W4): the top level ORed DATA
+    with the pin, while PEN fell only 3-4 CLK rises later. Fix: the OR takes TESTS, the sequencer's
+    synchronised TEST, loaded only in the hold cycles in which PEN is already low. A throwaway
+    Icarus bench beside the old sequencer (by hand, fixed seed, 40000 random moves of TEST, RATE_IN,
+    PEN_IN and RSTN, TEST moved in each of the 157 test-mode frame cycles and in the hold and
+    normal-mode states) read 13925 TESTS moves, none with PEN high before or after the rise, no
+    pulse with the OR's input off its mode, RATE, PEN, DRST and SMPL equal to the old sequencer's
+    at every rise, and the first firing rise 3 or more rises after a move; a copy loading TESTS on
+    the rise that sees the change read 8669 moves with PEN high. Benches at tt with it (schematic):
+    pulse pp 295.8 mV, in band 93.78%, xcorr -0.9799, 0 bit errors; pulse_400 0 bit errors;
+    rate_step 1.000; energy 3.704 pJ; det_step 11.81 mV, DET 796.0 / 768.2 / 749.2 / 737.4 mV.
