@@ -15,7 +15,11 @@ module bench_top #(
     parameter int          LATENCY = 3,
     parameter int          START   = 0,
     parameter int          STEP_AT = 0,
-    parameter logic [1:0]  STEP_RATE = 2'b00
+    parameter logic [1:0]  STEP_RATE = 2'b00,
+    parameter int          STEP2_AT = 0,
+    parameter logic [1:0]  STEP2_RATE = 2'b00,
+    parameter int          STEP3_AT = 0,
+    parameter logic [1:0]  STEP3_RATE = 2'b00
 ) (
     input  wire       CLK,
     input  wire       RSTN,
@@ -37,7 +41,8 @@ module bench_top #(
 
     ctrl #(
         .NBITS(NBITS), .PATTERN(PATTERN), .RATE(SET_RATE), .RATIO(RATIO), .LATENCY(LATENCY),
-        .START(START), .STEP_AT(STEP_AT), .RATE2(STEP_RATE)
+        .START(START), .STEP_AT(STEP_AT), .RATE2(STEP_RATE), .STEP2_AT(STEP2_AT),
+        .RATE3(STEP2_RATE), .STEP3_AT(STEP3_AT), .RATE4(STEP3_RATE)
     ) u_ctrl (
         .CLK(CLK), .RATE_IN(C_RATE), .PEN_IN(C_PEN), .DATA(C_DATA)
     );

@@ -16,7 +16,11 @@ module ctrl #(
     parameter int          LATENCY = 3,
     parameter int          START   = 8,               // CLK fall that raises PEN_IN, 0: never
     parameter int          STEP_AT = 0,               // CLK fall that moves RATE_IN, 0: never
-    parameter logic [1:0]  RATE2   = 2'b00
+    parameter logic [1:0]  RATE2   = 2'b00,
+    parameter int          STEP2_AT = 0,              // second move, 0: never
+    parameter logic [1:0]  RATE3   = 2'b00,
+    parameter int          STEP3_AT = 0,              // third move, 0: never
+    parameter logic [1:0]  RATE4   = 2'b00
 ) (
     input  wire       CLK,
     output reg  [1:0] RATE_IN,
@@ -47,8 +51,12 @@ module ctrl #(
         if (START != 0 && bit_at >= 0 && bit_at % RATIO == 0 && bit_at / RATIO < NBITS)
             DATA <= PATTERN[NBITS - 1 - bit_at / RATIO];
 
-        // rate step with PEN_IN held high
+        // rate steps with PEN_IN held high
         if (STEP_AT != 0 && fall == STEP_AT)
             RATE_IN <= RATE2;
+        if (STEP2_AT != 0 && fall == STEP2_AT)
+            RATE_IN <= RATE3;
+        if (STEP3_AT != 0 && fall == STEP3_AT)
+            RATE_IN <= RATE4;
     end
 endmodule
