@@ -22,7 +22,7 @@ netlists: $(NETLISTS)
 LATENCY   := 1
 BENCH_V   := benches/bench_top.v benches/ctrl.v rtl/seq.sv
 IMAGE      = iverilog -g2012 -s bench_top -Pbench_top.LATENCY=$(LATENCY) $(1) -o $@ $(BENCH_V)
-VVP := build/vvp/seq.vvp $(addprefix build/vvp/bench_,$(addsuffix .vvp,pulse pulse_400 energy wake rate_step det sleep))
+VVP := build/vvp/seq.vvp $(addprefix build/vvp/bench_,$(addsuffix .vvp,pulse pulse_400 energy wake rate_step det sleep ratio))
 vvp: $(VVP)
 build/vvp/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
@@ -51,6 +51,10 @@ build/vvp/bench_det.vvp: $(BENCH_V) Makefile
 build/vvp/bench_sleep.vvp: $(BENCH_V) Makefile
 	@mkdir -p $(@D)
 	$(call IMAGE,-Pbench_top.SET_RATE=3)
+build/vvp/bench_ratio.vvp: $(BENCH_V) Makefile
+	@mkdir -p $(@D)
+	$(call IMAGE,-Pbench_top.NBITS=0 -Pbench_top.START=9 -Pbench_top.STEP_AT=19 -Pbench_top.STEP_RATE=1 \
+	    -Pbench_top.STEP2_AT=25 -Pbench_top.STEP2_RATE=2 -Pbench_top.STEP3_AT=37 -Pbench_top.STEP3_RATE=3)
 
 # Each leaf's netlist comes from its xschem schematic; the header says so. A failed run leaves none.
 cells/%.spice: xschem/%.sch xschem/%.sym
@@ -62,7 +66,7 @@ cells/%.spice: xschem/%.sch xschem/%.sym
 	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@.tmp && mv $@.tmp $@
 
 # each bench at the typical corner, while designing
-BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step
+BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step ratio
 .PHONY: $(BENCHES)
 $(BENCHES): netlists vvp
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
