@@ -2,7 +2,7 @@ uwbtx det bench: detector output across the four settings
 * ------------------------------------------------------------------------------------------------
 * det.sp                     test-mode detector at the DET pin
 * ------------------------------------------------------------------------------------------------
-* Feeds det_step (step_min_mv) and the project's rows ratio_100, ratio_200, ratio_400.
+* Feeds det_step (step_min_mv); prints DET and ANT pp per setting (ratios: ratio bench).
 * TEST rises on CLK fall 10; DET is read at the 73rd, 114th, 141st and 161st CLK rise after it,
 * for 50/100/200/400 MHz (README, pins and timing). DATA is held at the inverted polarity.
 .include $ROOT/benches/sources.inc
@@ -63,9 +63,6 @@ let ant_pp_50_mv = pp1 * 1e3
 let ant_pp_100_mv = pp2 * 1e3
 let ant_pp_200_mv = pp3 * 1e3
 let ant_pp_400_mv = pp4 * 1e3
-let ratio_100 = pp2 / pp1
-let ratio_200 = pp3 / pp1
-let ratio_400 = pp4 / pp1
 echo "det_50_mv = $&det_50_mv"
 echo "det_100_mv = $&det_100_mv"
 echo "det_200_mv = $&det_200_mv"
@@ -74,9 +71,6 @@ echo "ant_pp_50_mv = $&ant_pp_50_mv"
 echo "ant_pp_100_mv = $&ant_pp_100_mv"
 echo "ant_pp_200_mv = $&ant_pp_200_mv"
 echo "ant_pp_400_mv = $&ant_pp_400_mv"
-echo "ratio_100 = $&ratio_100"
-echo "ratio_200 = $&ratio_200"
-echo "ratio_400 = $&ratio_400"
 echo "step_min_mv = $&step_min_mv"
 .endc
 .end

@@ -33,6 +33,7 @@ mkfault xschem/shunt.sch '/sig_type=std_logic lab=RATEQ[01]\}/ s/lab=RATEQ[01]/l
 'Deliberate test bug: the shunt decoder stuck at the 50 MHz code.
 (Written by tests/faults/make_patches.sh.) Every decoder input is tied to VSS instead of RATEQ0/RATEQ1,
 so no shunt leg turns on at any setting and the pulse keeps its 50 MHz amplitude at 100, 200 and
-400 MHz. The det_step row is expected to fail.
+400 MHz. The ratio_400 row is expected to fail (about 1, limit 0.336-0.371); det_step fails too, a
+run by hand (design notes, benches 14).
 
 '
