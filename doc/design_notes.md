@@ -312,3 +312,41 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     c05406f) took 1742 s and 146.8 CPU-minutes: spec part 860 s, faults part 847 s; pulse_400 read 0
     bit errors at every corner, and both faults were caught as in E2. The margin on the 30-minute
     aim is under a minute.
+14. **The shunt fault's five det runs were the faults part's critical path** (runs E1-E4: two waves
+    of 7-9 minutes, 815-1032 s of each CI run). Fix: a short whole-macro bench, benches/ratio.sp
+    (bench ratio, 116 ns): TEST low, DATA 1, PEN_IN high from CLK fall 9, RATE_IN moved 00, 01, 10,
+    11 by the bench's controller just after each setting's last pulse (ctrl.v's second and third
+    steps; the other benches' images, run in Icarus with and without the change, gave the same
+    controller and sequencer outputs). ratio_100, ratio_200 and ratio_400 read it; the det bench
+    keeps det_step and prints DET and ANT pp per setting; the shunt fault is declared against
+    ratio_400. Runs by hand on this branch (`signoff sim ... --out /work/scratch/ci/...`, two at
+    once beside other users' runs, 2026-12-24), schematic:
+    - How many pulses (run G0: 4, 4, 6 and 10 pulses, ANT written out, at tt, ss_hot, ss_cold and
+      ff_cold): the first 50 MHz pulse, the first after wake, reads 0.9% (ff_cold) to 3.8% (ss_hot)
+      low and the second is within 0.01% of the later ones; the first 100 MHz pulse is within 0.1%;
+      the first 200 and 400 MHz pulses read up to 0.8% and 1.3% high at tt (1.7% at 400 MHz,
+      ff_cold) and are settled by the fourth. The bench sends 2, 1, 4 and 4 pulses and reads each
+      setting's last. At ss_cold single pulses scatter by up to 0.7%: steps of 6-8 ps miss the
+      main lobe's peak.
+    - Figures, ratio_100 / ratio_200 / ratio_400: tt 0.707 / 0.497 / 0.350 (run G1), ss_hot
+      0.718 / 0.512 / 0.365 (G2), ss_cold 0.713 / 0.504 / 0.355 (G3), ff_cold 0.718 / 0.506 /
+      0.355 (G4), ff_hot 0.718 / 0.510 / 0.357 (G5); all within the rows.
+    - Against the det bench (run E2): ss_hot within 0.6%; at tt, ss_cold, ff_cold and ff_hot
+      ratio_400 reads 2.4-2.6% lower and ratio_200 up to 1.1% lower. Cause: the det bench takes pp
+      over each 8-pulse frame, the positive peak of the first, larger pulse after the change against
+      the negative peak of a later one. The det bench at tt with ANT written out (run G8) reads the
+      frames as E2 did (0.710 / 0.502 / 0.359), and its settled last pulses 0.708 / 0.497 / 0.350,
+      within 0.2% of G1: the difference is the measure, not test mode.
+    - The shunt fault on a patched copy of this tree (tests/faults/shunt_stuck_50.patch applied by
+      hand, outside CI): ratio bench at tt 1.005 / 0.996 / 0.995 (run G6), so ratio_400 fails as
+      CI now asks; det bench at tt, det_step -0.20 mV against 3 (run G7), so it still fails and
+      R1's check stands as this run.
+    - CPU (user time): ratio 118, 103, 155, 142 and 122 s at tt, ss_hot, ss_cold, ff_cold and
+      ff_hot (640 s), 128 s faulted at tt; det at tt 456 s faulted (G7), 436 s (G8).
+    - CI estimate, not run: from the clean-clone CI run of 72930ab, the tree before this change
+      (1607 s, 127 CPU-minutes; its split not recorded), split as run E4 (spec and faults part 49%
+      each). The spec part gains five
+      ratio runs, about 11 CPU-minutes or 80-110 s on 8 cores; the faults part's five det runs
+      (38-50 CPU-minutes, two waves, about 780 s) become five ratio runs (about 11 CPU-minutes,
+      two waves of 2-3 minutes beside the POL fault's pulse run, about 330 s). About 1240 s
+      (20-22 minutes) and 99-111 CPU-minutes, against CI's 25 minutes and 170 CPU-minutes.
