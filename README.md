@@ -12,7 +12,10 @@ transistors (schematic); the drawn shaper, the real-number model and the sequenc
 
 Every figure below is schematic (every block on transistors, no layout yet). They come from run E2,
 `.ci/run` on a clean clone of ab9401f with an empty HOME on 2026-12-24 (8 cores). Mismatch is 10
-fixed-seed samples at tt. Every row not met stands in signoff/pending. Run E2 took 1766 s
+fixed-seed samples at tt. The ratio rows come from the ratio bench (a settled pulse at each setting,
+normal mode; runs by hand G1-G5, design notes, benches 14); run E2 read them on the det bench over
+each 8-pulse frame, 0.710 / 0.502 / 0.359 at tt. Every row not met stands in signoff/pending.
+Run E2 took 1766 s
 (29.4 minutes) and 155.1 CPU-minutes (user plus system time of `.ci/run`), within CI's aim of 30
 minutes and 200 CPU-minutes: spec part 920 s, faults part 815 s. A second clean-clone run, E3 of
 3b9db1d (docs changed only), took 1831 s and 157.4 CPU-minutes, 31 s over the 30-minute aim. After
@@ -38,9 +41,9 @@ CPU time spread over 2 cores is about 78 minutes, under CI's 120-minute cut (an 
 | sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
 | det_step: smallest DET step, mV | 11.90 | 7.12 | 4.50 | 23.54 | 14.32 | >= 3 | met |
 | DET at 50/100/200/400 MHz, mV (printed) | 796/768/749/737 | 750/732/720/713 | 683/672/665/660 | 934/889/855/831 | 811/781/760/745 | | |
-| ratio_100 (own row): ANT pp, 100 over 50 MHz | 0.710 | 0.715 | 0.714 | 0.719 | 0.722 | 0.672-0.743 | met |
-| ratio_200 (own row) | 0.502 | 0.510 | 0.511 | 0.512 | 0.515 | 0.475-0.525 | met |
-| ratio_400 (own row) | 0.359 | 0.364 | 0.365 | 0.364 | 0.367 | 0.336-0.371 | met |
+| ratio_100 (own row): settled ANT pp, 100 over 50 MHz (ratio bench, runs G1-G5) | 0.707 | 0.713 | 0.718 | 0.718 | 0.718 | 0.672-0.743 | met |
+| ratio_200 (own row) | 0.497 | 0.504 | 0.512 | 0.506 | 0.510 | 0.475-0.525 | met |
+| ratio_400 (own row) | 0.350 | 0.355 | 0.365 | 0.355 | 0.357 | 0.336-0.371 | met |
 | pulse_400_bits (own row): bit errors, 16-bit burst at 400 MHz (run E2; 10 bits in run E4, also 0 at every corner) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.000 | | | <= 1.1 | met |
 | pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 286.6-303.7, in band 89.95-96.24, xcorr -0.970 to -0.985 | | | | | as above | met |
