@@ -33,7 +33,8 @@ a review of their own by reviewers who had no part in them; that review stands i
      - the follower tracks and a switch closed by WIN (the shaper's main-lobe slot) samples it onto
        the hold capacitor; SMPL comes 6 CLK after each setting's 8th pulse (the plan had it a fixed
        count after DRST; changed for CI time, listed as arch_change_review)
-     - det bench, every corner (det_step); planted fault shunt_stuck_50 must fail det_step
+     - det bench, every corner (det_step); the planted fault shunt_stuck_50 fails det_step in a run
+       by hand (design notes, benches 14); in CI it fails ratio_400 on the ratio bench
    * - R2
      - DATA taken on the pulse-clock fall: after reset or a PEN rise the first edge is a rise, so the
        first pulse takes the stale polarity; a pattern starting with the other bit gives one error.
@@ -70,7 +71,8 @@ a review of their own by reviewers who had no part in them; that review stands i
        400 MHz pp reads 12% high, and so would a model scaled the same way.
      - margin on 1/sqrt(PRF); blocks model_pp_400
      - legs sized from simulated pp ratios; the model's load is R || C_ANT per setting
-     - det bench printing the ANT pp per setting and its ratios; the model bench is pending
+     - ratio bench printing a settled pulse's ANT pp per setting and the ratios; the model bench is
+       pending
    * - R7
      - A 1 ns precharge of X into Cc puts about 66 mV on ANT at wake, over the 50 mV target.
      - minor
@@ -129,7 +131,7 @@ a review of their own by reviewers who had no part in them; that review stands i
      - blocks function, pp_50, inband, xcorr, wake and energy on silicon
      - no clock gate; every whole-macro bench runs the product with its sequencer from one include
        (benches/macro.inc) and drives only the product's pins
-     - pulse, pulse_400, rate_step, energy, wake, wake_warm, sleep and det benches
+     - pulse, pulse_400, rate_step, energy, wake, wake_warm, sleep, det and ratio benches
    * - V3
      - DET was read at the sequencer's SMPL, which no pin carries.
      - minor (testability of the row)
@@ -141,7 +143,8 @@ a review of their own by reviewers who had no part in them; that review stands i
      - moderate (the specification's stated function)
      - rppd legs sized from the simulated ratios; the switches stay 28% of their legs at ss_hot
        against a 15% budget (listed as crossing_shunt_ratios)
-     - det bench, every corner (the project's rows ratio_100, ratio_200, ratio_400)
+     - ratio bench, every corner (the project's rows ratio_100, ratio_200, ratio_400); the planted
+       fault shunt_stuck_50 fails ratio_400
    * - V5
      - The POL fault read xcorr -0.63 and 0 bit errors: the decision's template adapted to a fault
        that mixes two bits in one pulse.
