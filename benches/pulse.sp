@@ -22,10 +22,10 @@ Xte lo test vdrv 0 pinr
 
 .ic v(vddv)=0
 .save v(ant) v(xdut.pclk)
-.save @n.xdut.xsh.xmp1.nsg13_lv_pmos[ids] @n.xdut.xsh.xmp2.nsg13_lv_pmos[ids]
-.save @n.xdut.xsh.xmp3.nsg13_lv_pmos[ids] @n.xdut.xsh.xmp4.nsg13_lv_pmos[ids]
-.save @n.xdut.xsh.xmn1.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn2.nsg13_lv_nmos[ids]
-.save @n.xdut.xsh.xmn3.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn4.nsg13_lv_nmos[ids]
+.save @n.xdut.xsh.xd1.xmp.nsg13_lv_pmos[ids] @n.xdut.xsh.xd2.xmp.nsg13_lv_pmos[ids]
+.save @n.xdut.xsh.xd3.xmp.nsg13_lv_pmos[ids] @n.xdut.xsh.xd4.xmp.nsg13_lv_pmos[ids]
+.save @n.xdut.xsh.xd1.xmn.nsg13_lv_nmos[ids] @n.xdut.xsh.xd2.xmn.nsg13_lv_nmos[ids]
+.save @n.xdut.xsh.xd3.xmn.nsg13_lv_nmos[ids] @n.xdut.xsh.xd4.xmn.nsg13_lv_nmos[ids]
 .tran 50p 150n 0 50p
 .control
 set wr_singlescale
@@ -36,21 +36,21 @@ wrdata pulse_ant.txt v(ant) v(xdut.pclk)
 * drivers' peak currents over the last two pulses (bits 1 then 0)
 meas tran ta when v(xdut.pclk)=0.6 rise=5
 let tb = ta + 22e-9
-let ap1 = abs(@n.xdut.xsh.xmp1.nsg13_lv_pmos[ids])
+let ap1 = abs(@n.xdut.xsh.xd1.xmp.nsg13_lv_pmos[ids])
 meas tran ip1 max ap1 from=$&ta to=$&tb
-let ap2 = abs(@n.xdut.xsh.xmp2.nsg13_lv_pmos[ids])
+let ap2 = abs(@n.xdut.xsh.xd2.xmp.nsg13_lv_pmos[ids])
 meas tran ip2 max ap2 from=$&ta to=$&tb
-let ap3 = abs(@n.xdut.xsh.xmp3.nsg13_lv_pmos[ids])
+let ap3 = abs(@n.xdut.xsh.xd3.xmp.nsg13_lv_pmos[ids])
 meas tran ip3 max ap3 from=$&ta to=$&tb
-let ap4 = abs(@n.xdut.xsh.xmp4.nsg13_lv_pmos[ids])
+let ap4 = abs(@n.xdut.xsh.xd4.xmp.nsg13_lv_pmos[ids])
 meas tran ip4 max ap4 from=$&ta to=$&tb
-let an1 = abs(@n.xdut.xsh.xmn1.nsg13_lv_nmos[ids])
+let an1 = abs(@n.xdut.xsh.xd1.xmn.nsg13_lv_nmos[ids])
 meas tran in1 max an1 from=$&ta to=$&tb
-let an2 = abs(@n.xdut.xsh.xmn2.nsg13_lv_nmos[ids])
+let an2 = abs(@n.xdut.xsh.xd2.xmn.nsg13_lv_nmos[ids])
 meas tran in2 max an2 from=$&ta to=$&tb
-let an3 = abs(@n.xdut.xsh.xmn3.nsg13_lv_nmos[ids])
+let an3 = abs(@n.xdut.xsh.xd3.xmn.nsg13_lv_nmos[ids])
 meas tran in3 max an3 from=$&ta to=$&tb
-let an4 = abs(@n.xdut.xsh.xmn4.nsg13_lv_nmos[ids])
+let an4 = abs(@n.xdut.xsh.xd4.xmn.nsg13_lv_nmos[ids])
 meas tran in4 max an4 from=$&ta to=$&tb
 let drv_p_ma = 1e3 * ip1
 foreach v ip2 ip3 ip4

@@ -23,24 +23,24 @@ Xte lo test vdrv 0 pinr
 
 .ic v(vddv)=0
 .save v(xdut.pclk) v(en)
-.save @n.xdut.xsh.xmp1.nsg13_lv_pmos[ids] @n.xdut.xsh.xmp2.nsg13_lv_pmos[ids]
-.save @n.xdut.xsh.xmp3.nsg13_lv_pmos[ids] @n.xdut.xsh.xmp4.nsg13_lv_pmos[ids]
-.save @n.xdut.xsh.xmn1.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn2.nsg13_lv_nmos[ids]
-.save @n.xdut.xsh.xmn3.nsg13_lv_nmos[ids] @n.xdut.xsh.xmn4.nsg13_lv_nmos[ids]
+.save @n.xdut.xsh.xd1.xmp.nsg13_lv_pmos[ids] @n.xdut.xsh.xd2.xmp.nsg13_lv_pmos[ids]
+.save @n.xdut.xsh.xd3.xmp.nsg13_lv_pmos[ids] @n.xdut.xsh.xd4.xmp.nsg13_lv_pmos[ids]
+.save @n.xdut.xsh.xd1.xmn.nsg13_lv_nmos[ids] @n.xdut.xsh.xd2.xmn.nsg13_lv_nmos[ids]
+.save @n.xdut.xsh.xd3.xmn.nsg13_lv_nmos[ids] @n.xdut.xsh.xd4.xmn.nsg13_lv_nmos[ids]
 .tran 50p 37n 0 50p
 .control
 run
 
 * each family's largest driver current, 3 ns from each PCLK rise; (a + b + |a - b|) / 2 is the
 * pointwise larger, since max() of a vector is its largest value
-let ip1 = abs(@n.xdut.xsh.xmp1.nsg13_lv_pmos[ids])
-let in2 = abs(@n.xdut.xsh.xmn2.nsg13_lv_nmos[ids])
-let ip3 = abs(@n.xdut.xsh.xmp3.nsg13_lv_pmos[ids])
-let in4 = abs(@n.xdut.xsh.xmn4.nsg13_lv_nmos[ids])
-let in1 = abs(@n.xdut.xsh.xmn1.nsg13_lv_nmos[ids])
-let ip2 = abs(@n.xdut.xsh.xmp2.nsg13_lv_pmos[ids])
-let in3 = abs(@n.xdut.xsh.xmn3.nsg13_lv_nmos[ids])
-let ip4 = abs(@n.xdut.xsh.xmp4.nsg13_lv_pmos[ids])
+let ip1 = abs(@n.xdut.xsh.xd1.xmp.nsg13_lv_pmos[ids])
+let in2 = abs(@n.xdut.xsh.xd2.xmn.nsg13_lv_nmos[ids])
+let ip3 = abs(@n.xdut.xsh.xd3.xmp.nsg13_lv_pmos[ids])
+let in4 = abs(@n.xdut.xsh.xd4.xmn.nsg13_lv_nmos[ids])
+let in1 = abs(@n.xdut.xsh.xd1.xmn.nsg13_lv_nmos[ids])
+let ip2 = abs(@n.xdut.xsh.xd2.xmp.nsg13_lv_pmos[ids])
+let in3 = abs(@n.xdut.xsh.xd3.xmn.nsg13_lv_nmos[ids])
+let ip4 = abs(@n.xdut.xsh.xd4.xmp.nsg13_lv_pmos[ids])
 let right_a = (ip1 + in2 + abs(ip1 - in2)) / 2
 let right_b = (ip3 + in4 + abs(ip3 - in4)) / 2
 let right = (right_a + right_b + abs(right_a - right_b)) / 2

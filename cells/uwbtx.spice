@@ -18,7 +18,7 @@ Xdiv VDDV VSS CLK RSTN RATE0 RATE1 PEN PCLK PRE RATEQ0 RATEQ1 clkdiv
 Xtor DATAP DATA TESTS VDDV VSS sg13g2_or2_1
 
 * pulse shaper and drivers
-Xsh VDDV VSS PCLK DATAP PRE ANT WIN shaper
+Xsh VDDV VSS PCLK DATAP PRE RSTN ANT WIN shaper
 
 * 1/sqrt(PRF) shunt bank
 Xsn VDDV VSS RATEQ0 RATEQ1 ANT shunt
