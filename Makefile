@@ -5,7 +5,8 @@
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM    := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM    := xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+             --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 XHOME     := $(CURDIR)/build/xschem/home
 CONFIG    := signoff/uwbtx.toml
 
@@ -57,13 +58,15 @@ build/vvp/bench_ratio.vvp: $(BENCH_V) Makefile
 	    -Pbench_top.STEP2_AT=25 -Pbench_top.STEP2_RATE=2 -Pbench_top.STEP3_AT=37 -Pbench_top.STEP3_RATE=3)
 
 # Each leaf's netlist comes from its xschem schematic; the header says so. A failed run leaves none.
+# The shaper's sheet places the shaper_* blocks, whose subcircuits its netlist carries.
+cells/shaper.spice: $(wildcard xschem/shaper_*.sch xschem/shaper_*.sym)
 cells/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(XHOME)/.xschem build/xschem
 	@rm -f build/xschem/$*.spice
 	PDK=ihp-sg13g2 HOME=$(XHOME) $(XSCHEM) -o build/xschem $<
 	@test -s build/xschem/$*.spice || { rm -f $@; echo "xschem wrote no netlist for $*"; exit 1; }
 	@{ echo "* GENERATED from xschem/$*.sch by 'make cells/$*.spice' (xschem -n -s -q -x); do not edit."; \
-	   grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@.tmp && mv $@.tmp $@
+	   grep -Ev '^\*\* (sch|sym)_path:' build/xschem/$*.spice; } > $@.tmp && mv $@.tmp $@
 
 # each bench at the typical corner, while designing
 BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step ratio idle_noclk sleep_entry

@@ -3,12 +3,13 @@ blk_shaper: block bench of the pulse shaper leaf
 * blk_shaper.sp              shaper leaf alone, 50 MHz pulses from wake
 * ------------------------------------------------------------------------------------------------
 * No row: design figures of the shaper at the 50 MHz setting. VDDV starts at 0.7 VDD and ramps at
-* 1 ns; PRE falls at 6 ns. PCLK rises at 3.5 ns (under PRE, no pulse), then 8, 28, 48 and 68 ns
-* with DATA 1, 0, 1, 0. DATA moves 150 ps before the rises at 8 and 28 ns and 150 ps after those
-* at 28 and 48 ns. Writes time, v(ant), v(pclk) to blk_shaper_ant.txt for scripts/blk_shaper_post.tcl.
+* 1 ns; RSTN rises at 3 ns, PRE falls at 6 ns. PCLK rises at 3.5 ns (under PRE, no pulse), then 8,
+* 28, 48 and 68 ns with DATA 1, 0, 1, 0. DATA moves 150 ps before the rises at 8 and 28 ns and
+* 150 ps after those at 28 and 48 ns. Writes time, v(ant), v(pclk) to blk_shaper_ant.txt for
+* scripts/blk_shaper_post.tcl.
 .include $ROOT/benches/sources.inc
 
-Xsh vddv 0 pclk data pre ant win shaper
+Xsh vddv 0 pclk data pre rstn ant win shaper
 
 * loads
 Cant ant 0 125f
@@ -27,6 +28,8 @@ Vpclk pclk_s 0 PWL(0 0 3.5n 0 3.54n {vdd} 4.75n {vdd} 4.79n 0 8n 0 8.04n {vdd} 9
 Xpclk pclk_s pclk vdrv 0 pindrv
 Vpre pre_s 0 PWL(0 {vdd} 6n {vdd} 6.04n 0)
 Xpre pre_s pre vdrv 0 pindrv
+Vrstn rstn_s 0 PWL(0 0 3n 0 3.04n {vdd})
+Xrstn rstn_s rstn vdrv 0 pindrv
 Vdata data_s 0 PWL(0 0 7.83n 0 7.87n {vdd} 27.83n {vdd} 27.87n 0 28.13n 0 28.17n {vdd}
 + 48.13n {vdd} 48.17n 0)
 Xdata data_s data vdrv 0 pindrv
@@ -35,9 +38,9 @@ Xdata data_s data vdrv 0 pindrv
 .save v(ant) v(pclk) v(win) v(vddv) v(vrail) i(Vrail) v(xsh.X) v(xsh.pp) v(xsh.pn) v(xsh.tn0) v(xsh.tp0)
 .save v(xsh.tp1) v(xsh.tp2) v(xsh.tp3) v(xsh.tp4) v(xsh.tn1) v(xsh.tn2) v(xsh.tn3) v(xsh.tn4)
 .save v(xsh.gp1) v(xsh.gp2) v(xsh.gp3) v(xsh.gp4) v(xsh.gn1) v(xsh.gn2) v(xsh.gn3) v(xsh.gn4)
-.save @n.xsh.xmp1.nsg13_lv_pmos[ids] @n.xsh.xmp2.nsg13_lv_pmos[ids] @n.xsh.xmp3.nsg13_lv_pmos[ids]
-.save @n.xsh.xmp4.nsg13_lv_pmos[ids] @n.xsh.xmn1.nsg13_lv_nmos[ids] @n.xsh.xmn2.nsg13_lv_nmos[ids]
-.save @n.xsh.xmn3.nsg13_lv_nmos[ids] @n.xsh.xmn4.nsg13_lv_nmos[ids]
+.save @n.xsh.xd1.xmp.nsg13_lv_pmos[ids] @n.xsh.xd2.xmp.nsg13_lv_pmos[ids] @n.xsh.xd3.xmp.nsg13_lv_pmos[ids]
+.save @n.xsh.xd4.xmp.nsg13_lv_pmos[ids] @n.xsh.xd1.xmn.nsg13_lv_nmos[ids] @n.xsh.xd2.xmn.nsg13_lv_nmos[ids]
+.save @n.xsh.xd3.xmn.nsg13_lv_nmos[ids] @n.xsh.xd4.xmn.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
@@ -102,14 +105,14 @@ echo "x_hi_mv = $&x_hi_mv"
 echo "x_lo_mv = $&x_lo_mv"
 
 * ---- drivers: peak current (mA) and charge (fC); positive pulse P1 N2 P3 N4, negative N1 P2 N3 P4
-let ap1 = abs(@n.xsh.xmp1.nsg13_lv_pmos[ids])
-let ap2 = abs(@n.xsh.xmp2.nsg13_lv_pmos[ids])
-let ap3 = abs(@n.xsh.xmp3.nsg13_lv_pmos[ids])
-let ap4 = abs(@n.xsh.xmp4.nsg13_lv_pmos[ids])
-let an1 = abs(@n.xsh.xmn1.nsg13_lv_nmos[ids])
-let an2 = abs(@n.xsh.xmn2.nsg13_lv_nmos[ids])
-let an3 = abs(@n.xsh.xmn3.nsg13_lv_nmos[ids])
-let an4 = abs(@n.xsh.xmn4.nsg13_lv_nmos[ids])
+let ap1 = abs(@n.xsh.xd1.xmp.nsg13_lv_pmos[ids])
+let ap2 = abs(@n.xsh.xd2.xmp.nsg13_lv_pmos[ids])
+let ap3 = abs(@n.xsh.xd3.xmp.nsg13_lv_pmos[ids])
+let ap4 = abs(@n.xsh.xd4.xmp.nsg13_lv_pmos[ids])
+let an1 = abs(@n.xsh.xd1.xmn.nsg13_lv_nmos[ids])
+let an2 = abs(@n.xsh.xd2.xmn.nsg13_lv_nmos[ids])
+let an3 = abs(@n.xsh.xd3.xmn.nsg13_lv_nmos[ids])
+let an4 = abs(@n.xsh.xd4.xmn.nsg13_lv_nmos[ids])
 meas tran ip1 MAX ap1 from=48n to=50n
 meas tran in2 MAX an2 from=48n to=50n
 meas tran ip3 MAX ap3 from=48n to=50n

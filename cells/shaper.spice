@@ -1,116 +1,67 @@
 * GENERATED from xschem/shaper.sch by 'make cells/shaper.spice' (xschem -n -s -q -x); do not edit.
-.subckt shaper VDDV VSS PCLK DATA PRE ANT WIN
-*.PININFO VDDV:B VSS:B PCLK:I DATA:I PRE:I ANT:B WIN:O
-xpreb preb PRE VDDV VSS sg13g2_inv_1
-xpre2 pre2 preb VDDV VSS sg13g2_inv_1
-xflop pol polb PCLK DATA preb VDDV VSS sg13g2_dfrbp_1
+.subckt shaper VDDV VSS PCLK DATA PRE RSTN ANT WIN
+*.PININFO VDDV:B VSS:B PRE:I PCLK:I DATA:I RSTN:I ANT:B WIN:O
+xgate pregb PRE q0 cd VDDV VSS sg13g2_nand3_1
+xfire q0 PCLK pregb VDDV VSS sg13g2_nand2_2
+xflop pol polb PCLK DATA pregb VDDV VSS sg13g2_dfrbp_1
+xpb pbon RSTN pregb VDDV VSS sg13g2_nor2_1
+Cw_pregb pregb VSS 1.5f m=1
+Cw_PCLK PCLK VSS 1.5f m=1
 xspn pn pol VDDV VSS sg13g2_inv_4
 xspp pp polb VDDV VSS sg13g2_inv_4
-xfire q0 PCLK preb VDDV VSS sg13g2_nand2_2
-XRD1 q0 r1 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND1 q1 r1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD1 q1 r1 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD2 q1 r2 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND2 q2 r2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD2 q2 r2 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD3 q2 r3 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND3 q3 r3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD3 q3 r3 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD4 q3 r4 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND4 q4 r4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD4 q4 r4 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD5 q4 r5 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND5 c0 r5 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD5 c0 r5 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD6 c0 r6 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND6 c1 r6 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD6 c1 r6 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD7 c1 r7 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND7 c2 r7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD7 c2 r7 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD8 c2 r8 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND8 c3 r8 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD8 c3 r8 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD9 c3 r9 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND9 c4 r9 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD9 c4 r9 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XRD10 c4 r10 VSS rppd w=0.5u l=2.4u m=1 b=0
-XMND10 cd r10 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPD10 cd r10 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=1 m=1
-XMNT0 tp0 c0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-XMPT0 tp0 c0 VDDV VDDV sg13_lv_pmos w=9u l=0.13u ng=3 m=1
-XMNU0 tn0 tp0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-XMPU0 tn0 tp0 VDDV VDDV sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XMNV0 tz0 tn0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPV0 tz0 tn0 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XMNT1 tp1 c1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-XMPT1 tp1 c1 VDDV VDDV sg13_lv_pmos w=9u l=0.13u ng=3 m=1
-XMNU1 tn1 tp1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-XMPU1 tn1 tp1 VDDV VDDV sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XMNV1 tz1 tn1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPV1 tz1 tn1 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XMNT2 tp2 c2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-XMPT2 tp2 c2 VDDV VDDV sg13_lv_pmos w=9u l=0.13u ng=3 m=1
-XMNU2 tn2 tp2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-XMPU2 tn2 tp2 VDDV VDDV sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XMNV2 tz2 tn2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPV2 tz2 tn2 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XMNT3 tp3 c3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-XMPT3 tp3 c3 VDDV VDDV sg13_lv_pmos w=9u l=0.13u ng=3 m=1
-XMNU3 tn3 tp3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-XMPU3 tn3 tp3 VDDV VDDV sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XMNV3 tz3 tn3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPV3 tz3 tn3 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XMNT4 tp4 c4 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-XMPT4 tp4 c4 VDDV VDDV sg13_lv_pmos w=9u l=0.13u ng=3 m=1
-XMNU4 tn4 tp4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-XMPU4 tn4 tp4 VDDV VDDV sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XMNV4 tz4 tn4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMPV4 tz4 tn4 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XMNFP vnp pp VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-XMNFN vnn pn VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-XMPCP vnp pp VDDV VDDV sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMPCN vnn pn VDDV VDDV sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMNAP1 fp1 tn0 ip1 VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNBP1 ip1 tn1 vnp VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPAP1 fp1 tn0 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBP1 fp1 tn1 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSP1 fp1 pn VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAN2 fn2 tz1 in2 VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNBN2 in2 tz2 vnp VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPAN2 fn2 tz1 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBN2 fn2 tz2 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSN2 fn2 pn VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAP3 fp3 tn2 ip3 VSS sg13_lv_nmos w=7.3u l=0.13u ng=2 m=1
-XMNBP3 ip3 tn3 vnp VSS sg13_lv_nmos w=7.3u l=0.13u ng=2 m=1
-XMPAP3 fp3 tn2 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBP3 fp3 tn3 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSP3 fp3 pn VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAN4 fn4 tz3 in4 VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNBN4 in4 tz4 vnp VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPAN4 fn4 tz3 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBN4 fn4 tz4 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSN4 fn4 pn VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAN1 fn1 tn0 in1 VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNBN1 in1 tn1 vnn VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPAN1 fn1 tn0 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBN1 fn1 tn1 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSN1 fn1 pp VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAP2 fp2 tp1 ip2 VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNBP2 ip2 tp2 vnn VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPAP2 fp2 tp1 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBP2 fp2 tp2 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSP2 fp2 pp VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAN3 fn3 tn2 in3 VSS sg13_lv_nmos w=7.3u l=0.13u ng=2 m=1
-XMNBN3 in3 tn3 vnn VSS sg13_lv_nmos w=7.3u l=0.13u ng=2 m=1
-XMPAN3 fn3 tn2 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBN3 fn3 tn3 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSN3 fn3 pp VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMNAP4 fp4 tp3 ip4 VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNBP4 ip4 tp4 vnn VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPAP4 fp4 tp3 VDDV VDDV sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMPBP4 fp4 tp4 VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMPSP4 fp4 pp VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+Cw_pol pol VSS 0.75f m=1
+Cw_polb polb VSS 0.75f m=1
+Cw_pn pn VSS 12f m=1
+Cw_pp pp VSS 12f m=1
+xpbb pbonb pbon VDDV VSS sg13g2_inv_1
+Cw_pbon pbon VSS 0.75f m=1
+Cw_pbonb pbonb VSS 1.5f m=1
+Cw_q0 q0 VSS 0.45f m=1
+Xs1 VDDV VSS q0 q1 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs2 VDDV VSS q1 q2 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs3 VDDV VSS q2 q3 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs4 VDDV VSS q3 q4 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs5 VDDV VSS q4 c0 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs6 VDDV VSS c0 c1 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs7 VDDV VSS c1 c2 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs8 VDDV VSS c2 c3 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs9 VDDV VSS c3 c4 shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs10 VDDV VSS c4 cd shaper_stage rl=1.6u wn=4u wp=8.5u
+Cw_q1 q1 VSS 1.2f m=1
+Cw_q2 q2 VSS 1.2f m=1
+Cw_q3 q3 VSS 1.2f m=1
+Cw_q4 q4 VSS 1.2f m=1
+Cw_c0 c0 VSS 1.5f m=1
+Cw_c1 c1 VSS 1.5f m=1
+Cw_c2 c2 VSS 1.5f m=1
+Cw_c3 c3 VSS 1.5f m=1
+Cw_c4 c4 VSS 1.5f m=1
+Cw_cd cd VSS 12f m=1
+Xt0 VDDV VSS c0 tp0 tn0 tz0 shaper_tap wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u
++ ngvp=2
+Cw_tz0 tz0 VSS 3f m=1
+Cw_tn0 tn0 VSS 3f m=1
+Cw_tp0 tp0 VSS 3f m=1
+Xt1 VDDV VSS c1 tp1 tn1 tz1 shaper_tap wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u
++ ngvp=2
+Cw_tz1 tz1 VSS 3f m=1
+Cw_tn1 tn1 VSS 3f m=1
+Cw_tp1 tp1 VSS 3f m=1
+Xt2 VDDV VSS c2 tp2 tn2 tz2 shaper_tap wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u
++ ngvp=2
+Cw_tz2 tz2 VSS 3f m=1
+Cw_tn2 tn2 VSS 3f m=1
+Cw_tp2 tp2 VSS 3f m=1
+Xt3 VDDV VSS c3 tp3 tn3 tz3 shaper_tap wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u
++ ngvp=2
+Cw_tz3 tz3 VSS 3f m=1
+Cw_tn3 tn3 VSS 3f m=1
+Cw_tp3 tp3 VSS 3f m=1
+Xt4 VDDV VSS c4 tp4 tn4 tz4 shaper_tap wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u
++ ngvp=2
+Cw_tz4 tz4 VSS 3f m=1
+Cw_tn4 tn4 VSS 3f m=1
+Cw_tp4 tp4 VSS 3f m=1
 XMPXA00 VDDV tp0 VDDV VDDV sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNXA00 VSS tp0 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
 XMPXB40 VDDV tn4 VDDV VDDV sg13_lv_pmos w=4u l=0.13u ng=1 m=1
@@ -119,53 +70,119 @@ XMPXB41 VDDV tn4 VDDV VDDV sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNXB41 VSS tn4 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
 XMPXZ00 VDDV tz0 VDDV VDDV sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNXZ00 VSS tz0 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMNI1 ep1 fp1 VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-XMPI1 ep1 fp1 VDDV VDDV sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
-XMNPP1 hp1 ep1 VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-XMPPP1 gp1 ep1 VDDV VDDV sg13_lv_pmos w=5u l=0.13u ng=2 m=1
-XRGP1 hp1 gp1 VSS rppd w=1u l=2u m=1 b=0
-XMNPN2 gn2 fn2 VSS VSS sg13_lv_nmos w=4.6u l=0.13u ng=2 m=1
-XMPPN2 hn2 fn2 VDDV VDDV sg13_lv_pmos w=4.3u l=0.13u ng=2 m=1
-XRGN2 hn2 gn2 VSS rppd w=1u l=2u m=1 b=0
-XMNI3 ep3 fp3 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
-XMPI3 ep3 fp3 VDDV VDDV sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XMNPP3 hp3 ep3 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=3 m=1
-XMPPP3 gp3 ep3 VDDV VDDV sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-XRGP3 hp3 gp3 VSS rppd w=1.5u l=1u m=1 b=0
-XMNPN4 gn4 fn4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPPN4 hn4 fn4 VDDV VDDV sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XRGN4 hn4 gn4 VSS rppd w=1u l=4u m=1 b=0
-XMNPN1 gn1 fn1 VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-XMPPN1 hn1 fn1 VDDV VDDV sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-XRGN1 hn1 gn1 VSS rppd w=1u l=3u m=1 b=0
-XMNI2 ep2 fp2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMPI2 ep2 fp2 VDDV VDDV sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-XMNPP2 hp2 ep2 VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=2 m=1
-XMPPP2 gp2 ep2 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XRGP2 hp2 gp2 VSS rppd w=1u l=1.5u m=1 b=0
-XMNPN3 gn3 fn3 VSS VSS sg13_lv_nmos w=6.8u l=0.13u ng=2 m=1
-XMPPN3 hn3 fn3 VDDV VDDV sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-XRGN3 hn3 gn3 VSS rppd w=3u l=1.5u m=1 b=0
-XMNI4 ep4 fp4 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMPI4 ep4 fp4 VDDV VDDV sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-XMNPP4 hp4 ep4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1
-XMPPP4 gp4 ep4 VDDV VDDV sg13_lv_pmos w=7u l=0.13u ng=2 m=1
-XRGP4 hp4 gp4 VSS rppd w=1u l=1.5u m=1 b=0
-XMP1 X gp1 VDDV VDDV sg13_lv_pmos w=8.5u l=0.13u ng=3 m=1
-XMN1 X gn1 VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1
-XMP2 X gp2 VDDV VDDV sg13_lv_pmos w=22.5u l=0.13u ng=6 m=1
-XMN2 X gn2 VSS VSS sg13_lv_nmos w=10.4u l=0.13u ng=3 m=1
-XMP3 X gp3 VDDV VDDV sg13_lv_pmos w=36u l=0.13u ng=9 m=1
-XMN3 X gn3 VSS VSS sg13_lv_nmos w=14.3u l=0.13u ng=4 m=1
-XMP4 X gp4 VDDV VDDV sg13_lv_pmos w=22.5u l=0.13u ng=6 m=1
-XMN4 X gn4 VSS VSS sg13_lv_nmos w=10.4u l=0.13u ng=3 m=1
+Xwp1 VDDV VSS tn0 tn1 pp fp1 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+Xpp1 VDDV VSS fp1 gp1 hp1 shaper_predrv_p wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1.0u rl=2.0u
+Cw_fp1 fp1 VSS 0.75f m=1
+Cw_gp1 gp1 VSS 3f m=1
+Xwn1 VDDV VSS tn0 tn1 pn fn1 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+Xpn1 VDDV VSS fn1 gn1 hn1 shaper_predrv_n wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1.0u rl=3.0u
+Cw_fn1 fn1 VSS 0.75f m=1
+Cw_gn1 gn1 VSS 3f m=1
+Xd1 VDDV VSS gp1 gn1 X shaper_drivers wp=10.2u ngp=3 wn=4.32u ngn=2
+Xwp2 VDDV VSS tp1 tp2 pn fp2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+Xpp2 VDDV VSS fp2 gp2 hp2 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1.0u rl=1.5u
+Cw_fp2 fp2 VSS 0.75f m=1
+Cw_gp2 gp2 VSS 3f m=1
+Xwn2 VDDV VSS tz1 tz2 pp fn2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1.0u rl=2.0u
+Cw_fn2 fn2 VSS 0.75f m=1
+Cw_gn2 gn2 VSS 3f m=1
+Xd2 VDDV VSS gp2 gn2 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4
+Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=9.8u ngn=3 wpa=2u wpb=8u wf=10u ngf=3
+Xpp3 VDDV VSS fp3 gp3 hp3 shaper_predrv_p wni=6u ngni=2 wpi=17.5u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u
+Cw_fp3 fp3 VSS 0.75f m=1
+Cw_gp3 gp3 VSS 3f m=1
+Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=9.8u ngn=3 wpa=2u wpb=8u wf=10u ngf=3
+Xpn3 VDDV VSS fn3 gn3 hn3 shaper_predrv_n wn=6.8u ngn=2 wp=6u ngp=2 rw=3.0u rl=1.5u
+Cw_fn3 fn3 VSS 0.75f m=1
+Cw_gn3 gn3 VSS 3f m=1
+Xd3 VDDV VSS gp3 gn3 X shaper_drivers wp=43.2u ngp=11 wn=17.16u ngn=5
+Xwp4 VDDV VSS tp3 tp4 pn fp4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+Xpp4 VDDV VSS fp4 gp4 hp4 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1.0u rl=1.5u
+Cw_fp4 fp4 VSS 0.75f m=1
+Cw_gp4 gp4 VSS 3f m=1
+Xwn4 VDDV VSS tz3 tz4 pp fn4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1.0u rl=2.0u
+Cw_fn4 fn4 VSS 0.75f m=1
+Cw_gn4 gn4 VSS 3f m=1
+Xd4 VDDV VSS gp4 gn4 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4
+Cw_X X VSS 9f m=1
 XRXT VDDV X VSS rppd w=1u l=19u m=1 b=0
 XRXB X VSS VSS rppd w=1u l=19u m=1 b=0
-XMPXS xst preb VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XRXST xst X VSS rppd w=1u l=2u m=1 b=0
 XRXSB X xsb VSS rppd w=1u l=2u m=1 b=0
-XMNXS xsb pre2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMPXS xst pbonb VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XMNXS xsb pbon VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XCC ANT X cap_cmim w=34u l=34u m=1
-XMNW0 WIN hp3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMPW0 WIN hp3 VDDV VDDV sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XMNW0 WIN hp3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+Cw_WIN WIN VSS 0.75f m=1
 .ends
+
+* expanding   symbol:  shaper_stage.sym # of pins=4
+.subckt shaper_stage VDDV VSS IN OUT  rl=1.6u wn=4u wp=8.5u
+*.PININFO VDDV:B VSS:B IN:I OUT:O
+XR IN r VSS rppd w=0.5u l={rl} m=1 b=0
+XMP OUT r VDDV VDDV sg13_lv_pmos w={wp} l=0.13u ng=2 m=1
+XMN OUT r VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
+C1 r VSS 0.6f m=1
+.ends
+
+
+* expanding   symbol:  shaper_tap.sym # of pins=6
+.subckt shaper_tap VDDV VSS C TP TN TZ  wtn=6u ngtn=2 wtp=11u ngtp=3 wun=11u ngun=3 wup=20u ngup=5 wvn=4u ngvn=1 wvp=7u ngvp=2
+*.PININFO VDDV:B VSS:B C:I TP:O TN:O TZ:O
+XMPT TP C VDDV VDDV sg13_lv_pmos w={wtp} l=0.13u ng={ngtp} m=1
+XMNT TP C VSS VSS sg13_lv_nmos w={wtn} l=0.13u ng={ngtn} m=1
+XMPU TN TP VDDV VDDV sg13_lv_pmos w={wup} l=0.13u ng={ngup} m=1
+XMNU TN TP VSS VSS sg13_lv_nmos w={wun} l=0.13u ng={ngun} m=1
+XMPV TZ TN VDDV VDDV sg13_lv_pmos w={wvp} l=0.13u ng={ngvp} m=1
+XMNV TZ TN VSS VSS sg13_lv_nmos w={wvn} l=0.13u ng={ngvn} m=1
+.ends
+
+
+* expanding   symbol:  shaper_window.sym # of pins=6
+.subckt shaper_window VDDV VSS A B EN F  wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
+*.PININFO VDDV:B VSS:B A:I B:I EN:I F:O
+XMNA F A i1 VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn} m=1
+XMNB i1 B i2 VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn} m=1
+XMNF i2 EN VSS VSS sg13_lv_nmos w={wf} l=0.13u ng={ngf} m=1
+C1 i1 VSS 0.15f m=1
+C2 i2 VSS 0.15f m=1
+XMPA F A VDDV VDDV sg13_lv_pmos w={wpa} l=0.13u ng=1 m=1
+XMPB F B VDDV VDDV sg13_lv_pmos w={wpb} l=0.13u ng=2 m=1
+XMPS F EN VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMPC i2 EN VDDV VDDV sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+.ends
+
+
+* expanding   symbol:  shaper_predrv_p.sym # of pins=5
+.subckt shaper_predrv_p VDDV VSS F G H  wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1u rl=2u
+*.PININFO VDDV:B VSS:B F:I G:O H:O
+XMPI e F VDDV VDDV sg13_lv_pmos w={wpi} l=0.13u ng={ngpi} m=1
+XMNI e F VSS VSS sg13_lv_nmos w={wni} l=0.13u ng={ngni} m=1
+XMP G e VDDV VDDV sg13_lv_pmos w={wp} l=0.13u ng={ngp} m=1
+XMN H e VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn} m=1
+C1 e VSS 0.6f m=1
+XR H G VSS rppd w={rw} l={rl} m=1 b=0
+C2 H VSS 0.45f m=1
+.ends
+
+
+* expanding   symbol:  shaper_predrv_n.sym # of pins=5
+.subckt shaper_predrv_n VDDV VSS F G H  wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1u rl=3u
+*.PININFO VDDV:B VSS:B F:I G:O H:O
+XMP H F VDDV VDDV sg13_lv_pmos w={wp} l=0.13u ng={ngp} m=1
+XMN G F VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn} m=1
+XR H G VSS rppd w={rw} l={rl} m=1 b=0
+C2 H VSS 0.45f m=1
+.ends
+
+
+* expanding   symbol:  shaper_drivers.sym # of pins=5
+.subckt shaper_drivers VDDV VSS GP GN X  wp=8.5u ngp=3 wn=3.6u ngn=1
+*.PININFO VDDV:B VSS:B GP:I GN:I X:B
+XMP X GP VDDV VDDV sg13_lv_pmos w={wp} l=0.13u ng={ngp} m=1
+XMN X GN VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn} m=1
+.ends
+

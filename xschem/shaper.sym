@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -80 130 -80 {}
-L 4 -130 80 130 80 {}
-L 4 -130 -80 -130 80 {}
-L 4 130 -80 130 80 {}
+L 4 -130 90 130 90 {}
+L 4 -130 -80 -130 90 {}
+L 4 130 -80 130 90 {}
 T {@symname} -60 -100 0 0 0.3 0.3 {}
 T {@name} 135 -100 0 0 0.2 0.2 {}
 L 7 -150 -60 -130 -60 {}
@@ -28,6 +28,9 @@ T {DATA} -125 11 0 0 0.2 0.2 {}
 L 7 -150 40 -130 40 {}
 B 5 -152.5 37.5 -147.5 42.5 {name=PRE dir=in}
 T {PRE} -125 36 0 0 0.2 0.2 {}
+L 7 -150 65 -130 65 {}
+B 5 -152.5 62.5 -147.5 67.5 {name=RSTN dir=in}
+T {RSTN} -125 61 0 0 0.2 0.2 {}
 L 7 130 -40 150 -40 {}
 B 5 147.5 -42.5 152.5 -37.5 {name=ANT dir=inout}
 T {ANT} 125 -44 0 1 0.2 0.2 {}

@@ -21,7 +21,9 @@ mkfault() {
     rm -rf "$tmp"
 }
 
-mkfault xschem/shaper.sch '/name=l_flop_CLK lab=PCLK/ s/lab=PCLK/lab=q0/' pol_flop_wrong_edge \
+mkfault xschem/shaper.sch \
+'s#^N 600 440 680 440 \{lab=PCLK\}$#C {devices/lab_pin.sym} 680 440 0 0 {name=l_flop_clk sig_type=std_logic lab=q0}#' \
+pol_flop_wrong_edge \
 'Deliberate test bug: the POL flip-flop clocked on the wrong PCLK edge.
 (Written by tests/faults/make_patches.sh.) The clock pin of the flip-flop is wired to the fire gate,
 PCLK inverted while PRE is low, so it takes DATA on the PCLK fall, after its pulse has left: each pulse
