@@ -17,16 +17,16 @@ xpbb pbonb pbon VDDV VSS sg13g2_inv_1
 Cw_pbon pbon VSS 0.75f m=1
 Cw_pbonb pbonb VSS 1.5f m=1
 Cw_q0 q0 VSS 0.45f m=1
-Xs1 VDDV VSS q0 q1 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs2 VDDV VSS q1 q2 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs3 VDDV VSS q2 q3 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs4 VDDV VSS q3 q4 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs5 VDDV VSS q4 c0 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs6 VDDV VSS c0 c1 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs7 VDDV VSS c1 c2 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs8 VDDV VSS c2 c3 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs9 VDDV VSS c3 c4 shaper_stage rl=1.6u wn=4u wp=8.5u
-Xs10 VDDV VSS c4 cd shaper_stage rl=1.6u wn=4u wp=8.5u
+Xs1 VDDV VSS q0 q1 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs2 VDDV VSS q1 q2 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs3 VDDV VSS q2 q3 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs4 VDDV VSS q3 q4 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs5 VDDV VSS q4 c0 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs6 VDDV VSS c0 c1 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs7 VDDV VSS c1 c2 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs8 VDDV VSS c2 c3 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs9 VDDV VSS c3 c4 shaper_stage rl=1.8u wn=4u wp=8.5u
+Xs10 VDDV VSS c4 cd shaper_stage rl=1.8u wn=4u wp=8.5u
 Cw_q1 q1 VSS 1.2f m=1
 Cw_q2 q2 VSS 1.2f m=1
 Cw_q3 q3 VSS 1.2f m=1
@@ -71,38 +71,38 @@ XMNXB41 VSS tn4 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
 XMPXZ00 VDDV tz0 VDDV VDDV sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNXZ00 VSS tz0 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
 Xwp1 VDDV VSS tn0 tn1 pp fp1 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpp1 VDDV VSS fp1 gp1 hp1 shaper_predrv_p wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1.0u rl=2.0u
+Xpp1 VDDV VSS fp1 gp1 hp1 shaper_predrv_p wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1u rl=2.0u
 Cw_fp1 fp1 VSS 0.75f m=1
 Cw_gp1 gp1 VSS 3f m=1
 Xwn1 VDDV VSS tn0 tn1 pn fn1 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn1 VDDV VSS fn1 gn1 hn1 shaper_predrv_n wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1.0u rl=3.0u
+Xpn1 VDDV VSS fn1 gn1 hn1 shaper_predrv_n wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1u rl=3.0u
 Cw_fn1 fn1 VSS 0.75f m=1
 Cw_gn1 gn1 VSS 3f m=1
 Xd1 VDDV VSS gp1 gn1 X shaper_drivers wp=10.2u ngp=3 wn=4.32u ngn=2
 Xwp2 VDDV VSS tp1 tp2 pn fp2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpp2 VDDV VSS fp2 gp2 hp2 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1.0u rl=1.5u
+Xpp2 VDDV VSS fp2 gp2 hp2 shaper_predrv_p wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1u rl=1.5u
 Cw_fp2 fp2 VSS 0.75f m=1
 Cw_gp2 gp2 VSS 3f m=1
 Xwn2 VDDV VSS tz1 tz2 pp fn2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1.0u rl=2.0u
+Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=2.0u
 Cw_fn2 fn2 VSS 0.75f m=1
 Cw_gn2 gn2 VSS 3f m=1
 Xd2 VDDV VSS gp2 gn2 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4
-Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=9.8u ngn=3 wpa=2u wpb=8u wf=10u ngf=3
-Xpp3 VDDV VSS fp3 gp3 hp3 shaper_predrv_p wni=6u ngni=2 wpi=17.5u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u
+Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3
+Xpp3 VDDV VSS fp3 gp3 hp3 shaper_predrv_p wni=7u ngni=2 wpi=14u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u
 Cw_fp3 fp3 VSS 0.75f m=1
 Cw_gp3 gp3 VSS 3f m=1
-Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=9.8u ngn=3 wpa=2u wpb=8u wf=10u ngf=3
-Xpn3 VDDV VSS fn3 gn3 hn3 shaper_predrv_n wn=6.8u ngn=2 wp=6u ngp=2 rw=3.0u rl=1.5u
+Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3
+Xpn3 VDDV VSS fn3 gn3 hn3 shaper_predrv_n wn=6.8u ngn=2 wp=6u ngp=2 rw=2.5u rl=1.7u
 Cw_fn3 fn3 VSS 0.75f m=1
 Cw_gn3 gn3 VSS 3f m=1
-Xd3 VDDV VSS gp3 gn3 X shaper_drivers wp=43.2u ngp=11 wn=17.16u ngn=5
+Xd3 VDDV VSS gp3 gn3 X shaper_drivers wp=43.2u ngp=11 wn=19.2u ngn=5
 Xwp4 VDDV VSS tp3 tp4 pn fp4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpp4 VDDV VSS fp4 gp4 hp4 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1.0u rl=1.5u
+Xpp4 VDDV VSS fp4 gp4 hp4 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1u rl=1.5u
 Cw_fp4 fp4 VSS 0.75f m=1
 Cw_gp4 gp4 VSS 3f m=1
 Xwn4 VDDV VSS tz3 tz4 pp fn4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1.0u rl=2.0u
+Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=3.6u
 Cw_fn4 fn4 VSS 0.75f m=1
 Cw_gn4 gn4 VSS 3f m=1
 Xd4 VDDV VSS gp4 gn4 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4

@@ -289,40 +289,40 @@ T {for 44 um of footer and PMOS a family} 1060 620 0 0 0.2 0.2 {}
 T {pbon = nor2(RSTN, pregb): X's pre-bias on} 640 760 0 0 0.2 0.2 {}
 T {only while RSTN is low (design review W5)} 640 780 0 0 0.2 0.2 {}
 T {delay chain} 1220 0 0 0 0.5 0.5 {}
-T {ten steps: rppd 0.5 x 1.6 um (0.96 kohm) into a 4 / 8.5 um inverter; 67-70 ps a step at tt} 1220 50 0 0 0.25 0.25 {}
-T {four steps ahead of tap 0: POL settled 79 ps before slot 1 at tt} 1220 100 0 0 0.25 0.25 {}
+T {ten steps: rppd 0.5 x 1.8 um (1.1 kohm) into a 4 / 8.5 um inverter; 70-72 ps a step at tt} 1220 50 0 0 0.25 0.25 {}
+T {four steps ahead of tap 0: POL settled 90 ps before slot 1 at tt} 1220 100 0 0 0.25 0.25 {}
 T {last stage: dummy, loads tap 4 as the others; its output cd closes xgate} 1220 75 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 880 260 0 0 {name=l11 sig_type=std_logic lab=q0}
 C {devices/parax_cap.sym} 880 270 0 0 {name=Cw_q0 gnd=VSS value=0.45f}
 T {3 um} 920 283 0 0 0.15 0.15 {}
-C {shaper_stage.sym} 1300 260 0 0 {name=Xs1 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 1300 260 0 0 {name=Xs1 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 1260 210 0 0 {name=l12 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1260 310 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 1600 260 0 0 {name=Xs2 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 1600 260 0 0 {name=Xs2 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 1560 210 0 0 {name=l14 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1560 310 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 1900 260 0 0 {name=Xs3 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 1900 260 0 0 {name=Xs3 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 1860 210 0 0 {name=l16 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1860 310 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 2200 260 0 0 {name=Xs4 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 2200 260 0 0 {name=Xs4 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 2160 210 0 0 {name=l18 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 2160 310 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 2500 260 0 0 {name=Xs5 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 2500 260 0 0 {name=Xs5 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 2460 210 0 0 {name=l20 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 2460 310 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 2800 260 0 0 {name=Xs6 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 2800 260 0 0 {name=Xs6 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 2760 210 0 0 {name=l22 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 2760 310 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 3100 260 0 0 {name=Xs7 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 3100 260 0 0 {name=Xs7 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 3060 210 0 0 {name=l24 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3060 310 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 3400 260 0 0 {name=Xs8 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 3400 260 0 0 {name=Xs8 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 3360 210 0 0 {name=l26 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3360 310 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 3700 260 0 0 {name=Xs9 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 3700 260 0 0 {name=Xs9 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 3660 210 0 0 {name=l28 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3660 310 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {shaper_stage.sym} 4000 260 0 0 {name=Xs10 rl=1.6u wn=4u wp=8.5u}
+C {shaper_stage.sym} 4000 260 0 0 {name=Xs10 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 3960 210 0 0 {name=l30 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3960 310 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1410 260 0 0 {name=l32 sig_type=std_logic lab=q1}
@@ -454,15 +454,15 @@ T {window gate: NAND3 of the start tap (k-1), the end tap (k) and its family's e
 T {P path: window, skewed inverter, pre-driver; N path: window, pre-driver; turn-on through an rppd ramp} 0 1635 0 0 0.25 0.25 {}
 T {skewed P pre-driver inverters (large PMOS) speed the P path's extra stage; driver currents: block bench, tt} 0 1660 0 0 0.25 0.25 {}
 T {slot 1} 0 1700 0 0 0.4 0.4 {}
-T {P1 10.2 um: 1.3 mA at tt} 0 1780 0 0 0.2 0.2 {}
-T {N1 4.32 um: 1.4 mA at tt} 0 1802 0 0 0.2 0.2 {}
+T {P1 10.2 um: 1.4 mA at tt} 0 1780 0 0 0.2 0.2 {}
+T {N1 4.32 um: 1.5 mA at tt} 0 1802 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 1740 0 0 {name=Xwp1 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 1680 0 0 {name=l84 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 1800 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1720 0 0 {name=l86 sig_type=std_logic lab=tn0}
 C {devices/lab_pin.sym} 320 1740 0 0 {name=l87 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 320 1760 0 0 {name=l88 sig_type=std_logic lab=pp}
-C {shaper_predrv_p.sym} 800 1740 0 0 {name=Xpp1 wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1.0u rl=2.0u}
+C {shaper_predrv_p.sym} 800 1740 0 0 {name=Xpp1 wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1u rl=2.0u}
 C {devices/lab_pin.sym} 760 1680 0 0 {name=l89 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 1740 0 0 {name=l91 sig_type=std_logic lab=fp1}
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 360 2000 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1920 0 0 {name=l96 sig_type=std_logic lab=tn0}
 C {devices/lab_pin.sym} 320 1940 0 0 {name=l97 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 320 1960 0 0 {name=l98 sig_type=std_logic lab=pn}
-C {shaper_predrv_n.sym} 800 1940 0 0 {name=Xpn1 wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1.0u rl=3.0u}
+C {shaper_predrv_n.sym} 800 1940 0 0 {name=Xpn1 wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1u rl=3.0u}
 C {devices/lab_pin.sym} 760 1880 0 0 {name=l99 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2000 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 1940 0 0 {name=l101 sig_type=std_logic lab=fn1}
@@ -492,8 +492,8 @@ C {shaper_drivers.sym} 1200 1840 0 0 {name=Xd1 wp=10.2u ngp=3 wn=4.32u ngn=2}
 C {devices/lab_pin.sym} 1160 1790 0 0 {name=l104 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 1890 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {slot 2} 0 2120 0 0 0.4 0.4 {}
-T {P2 27 um: 2.9 mA at tt} 0 2200 0 0 0.2 0.2 {}
-T {N2 12.48 um: 3.0 mA at tt} 0 2222 0 0 0.2 0.2 {}
+T {P2 27 um: 3.0 mA at tt} 0 2200 0 0 0.2 0.2 {}
+T {N2 12.48 um: 3.1 mA at tt} 0 2222 0 0 0.2 0.2 {}
 T {Xpn2 4.3 um PMOS:} 0 2244 0 0 0.2 0.2 {}
 T {N2 opens after P1 closes} 0 2266 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 2160 0 0 {name=Xwp2 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
@@ -502,7 +502,7 @@ C {devices/lab_pin.sym} 360 2220 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2140 0 0 {name=l108 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 320 2160 0 0 {name=l109 sig_type=std_logic lab=tp2}
 C {devices/lab_pin.sym} 320 2180 0 0 {name=l110 sig_type=std_logic lab=pn}
-C {shaper_predrv_p.sym} 800 2160 0 0 {name=Xpp2 wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1.0u rl=1.5u}
+C {shaper_predrv_p.sym} 800 2160 0 0 {name=Xpp2 wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1u rl=1.5u}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l111 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2220 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2160 0 0 {name=l113 sig_type=std_logic lab=fp2}
@@ -518,7 +518,7 @@ C {devices/lab_pin.sym} 360 2420 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2340 0 0 {name=l118 sig_type=std_logic lab=tz1}
 C {devices/lab_pin.sym} 320 2360 0 0 {name=l119 sig_type=std_logic lab=tz2}
 C {devices/lab_pin.sym} 320 2380 0 0 {name=l120 sig_type=std_logic lab=pp}
-C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1.0u rl=2.0u}
+C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=2.0u}
 C {devices/lab_pin.sym} 760 2300 0 0 {name=l121 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2420 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2360 0 0 {name=l123 sig_type=std_logic lab=fn2}
@@ -533,20 +533,20 @@ C {devices/lab_pin.sym} 1160 2210 0 0 {name=l126 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 2310 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {slot 3} 0 2540 0 0 0.4 0.4 {}
 T {P3 43.2 um: 4.9 mA at tt} 0 2620 0 0 0.2 0.2 {}
-T {N3 17.16 um: 5.1 mA at tt} 0 2642 0 0 0.2 0.2 {}
+T {N3 19.2 um: 5.3 mA at tt} 0 2642 0 0 0.2 0.2 {}
 T {stacks 9.8 um, ng 3: largest drivers} 0 2664 0 0 0.2 0.2 {}
 T {Xpp3: 9 um turn-on via 1.5 x 1 um} 0 2686 0 0 0.2 0.2 {}
 T {rppd (200 ohm), 16 um turn-off} 0 2708 0 0 0.2 0.2 {}
 T {Xpn3: 6.8 um turn-off; 6 um turn-on} 0 2730 0 0 0.2 0.2 {}
-T {via 3 um wide rppd: N3 tracks P3} 0 2752 0 0 0.2 0.2 {}
+T {via 2.5 x 1.7 um rppd: N3 tracks P3} 0 2752 0 0 0.2 0.2 {}
 T {over sf, fs and ss} 0 2774 0 0 0.2 0.2 {}
-C {shaper_window.sym} 400 2580 0 0 {name=Xwp3 wn=9.8u ngn=3 wpa=2u wpb=8u wf=10u ngf=3}
+C {shaper_window.sym} 400 2580 0 0 {name=Xwp3 wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2520 0 0 {name=l128 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2640 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2560 0 0 {name=l130 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 320 2580 0 0 {name=l131 sig_type=std_logic lab=tn3}
 C {devices/lab_pin.sym} 320 2600 0 0 {name=l132 sig_type=std_logic lab=pp}
-C {shaper_predrv_p.sym} 800 2580 0 0 {name=Xpp3 wni=6u ngni=2 wpi=17.5u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u}
+C {shaper_predrv_p.sym} 800 2580 0 0 {name=Xpp3 wni=7u ngni=2 wpi=14u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u}
 C {devices/lab_pin.sym} 760 2520 0 0 {name=l133 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2640 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2580 0 0 {name=l135 sig_type=std_logic lab=fp3}
@@ -556,13 +556,13 @@ C {devices/lab_pin.sym} 890 2590 0 1 {name=l136 sig_type=std_logic lab=hp3}
 C {devices/lab_wire.sym} 1000 2570 0 0 {name=l137 sig_type=std_logic lab=gp3}
 C {devices/parax_cap.sym} 1000 2580 0 0 {name=Cw_gp3 gnd=VSS value=3f}
 T {20 um} 1040 2593 0 0 0.15 0.15 {}
-C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=9.8u ngn=3 wpa=2u wpb=8u wf=10u ngf=3}
+C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2720 0 0 {name=l138 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2840 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2760 0 0 {name=l140 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 320 2780 0 0 {name=l141 sig_type=std_logic lab=tn3}
 C {devices/lab_pin.sym} 320 2800 0 0 {name=l142 sig_type=std_logic lab=pn}
-C {shaper_predrv_n.sym} 800 2780 0 0 {name=Xpn3 wn=6.8u ngn=2 wp=6u ngp=2 rw=3.0u rl=1.5u}
+C {shaper_predrv_n.sym} 800 2780 0 0 {name=Xpn3 wn=6.8u ngn=2 wp=6u ngp=2 rw=2.5u rl=1.7u}
 C {devices/lab_pin.sym} 760 2720 0 0 {name=l143 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2840 0 0 {name=l144 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2780 0 0 {name=l145 sig_type=std_logic lab=fn3}
@@ -572,21 +572,23 @@ C {devices/lab_pin.sym} 890 2790 0 1 {name=l146 sig_type=std_logic lab=hn3}
 C {devices/lab_wire.sym} 1000 2770 0 0 {name=l147 sig_type=std_logic lab=gn3}
 C {devices/parax_cap.sym} 1000 2780 0 0 {name=Cw_gn3 gnd=VSS value=3f}
 T {20 um} 1040 2793 0 0 0.15 0.15 {}
-C {shaper_drivers.sym} 1200 2680 0 0 {name=Xd3 wp=43.2u ngp=11 wn=17.16u ngn=5}
+C {shaper_drivers.sym} 1200 2680 0 0 {name=Xd3 wp=43.2u ngp=11 wn=19.2u ngn=5}
 C {devices/lab_pin.sym} 1160 2630 0 0 {name=l148 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 2730 0 0 {name=l149 sig_type=std_logic lab=VSS}
 T {slot 4} 0 2960 0 0 0.4 0.4 {}
-T {P4 27 um: 2.8 mA at tt} 0 3040 0 0 0.2 0.2 {}
-T {N4 12.48 um: 3.1 mA at tt} 0 3062 0 0 0.2 0.2 {}
+T {P4 27 um: 2.9 mA at tt} 0 3040 0 0 0.2 0.2 {}
+T {N4 12.48 um: 2.5 mA at tt} 0 3062 0 0 0.2 0.2 {}
 T {Xpp4 3.2 um: P4 opens} 0 3084 0 0 0.2 0.2 {}
 T {after N3 closes} 0 3106 0 0 0.2 0.2 {}
+T {Xpn4: 1 x 3.6 um rppd: N4} 0 3128 0 0 0.2 0.2 {}
+T {opens after P3 closes} 0 3150 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 3000 0 0 {name=Xwp4 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2940 0 0 {name=l150 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 3060 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2980 0 0 {name=l152 sig_type=std_logic lab=tp3}
 C {devices/lab_pin.sym} 320 3000 0 0 {name=l153 sig_type=std_logic lab=tp4}
 C {devices/lab_pin.sym} 320 3020 0 0 {name=l154 sig_type=std_logic lab=pn}
-C {shaper_predrv_p.sym} 800 3000 0 0 {name=Xpp4 wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1.0u rl=1.5u}
+C {shaper_predrv_p.sym} 800 3000 0 0 {name=Xpp4 wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1u rl=1.5u}
 C {devices/lab_pin.sym} 760 2940 0 0 {name=l155 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3060 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3000 0 0 {name=l157 sig_type=std_logic lab=fp4}
@@ -602,7 +604,7 @@ C {devices/lab_pin.sym} 360 3260 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 3180 0 0 {name=l162 sig_type=std_logic lab=tz3}
 C {devices/lab_pin.sym} 320 3200 0 0 {name=l163 sig_type=std_logic lab=tz4}
 C {devices/lab_pin.sym} 320 3220 0 0 {name=l164 sig_type=std_logic lab=pp}
-C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1.0u rl=2.0u}
+C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=3.6u}
 C {devices/lab_pin.sym} 760 3140 0 0 {name=l165 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3260 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3200 0 0 {name=l167 sig_type=std_logic lab=fn4}
@@ -650,4 +652,4 @@ C {devices/opin.sym} 2100 3300 0 0 {name=p8 lab=WIN}
 C {devices/lab_pin.sym} 1920 3210 0 1 {name=l182 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1920 3390 0 1 {name=l183 sig_type=std_logic lab=VSS}
 T {1.5 / 3 um: 6 fF of pin} 1980 3360 0 0 0.2 0.2 {}
-T {rises 50 ps before the main positive lobe's peak at tt} 1700 3155 0 0 0.25 0.25 {}
+T {rises 46 ps before the main positive lobe's peak at tt} 1700 3155 0 0 0.25 0.25 {}

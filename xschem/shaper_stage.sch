@@ -38,7 +38,7 @@ C {devices/lab_wire.sym} 260 150 0 0 {name=l1 sig_type=std_logic lab=r}
 C {devices/opin.sym} 640 150 0 0 {name=p4 lab=OUT}
 T {shaper_stage.sch   delay stage: rppd into an inverter} 0 -100 0 0 0.5 0.5 {}
 T {rppd 0.5 um wide, rl long:} 200 50 0 0 0.2 0.2 {}
-T {0.96 kohm at rl 1.6 um} 200 70 0 0 0.2 0.2 {}
+T {1.1 kohm at rl 1.8 um} 200 70 0 0 0.2 0.2 {}
 T {poly R sets the step} 200 90 0 0 0.2 0.2 {}
 T {wp 8.5 um: rise step as fall} 520 70 0 0 0.2 0.2 {}
 T {wn 4 um: fall step} 520 210 0 0 0.2 0.2 {}
