@@ -84,15 +84,15 @@ Xpp2 VDDV VSS fp2 gp2 hp2 shaper_predrv_p wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=4.2
 Cw_fp2 fp2 VSS 0.75f m=1
 Cw_gp2 gp2 VSS 3f m=1
 Xwn2 VDDV VSS tz1 tz2 pp fn2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=2.0u
+Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=5.5u ngp=2 rw=1u rl=2.0u
 Cw_fn2 fn2 VSS 0.75f m=1
 Cw_gn2 gn2 VSS 3f m=1
 Xd2 VDDV VSS gp2 gn2 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4
-Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3
+Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3
 Xpp3 VDDV VSS fp3 gp3 hp3 shaper_predrv_p wni=7u ngni=2 wpi=14u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u
 Cw_fp3 fp3 VSS 0.75f m=1
 Cw_gp3 gp3 VSS 3f m=1
-Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3
+Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3
 Xpn3 VDDV VSS fn3 gn3 hn3 shaper_predrv_n wn=6.8u ngn=2 wp=6u ngp=2 rw=2.5u rl=1.7u
 Cw_fn3 fn3 VSS 0.75f m=1
 Cw_gn3 gn3 VSS 3f m=1
@@ -102,7 +102,7 @@ Xpp4 VDDV VSS fp4 gp4 hp4 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.
 Cw_fp4 fp4 VSS 0.75f m=1
 Cw_gp4 gp4 VSS 3f m=1
 Xwn4 VDDV VSS tz3 tz4 pp fn4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=3.6u
+Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=5u ngp=2 rw=1u rl=1.8u
 Cw_fn4 fn4 VSS 0.75f m=1
 Cw_gn4 gn4 VSS 3f m=1
 Xd4 VDDV VSS gp4 gn4 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4

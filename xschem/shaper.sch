@@ -493,9 +493,9 @@ C {devices/lab_pin.sym} 1160 1790 0 0 {name=l104 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 1890 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {slot 2} 0 2120 0 0 0.4 0.4 {}
 T {P2 27 um: 3.0 mA at tt} 0 2200 0 0 0.2 0.2 {}
-T {N2 12.48 um: 3.1 mA at tt} 0 2222 0 0 0.2 0.2 {}
-T {Xpn2 4.3 um PMOS:} 0 2244 0 0 0.2 0.2 {}
-T {N2 opens after P1 closes} 0 2266 0 0 0.2 0.2 {}
+T {N2 12.48 um: 3.5 mA at tt} 0 2222 0 0 0.2 0.2 {}
+T {Xpn2 5.5 um PMOS:} 0 2244 0 0 0.2 0.2 {}
+T {N2 opens as P1 closes} 0 2266 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 2160 0 0 {name=Xwp2 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2100 0 0 {name=l106 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2220 0 0 {name=l107 sig_type=std_logic lab=VSS}
@@ -518,7 +518,7 @@ C {devices/lab_pin.sym} 360 2420 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2340 0 0 {name=l118 sig_type=std_logic lab=tz1}
 C {devices/lab_pin.sym} 320 2360 0 0 {name=l119 sig_type=std_logic lab=tz2}
 C {devices/lab_pin.sym} 320 2380 0 0 {name=l120 sig_type=std_logic lab=pp}
-C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=2.0u}
+C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=5.5u ngp=2 rw=1u rl=2.0u}
 C {devices/lab_pin.sym} 760 2300 0 0 {name=l121 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2420 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2360 0 0 {name=l123 sig_type=std_logic lab=fn2}
@@ -534,13 +534,13 @@ C {devices/lab_pin.sym} 1160 2310 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {slot 3} 0 2540 0 0 0.4 0.4 {}
 T {P3 43.2 um: 4.9 mA at tt} 0 2620 0 0 0.2 0.2 {}
 T {N3 19.2 um: 5.3 mA at tt} 0 2642 0 0 0.2 0.2 {}
-T {stacks 9.8 um, ng 3: largest drivers} 0 2664 0 0 0.2 0.2 {}
+T {stacks 9.8 um, end PMOS 10 um: largest drivers, P3 ends on time} 0 2664 0 0 0.2 0.2 {}
 T {Xpp3: 9 um turn-on via 1.5 x 1 um} 0 2686 0 0 0.2 0.2 {}
 T {rppd (200 ohm), 16 um turn-off} 0 2708 0 0 0.2 0.2 {}
 T {Xpn3: 6.8 um turn-off; 6 um turn-on} 0 2730 0 0 0.2 0.2 {}
 T {via 2.5 x 1.7 um rppd: N3 tracks P3} 0 2752 0 0 0.2 0.2 {}
 T {over sf, fs and ss} 0 2774 0 0 0.2 0.2 {}
-C {shaper_window.sym} 400 2580 0 0 {name=Xwp3 wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3}
+C {shaper_window.sym} 400 2580 0 0 {name=Xwp3 wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2520 0 0 {name=l128 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2640 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2560 0 0 {name=l130 sig_type=std_logic lab=tn2}
@@ -556,7 +556,7 @@ C {devices/lab_pin.sym} 890 2590 0 1 {name=l136 sig_type=std_logic lab=hp3}
 C {devices/lab_wire.sym} 1000 2570 0 0 {name=l137 sig_type=std_logic lab=gp3}
 C {devices/parax_cap.sym} 1000 2580 0 0 {name=Cw_gp3 gnd=VSS value=3f}
 T {20 um} 1040 2593 0 0 0.15 0.15 {}
-C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=9.8u ngn=3 wpa=2.08u wpb=8.32u wf=10u ngf=3}
+C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2720 0 0 {name=l138 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2840 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2760 0 0 {name=l140 sig_type=std_logic lab=tn2}
@@ -577,11 +577,11 @@ C {devices/lab_pin.sym} 1160 2630 0 0 {name=l148 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 2730 0 0 {name=l149 sig_type=std_logic lab=VSS}
 T {slot 4} 0 2960 0 0 0.4 0.4 {}
 T {P4 27 um: 2.9 mA at tt} 0 3040 0 0 0.2 0.2 {}
-T {N4 12.48 um: 2.5 mA at tt} 0 3062 0 0 0.2 0.2 {}
+T {N4 12.48 um: 3.4 mA at tt} 0 3062 0 0 0.2 0.2 {}
 T {Xpp4 3.2 um: P4 opens} 0 3084 0 0 0.2 0.2 {}
 T {after N3 closes} 0 3106 0 0 0.2 0.2 {}
-T {Xpn4: 1 x 3.6 um rppd: N4} 0 3128 0 0 0.2 0.2 {}
-T {opens after P3 closes} 0 3150 0 0 0.2 0.2 {}
+T {Xpn4: 5 um PMOS, 1 x 1.8 um rppd:} 0 3128 0 0 0.2 0.2 {}
+T {N4 opens as P3 closes} 0 3150 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 3000 0 0 {name=Xwp4 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2940 0 0 {name=l150 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 3060 0 0 {name=l151 sig_type=std_logic lab=VSS}
@@ -604,7 +604,7 @@ C {devices/lab_pin.sym} 360 3260 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 3180 0 0 {name=l162 sig_type=std_logic lab=tz3}
 C {devices/lab_pin.sym} 320 3200 0 0 {name=l163 sig_type=std_logic lab=tz4}
 C {devices/lab_pin.sym} 320 3220 0 0 {name=l164 sig_type=std_logic lab=pp}
-C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=4.3u ngp=2 rw=1u rl=3.6u}
+C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=5u ngp=2 rw=1u rl=1.8u}
 C {devices/lab_pin.sym} 760 3140 0 0 {name=l165 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3260 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3200 0 0 {name=l167 sig_type=std_logic lab=fn4}
@@ -652,4 +652,4 @@ C {devices/opin.sym} 2100 3300 0 0 {name=p8 lab=WIN}
 C {devices/lab_pin.sym} 1920 3210 0 1 {name=l182 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1920 3390 0 1 {name=l183 sig_type=std_logic lab=VSS}
 T {1.5 / 3 um: 6 fF of pin} 1980 3360 0 0 0.2 0.2 {}
-T {rises 46 ps before the main positive lobe's peak at tt} 1700 3155 0 0 0.25 0.25 {}
+T {rises 40 ps before the main positive lobe's peak at tt} 1700 3155 0 0 0.25 0.25 {}
