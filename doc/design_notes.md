@@ -188,6 +188,41 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     1-2.5 mV and was abandoned; an RF gain stage ahead of it would change the architecture. Kept: the
     shaper's WIN centred on the lobe.
 
+Runs P0-P8 below are the peak detector's block bench at the corner named, schematic; P0 by
+`signoff sim`, P1-P8 by hand on edited copies of its run folder (not kept). Figures are the smallest
+step, WIN centred / 40 ps early / 40 ps late, in mV.
+
+14. **WIN's 15 fF route takes det_step under its limit at ss_hot** (run D1: det bench at ss_hot, schematic,
+    WIN's wire load at 15 fF on a copy of the top level: 2.40 mV, DET 659.0 / 653.4 / 649.1 / 646.7 mV;
+    the sign-off reads 4.50 mV with 4 fF). The block bench at P0 reads 4.62 / 2.50 / 2.16 at ss_hot and
+    7.59 / 0.22 / -1.53 at ff_cold: at ff_cold the window is 73 ps wide, so 40 ps late it opens after the
+    lobe's peak and averages the side lobe. Not fixed; det_win_margin stays pending.
+15. **A reference hold alone changes nothing** (P1, ss_hot: 4.51 / 2.50 / 2.42): a second follower on a
+    tap to VSS, sampled by WIN onto a matched hold that the gain stage reads in place of r, cancels kicks
+    and creep, but the sample stays a linear average of the window.
+16. **A rectifying follower behind the WIN switch stays linear** (ss_hot, with the reference hold). Sink
+    cut to 2.4 uA (P2): 2.67 / 2.20 / 0.74; with a complementary switch (P3): 2.81 / 2.50 / 0.69. Cause:
+    the 0.5 um switch's edges kick the follower's source 40-50 mV above its rest, which turns it off for
+    much of the window, and the switch's 2-3 kohm (estimate) with the follower's Cgs leaves the hold a filtered
+    copy of s. The follower's source on the hold with WIN in its drain (P4: 2.78 / -0.13 / 3.36) fails at
+    each close: WIN's fall pulls the drain node 70 mV under the hold, and the follower discharges the
+    hold backwards.
+17. **A windowed charge integrator holds one side at a time** (an NMOS in weak inversion, WIN as its
+    cascode onto the hold, reset to its own bias, a matched reference branch). WIN alone (P5): ss_hot
+    4.45 / 0.17 / 5.07, ff_cold 9.90 / -6.64 / 5.00. With a second cascode on WIN through a kit buf_1
+    (P6): ss_hot 3.87 / 4.83 / 1.66, ff_cold 8.83 / 5.08 / 0.18. Half-strength stretch, 4 um
+    transconductor (P7): ss_hot 3.90 / 4.19 / 2.14, ff_cold 6.45 / 1.02 / 1.00; with 14 um loads (P8):
+    ss_hot 5.12 / 5.47 / 2.83, ff_cold 3.25 / 0.66 / 0.67, DET 0.93-0.95 V at ff_cold. Cause: at the
+    bench's 150 mV pp, the 400 MHz main lobe reaches 21 mV at the gate, under nUt (26 mV cold, 42 mV
+    hot). A one-transistor rectifier is then nearly linear, and a window that holds a side lobe
+    cancels the main lobe's share. A hand model of the stand-in pulse puts the best such rectifier
+    (the log of the window's mean of exp(v/nUt)) at 3.9 mV on the gate at ss_hot and 2.5 mV at ff_cold
+    for the smallest step, 40 ps off. In the macro P7 fails outright (run D2: det bench at ss_hot,
+    schematic, WIN at 15 fF, on a copy: -2.74 mV, DET 627.8 / 630.5 / 630.0 / 628.9 mV); cause not
+    found (the block bench reads 200 ns after DRST, the macro 15 ns after the 8th pulse). Kept: entry
+    13's sample. Open: gain ahead of the rectifier (an
+    architecture change), or WIN's driver and the switch at the detector's end (the review's other fix).
+
 ## benches and simulation
 
 1. **A pulse bench run took over 15 minutes** at tt (360 ns, 10 ps maximum step): the deck's XSPICE
