@@ -84,6 +84,87 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     sf and fs but dropped ss_hot to 0.74. Fix: N3's turn-on through a weak 6 um PMOS into a 3 um wide
     rppd; 0.90-1.06 over seven corners.
 
+25. **The shaper had no margin for its own wiring** (design review W1: 83.85% in band bare, 65.45%
+    with the review's estimate, positive pulse at ss_cold). Each small pre-driver and its ramp
+    formed an RC close to the window, so a few fF more cost the outer slots their swing. Fix: the
+    schematic carries its wire estimate, a parasitic capacitor (parax_cap) a net at 0.15 fF/um of its route in the
+    floorplan below, and the shaper was redrawn as sub-sheets (delay stage, tap, window gate, P and
+    N pre-driver with its ramp, driver pair) and retuned with the estimate in. The working runs A-S
+    below were made on the block bench with a scratch netlist of the same hierarchy (by hand,
+    `signoff sim benches/blocks.toml blk_shaper --samples 0`, schematic, 2026-12-24/25); run S is
+    the circuit drawn, its sheets checked device by device against that netlist.
+    - From the old sizes with the estimate in (the previous session's run w0, not kept): ss_cold
+      79.6 / 85.8% in band, positive / negative, with the hold-offs and footers of entry 26.
+    - Taken: taps' first inverter 5 / 9 -> 6 / 11 um and second 8 / 14 -> 11 / 20 um; the chain's
+      rppd 2.4 -> 1.8 um (steps 70-72 ps at tt, 97-103 ps at ss); slot 3's window stacks 7.3 ->
+      9.8 um with its PMOS 2.5 / 10 um, so that P3 and N3 end on time; drivers 1.2x, N3 16 -> 19.2
+      um; N2's turn-on PMOS 4.3 -> 5.5 um and N4's pre-driver as N2's (4.6 / 5 um, 1 x 1.8 um
+      ramp, against 2 / 2.2 um and 1 x 4 um); the P2 and P4 pre-drivers' inverters skewed to their
+      PMOS (2.8 / 7.2 and 2.55 / 7.5 um).
+    - Run S, block bench, positive / negative: in band 96.9 / 96.1% at tt, 91.7 / 89.3 ss_cold,
+      93.4 / 90.1 ss_hot, 88.8 / 88.2 ff_cold, 89.7 / 89.7 ff_hot; xcorr -0.978 to -0.991; pp
+      303 / 300, 220 / 204, 193 / 174, 408 / 419, 368 / 371 mV; peak 6.35, 4.65, 4.8, 8.0, 7.95
+      GHz; main lobes 0.95-1.00; each enable 0.82-0.84 of its window at the driver gate; worst
+      overlap of neighbours +0.12 ps at tt (they touch), -0.3 to -6.1 ps elsewhere.
+26. **Hold-offs on the wrong polarity and shared footers** (design review W3): each window gate's
+    0.5 um hold-off PMOS was gated by the other family's enable, so it fought the stack while its
+    own family fired. Fix: hold-off and stack clamp on the gate's own enable (pp for fp1, fn2, fp3,
+    fn4; pn for the others), off while that family fires. The shared 24 um footers vnp and vnn
+    (one node routed 80 um to four gates) became a 10 um footer in each gate, with a 0.5 um clamp
+    on its stack node; idle driver gates move 28-72 mV (run S).
+27. **X's pre-bias waited for CLK, and PRE could cut a pulse** (design review W5; benches 16 for the
+    decks). Fix: xgate, a nand3 of PRE, q0 and cd, passes PRE to the fire gate and the POL flop's
+    reset only while the chain is idle; the pre-bias is on only while RSTN is low and PRE is passed
+    (pbon = nor2(RSTN, pregb)), so it is timed by the power gate's RC from EN. The shaper gains an
+    RSTN port. Block bench (run S): the first pulse after wake within 0.74% of the settled one, X
+    22-24 mV off VDDV/2 at the first pulse at ss; static current 101-150 uA.
+28. **Two working variants of the previous session failed their operating point at ss_cold**
+    ("Transient op failed, timestep too small"; runs not kept). xgate and the fire gate form a
+    latch while PCLK is high; every bench starts with PCLK low, which defines it. None of runs A-S
+    and none of the whole-macro runs below failed.
+29. **Skewing the P3 pre-driver overlapped P3 with N4** (runs P, A; 6 / 17.5 um inverter): its slow
+    fall kept P3 on 13-16 ps into N4; 7 / 14 um still 2-4 ps. Slowing N4's ramp to 3.6 um ended the
+    overlap but left N4 0.68-0.76 of its window, under the architecture's 0.8 (run M). Fix: P3
+    ended sooner through slot 3's window PMOS (1.25x), and N4 driven as N2 (entry 25).
+30. **pp_50 at ss_hot stays short of the issue's 180 mV aim** (the specification's limit is 150):
+    best 169.7 mV (run M, pulse bench), 159.7 mV as taken (run S). The negative pulse is the
+    smaller one (block, run S: 193 / 174 mV). Attempts, block bench at ss_hot, positive / negative:
+    drivers 1.35x with pre-drivers 1.15x (run C) 176 / 162 against 181 / 172 before (run A), X's
+    drain load and the slower gates ate the gain; everything after the window gates 1.3x (run F)
+    156 / 145, the window gates could not drive the larger pre-drivers and the main lobes fell to
+    0.68; slot 3 alone 1.25x (run G) 154 / 183, main lobes 0.73; a longer step (rppd 1.8 um, run
+    K2) 192 / 180 and a larger N3 (run L1) 192 / 183, both taken. Run M's pulse bench read 169.7
+    mV but 77.2% in band at ss_cold and enables 0.68 of their windows; run S trades 10 mV of it for
+    87.2% and 0.82. What is left is the driver current per gate charge at 1.08 V and 85 C.
+31. **The pulse bench reads 4-5 points in band and 0.3 GHz below the block bench at ss_cold** (run
+    M: 82.4 -> 77.2%, 4.55 -> 4.25 GHz): ANT carries the shunt bank, the detector's coupling and the
+    pad in the macro. Runs H1 (rppd 1.6 um), N (1.7 um) and M (1.8 um) read 79.9, 77.8 and 77.2%
+    at ss_cold with pp 154.9, 158.0 and 169.7 mV at ss_hot; run S 87.2% and 4.35 GHz.
+
+### Floorplan of the drawn core (wire estimate)
+
+The shaper's schematic carries a parasitic capacitor on each net, valued at 0.15 fF per um of its route in
+this floorplan (the top of the 0.1-0.15 fF/um range of Metal1-2) with the length in a label beside it.
+The drawn-core layout script follows it. About 150 x 60 um, mirrored about the chain: the P half
+(P windows, P pre-drivers, PMOS drivers) above, the N half below, so that slot k's P and N paths see
+the same routes to X.
+
+```
+  y  60 +--------+---------------------------------------+-----------+--------------+
+        |        | windows fp1-fp4, P pre-drivers        | PMOS drv  |              |
+        |        | (f 5 um, e 4 um, h 3 um)              | d1-d4 P   |              |
+        |        |                     gp1-gp4 20 um --> |           |   Cc         |
+     30 | POL    | chain s1..s10 (q 8 um, r 4 um)        |  X bus    |   34 x 34 um |
+        | flop,  | taps t0..t4 (c 10 um, tp/tn/tz 20 um) |  60 um    |   on X       |
+        | xgate, |  <-- cd 80 um back to xgate           |  RXT RXB  |              |
+        | xfire  |                     gn1-gn4 20 um --> |  pre-bias |              |
+        |        | windows fn1-fn4, N pre-drivers        | NMOS drv  |   WIN inv    |
+      0 +--------+---------------------------------------+-----------+--------------+
+        0       15                                      95          115            150 um
+  pp, pn: 80 um each along both window rows; PCLK 10, pregb 10, q0 3, pol/polb 5, pbon 5,
+  pbonb 10, WIN 5 um (the route to the detector is counted at the top level)
+```
+
 ## pwrgate
 
 1. **Power-good alone let RSTN rise early.** A NAND of VDDV and EN with a weak NMOS trips near 0.7 VDD,
@@ -222,6 +303,15 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
     found (the block bench reads 200 ns after DRST, the macro 15 ns after the 8th pulse). Kept: entry
     13's sample. Open: gain ahead of the rectifier (an
     architecture change), or WIN's driver and the switch at the detector's end (the review's other fix).
+18. **A stronger WIN driver in the shaper costs P3** (det bench at ss_hot, schematic, `signoff sim` on
+    copies with the retuned shaper of shaper 25, 2026-12-25): with WIN's route at 4 fF det_step reads
+    4.15 mV (run DS, DET 680.6 / 669.5 / 662.7 / 658.6 mV); at 15 fF 1.26 mV (run DS15). A 4.5 / 9 um
+    WIN inverter on the P3 pre-driver's node reads 3.51 mV at 15 fF (run DSW15), but that node then
+    carries 15 fF more and P3's peak current falls from 2.90 to 2.54 mA at ss_hot (block bench, run
+    SWb; positive pp 193 -> 177 mV). WIN from the P3 pre-driver's inverter through a 1.5 / 3 and a 4.5
+    / 9 um inverter (run SEb) rose 21 ps later at tt and did not reach VDDV/2 at ss_hot. Kept: the
+    1.5 / 3 um inverter and the 4 fF route; det_win_margin stays pending with this entry and entries
+    14-17 as its attempts.
 
 ## benches and simulation
 
