@@ -86,16 +86,17 @@ BLOCKS := blk_pwrgate blk_clkdiv blk_shaper blk_shunt blk_peakdet
 $(BLOCKS): netlists
 	signoff sim benches/blocks.toml $@ --corner tt
 
-# each block bench once at each crossing of benches/crossings.toml, two at a time, outside CI;
+# each block bench, and the macro's ratio bench, once at each crossing of benches/crossings.toml,
+# two at a time, outside CI;
 # XBENCHES picks some benches (default all), and build/crossings/table.md holds the figures
 .PHONY: crossings
-crossings: netlists
+crossings: netlists vvp
 	@mkdir -p build/crossings
-	for b in $${XBENCHES:-$(BLOCKS)}; do for c in x_ss_cold_lv x_ff_hot_lv x_ss_bcs x_ff_wcs x_sf x_fs; do echo $$b $$c; done; done | \
+	for b in $${XBENCHES:-$(BLOCKS) ratio}; do for c in x_ss_cold_lv x_ff_hot_lv x_ss_bcs x_ff_wcs x_sf x_fs; do echo $$b $$c; done; done | \
 	  xargs -P 2 -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1: run failed"'
 	@{ echo "| bench | crossing | figures |"; echo "|---|---|---|"; \
-	  for b in $${XBENCHES:-$(BLOCKS)}; do for c in x_ss_cold_lv x_ff_hot_lv x_ss_bcs x_ff_wcs x_sf x_fs; do \
+	  for b in $${XBENCHES:-$(BLOCKS) ratio}; do for c in x_ss_cold_lv x_ff_hot_lv x_ss_bcs x_ff_wcs x_sf x_fs; do \
 	    case $$b in \
 	      blk_pwrgate) k="t90_full_ns trstn_full_ns margin_full_ns margin_part_ns vpg_full_pct i_sleep_ua inrush_ma";; \
 	      blk_peakdet) k="standin_fpk_ghz step_min_mv step_min_early_mv step_min_late_mv det_50_mv det_400_mv";; \

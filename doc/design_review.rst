@@ -13,8 +13,9 @@ each such item stands in signoff/pending.
 The fixes of C1, C2 and C3, and those of the first cut's review below, change the architecture (a
 gate on DATA in the top level, four PMOS and four NMOS drivers, power-good from an RC delay and a VDDV
 comparator, the divider's registered rate, the X divider's pre-bias, DET read a fixed count after
-each setting's 8th pulse). They have not yet been through
-a review of their own by reviewers who had no part in them; that review stands in signoff/pending.
+each setting's 8th pulse). A third round (W1-W6) reviewed the schematic with those changes in,
+before the core is drawn, from its netlists, sequencer and benches and by measurement on copies of
+the shaper's block bench; its findings and their covering runs are the W rows below.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ a review of their own by reviewers who had no part in them; that review stands i
      - blocks det_step (passes for the wrong reason)
      - the follower tracks and a switch closed by WIN (the shaper's main-lobe slot) samples it onto
        the hold capacitor; SMPL comes 6 CLK after each setting's 8th pulse (the plan had it a fixed
-       count after DRST; changed for CI time, listed as arch_change_review)
+       count after DRST; changed for CI time, reviewed in the third round)
      - det bench, every corner (det_step); the planted fault shunt_stuck_50 fails det_step in a run
        by hand (design notes, benches 14); in CI it fails ratio_400 on the ratio bench
    * - R2
@@ -182,3 +183,53 @@ a review of their own by reviewers who had no part in them; that review stands i
      - benches cut to what their rows need (6 bits in the pulse bench, 10 at 400 MHz, 5 wake
        pulses, 16 energy pulses, det frames of 13 + 7N CLK); a divider of 7 flip-flops; method trap
      - the clean-clone .ci/run's time, in the README
+   * - W1
+     - The shaper had no margin for its own wiring: with an estimate of its routes (2-6 fF a node,
+       25 fF on X) the positive pulse fell from 83.85% to 65.45% in band at ss_cold in its block
+       bench; the outer slots' small pre-drivers and ramps lost their swing.
+     - blocks inband on the drawn core; threatens xcorr and pp_50
+     - the shaper's sheets carry a parasitic capacitor on every net at 0.15 fF/um of its route in
+       the floorplan (design notes, shaper 25), and the gate path is retuned with them; pp_50 at
+       ss_hot stays short of the 180 mV aim (159.7 mV, listed as pp_50_aim; the row's 150 holds)
+     - pulse bench at every corner with the estimate in (pp_50, inband, xcorr); the shaper's block
+       bench at every corner; a recorded block-bench run with the estimate doubled, at ss_cold and
+       ss_hot (design notes, shaper 32)
+   * - W2
+     - The detector's steps held only with WIN within about 20 ps of the main lobe's centre, and
+       WIN's route was counted at 4 fF.
+     - margin risk for det_step at ss_hot
+     - not fixed: rectifying, integrating and reference-hold samples and a stronger WIN driver were
+       tried (design notes, peakdet 14-18); open: gain ahead of the rectifier, or WIN's driver and
+       the switch at the detector's end; listed as det_win_margin
+     - peakdet block bench with WIN 40 ps early and late (runs P0-P8); det bench at ss_hot with WIN's
+       route at 15 fF (runs D1, DS15: 2.40 and 1.26 mV, under the row's 3 mV)
+   * - W3
+     - The window gates' 0.5 um hold-off PMOS were gated by the other family's enable, so they
+       fought the stack while their own family fired.
+     - margin (P3 and N3 drive at ss, main-lobe balance)
+     - hold-off and stack clamp on the gate's own family enable; a footer in each gate in place of
+       the shared footer nodes (design notes, shaper 26)
+     - the shaper's block bench at every corner (driver currents, idle_gate_mv, main_lobe_ratio)
+   * - W4
+     - TEST from the pin was ORed into DATA at once, while PEN fell 3-4 CLK rises later: pulses of
+       a burst could leave with the wrong or a malformed polarity.
+     - margin (no row)
+     - DATA ORed with TESTS, the sequencer's synchronised TEST, loaded only while PEN is low
+       (design notes, benches 17)
+     - a throwaway Icarus bench beside the sequencer, by hand (benches 17); the sequencer's own
+       self-checking bench (seq_bench) and the R8 case are pending
+   * - W5
+     - X's pre-bias hung on PRE, which waits for two CLK rises: EN high with CLK stopped drew about
+       1 mA. EN falling mid-pulse could send the rest of a pulse on the other family.
+     - minor
+     - pre-bias on only while RSTN is low (the power gate's RC from EN); PRE reaches the fire gate
+       and the POL flop only while the chain is idle (design notes, shaper 27)
+     - the project's rows idle_noclk (EN high, CLK held low 200 ns, at tt and ff_hot) and
+       sleep_entry (EN falling 100 ps after a positive PCLK rise, at tt)
+   * - W6
+     - The sign-off's log noted that wake_warm's operating point converged only through ngspice's
+       transient fallback.
+     - minor
+     - both wake decks start from a transient (uic), the macro held in reset while EN is low, so
+       no operating point is solved (design notes, benches 15 and 19)
+     - the CI log, read for the fallback note on every bench

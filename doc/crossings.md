@@ -107,31 +107,57 @@ loads after PEN falls. These figures are from its third design (7 flip-flops), r
 The shunt's bench prints the antenna pp ratios of the 100, 200 and 400 MHz settings to the 50 MHz
 one, their largest error against 1/sqrt(2), 1/2 and 1/sqrt(8) (budget 5%), and each switch's share
 of its leg (budget 15%). Its stand-in pulse frequency is chosen from VDD, so x_ff_hot_lv runs at
-the slow corners' 4.3 GHz. The ratios miss where passives and transistors cross.
+the slow corners' 4.3 GHz. Since the legs were widened for the retuned shaper (design notes, shunt
+5) its stand-in source no longer matches the shaper's: it reads 7.5% low at tt (0.676 / 0.467 /
+0.327), where the ratio rows hold. Its figures below (run XSH, `signoff sim benches/crossings.toml
+blk_shunt --corner C`, 2026-12-25, schematic) show the switches' share; the ratios are judged on
+the whole macro's ratio bench, which crossings.toml now carries too (run XR, same command with
+bench ratio, 2026-12-25, schematic).
 
-| crossing | pulse (GHz) | pp 50 MHz (mV) | ratios 100 / 200 / 400 | largest error (%) | switch share (%) | result |
-|---|---|---|---|---|---|---|
-| x_ss_cold_lv | 4.31 | 245.5 | 0.700 / 0.494 / 0.351 | 1.2 | 23.7-24.5 | ratios hold, share misses |
-| x_ff_hot_lv | 4.31 | 249.4 | 0.674 / 0.462 / 0.322 | 8.8 | 28.5-29.5 | misses |
-| x_ss_bcs | 4.31 | 249.0 | 0.681 / 0.470 / 0.330 | 6.7 | 30.5-31.5 | misses |
-| x_ff_wcs | 7.46 | 207.1 | 0.735 / 0.532 / 0.381 | 7.9 | 17.7-18.4 | misses |
-| x_sf | 5.74 | 229.4 | 0.701 / 0.492 / 0.347 | 1.9 | 22.8-23.7 | ratios hold, share misses |
-| x_fs | 5.74 | 229.7 | 0.699 / 0.490 / 0.345 | 2.3 | 22.4-23.3 | ratios hold, share misses |
+| crossing | pulse (GHz) | pp 50 MHz (mV) | stand-in ratios 100 / 200 / 400 | largest error (%) | switch share (%) |
+|---|---|---|---|---|---|
+| x_ss_cold_lv | 4.31 | 245.5 | 0.678 / 0.471 / 0.332 | 6.0 | 25.6-27.2 |
+| x_ff_hot_lv | 4.31 | 249.4 | 0.651 / 0.441 / 0.306 | 13.5 | 30.7-32.5 |
+| x_ss_bcs | 4.31 | 248.9 | 0.659 / 0.449 / 0.314 | 11.3 | 32.8-34.5 |
+| x_ff_wcs | 7.46 | 207.1 | 0.711 / 0.505 / 0.360 | 1.8 | 19.3-20.6 |
+| x_sf | 5.74 | 229.3 | 0.677 / 0.468 / 0.328 | 7.2 | 24.7-26.2 |
+| x_fs | 5.74 | 229.6 | 0.675 / 0.466 / 0.327 | 7.7 | 24.3-25.8 |
+
+| crossing | macro pp 50 MHz (mV) | ratios 100 / 200 / 400 (ratio bench) | largest error (%) | result |
+|---|---|---|---|---|
+| x_ss_cold_lv | 212.0 | 0.700 / 0.493 / 0.350 | 1.4 | holds |
+| x_ff_hot_lv | 237.3 | 0.710 / 0.501 / 0.355 | 0.5 | holds |
+| x_ss_bcs | 164.6 | 0.686 / 0.477 / 0.335 | 5.2 | misses (ratio_400) |
+| x_ff_wcs | 427.1 | 0.735 / 0.531 / 0.383 | 8.2 | misses (ratio_200, ratio_400) |
+| x_sf | 302.0 | 0.707 / 0.498 / 0.352 | 0.5 | holds |
+| x_fs | 293.1 | 0.700 / 0.490 / 0.347 | 1.9 | holds |
+
+Every switch misses its 15% share at every crossing. The ratios miss where transistors and passives
+cross the other way (fast transistors with slow rppd, x_ff_wcs; slow transistors with fast rppd,
+x_ss_bcs): the rppd legs and the pulse's source move apart.
 
 ## 6. Shaper
 
 The shaper's block bench prints each polarity's pp and in-band share, the cross-correlation, the ratio
 of the main lobes, the tap steps, the worst overlap of neighbouring enables (negative: they do not
 overlap) and WIN's lead on the main positive lobe's peak. The targets are 80% in band, main lobes
-within 10%, no overlap and a WIN lead of 15 ps or more. It holds at five crossings. At x_ss_bcs the
-slow gates against the fast gate-ramp resistors weaken the negative main lobe (ratio 0.756), and the
-pp falls to 155.5 mV; that case is listed in signoff/pending.
+within 10%, no overlap and a WIN lead of 15 ps or more. The figures are the shaper as retuned with
+its wire estimate (design notes, shaper 25), run XS: `signoff sim benches/crossings.toml blk_shaper
+--corner C --samples 0` on a copy of the tree with that netlist, six at once, 2026-12-25, schematic.
+It holds at five crossings; at x_sf, x_fs and x_ff_wcs the worst neighbours overlap by 0.06-0.92
+ps at half swing, where the target is none: they touch. At x_ss_bcs the slow gates against the fast
+gate-ramp resistors still weaken the negative main lobe (ratio 0.876, 0.756 before the retune) and
+xcorr reads -0.918; that case is listed in signoff/pending. Each enable reaches 0.79 of its window
+at x_ff_hot_lv and 0.75 at x_ss_bcs (0.83-0.85 at the others; the architecture's budget is 0.8).
 
 | crossing | pp + / - (mV) | in band + / - (%) | peak (GHz) | xcorr | main lobes | steps (ps) | overlap (ps) | WIN lead (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| x_ss_cold_lv | 228.1 / 220.9 | 83.9 / 87.9 | 4.2 | -0.986 | 0.962 | 104-112 | -5.3 | 44.9 | holds |
-| x_ff_hot_lv | 247.4 / 240.3 | 96.2 / 97.7 | 6.0 | -0.988 | 1.038 | 72-76 | -5.9 | 35.3 | holds |
-| x_ss_bcs | 155.5 / 164.3 | 92.3 / 92.8 | 4.65 | -0.967 | 0.756 | 93-101 | -6.9 | 18.3 | misses: main lobes |
-| x_ff_wcs | 445.1 / 446.3 | 95.5 / 96.0 | 6.45 | -0.979 | 0.963 | 66-67 | -2.1 | 50.6 | holds |
-| x_sf | 312.5 / 307.1 | 93.5 / 97.5 | 5.7 | -0.976 | 1.063 | 74-79 | -0.6 | 44.4 | holds |
-| x_fs | 306.0 / 300.2 | 95.8 / 95.6 | 5.6 | -0.981 | 0.903 | 77-78 | -2.6 | 43.5 | holds |
+| x_ss_cold_lv | 219.8 / 204.3 | 91.7 / 89.3 | 4.65 | -0.991 | 0.963 | 97-103 | -4.1 | 40.1 | holds |
+| x_ff_hot_lv | 238.5 / 232.9 | 97.3 / 96.5 | 6.6 | -0.990 | 1.001 | 67-71 | -6.3 | 33.4 | holds |
+| x_ss_bcs | 164.0 / 140.4 | 95.3 / 84.5 | 5.15 | -0.918 | 0.876 | 89-95 | -10.1 | 21.6 | misses: main lobes |
+| x_ff_wcs | 426.4 / 443.2 | 93.6 / 92.2 | 7.45 | -0.982 | 0.927 | 59-61 | 0.1 | 44.2 | holds, touching |
+| x_sf | 307.4 / 304.5 | 96.2 / 96.9 | 6.4 | -0.985 | 1.038 | 68-73 | 0.06 | 39.4 | holds, touching |
+| x_fs | 299.4 / 293.5 | 97.3 / 95.1 | 6.3 | -0.982 | 0.918 | 70-73 | 0.92 | 40.8 | holds, touching |
+
+The same six crossings before the retune (third pass, bare schematic, 2026-12-24): in band 83.9-97.7%,
+main lobes 0.756 (x_ss_bcs) to 1.063, overlap -0.6 to -6.9 ps, WIN lead 18.3-50.6 ps.

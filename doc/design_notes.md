@@ -87,12 +87,14 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 25. **The shaper had no margin for its own wiring** (design review W1: 83.85% in band bare, 65.45%
     with the review's estimate, positive pulse at ss_cold). Each small pre-driver and its ramp
     formed an RC close to the window, so a few fF more cost the outer slots their swing. Fix: the
-    schematic carries its wire estimate, a parasitic capacitor (parax_cap) a net at 0.15 fF/um of its route in the
-    floorplan below, and the shaper was redrawn as sub-sheets (delay stage, tap, window gate, P and
-    N pre-driver with its ramp, driver pair) and retuned with the estimate in. The working runs A-S
-    below were made on the block bench with a scratch netlist of the same hierarchy (by hand,
-    `signoff sim benches/blocks.toml blk_shaper --samples 0`, schematic, 2026-12-24/25); run S is
-    the circuit drawn, its sheets checked device by device against that netlist.
+    schematic carries its wire estimate, a parasitic capacitor (parax_cap) on each net at 0.15 fF/um
+    of its route in the floorplan below, and the shaper was redrawn as sub-sheets (delay stage, tap,
+    window gate, P and N pre-driver with its ramp, driver pair) and retuned with the estimate in.
+    The working runs A-S below were made on the block bench with a scratch netlist of the same
+    hierarchy (by hand, `signoff sim benches/blocks.toml blk_shaper --samples 0`, schematic,
+    2026-12-24/25), and the pulse bench runs MH1-MS likewise with `signoff sim signoff/uwbtx.toml
+    pulse`; run S is the circuit drawn, its sheets compared device by device with that netlist by a
+    scratch script (equal: 270 devices, names, nets and sizes).
     - From the old sizes with the estimate in (the previous session's run w0, not kept): ss_cold
       79.6 / 85.8% in band, positive / negative, with the hold-offs and footers of entry 26.
     - Taken: taps' first inverter 5 / 9 -> 6 / 11 um and second 8 / 14 -> 11 / 20 um; the chain's
@@ -140,6 +142,13 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     M: 82.4 -> 77.2%, 4.55 -> 4.25 GHz): ANT carries the shunt bank, the detector's coupling and the
     pad in the macro. Runs H1 (rppd 1.6 um), N (1.7 um) and M (1.8 um) read 79.9, 77.8 and 77.2%
     at ss_cold with pp 154.9, 158.0 and 169.7 mV at ss_hot; run S 87.2% and 4.35 GHz.
+
+32. **Guard band: the wire estimate doubled** (run G2S, block bench on a copy of run S's netlist
+    with every wire capacitor doubled, outside CI, `signoff sim benches/blocks.toml blk_shaper
+    --samples 0`, schematic, 2026-12-25): ss_cold 87.65 / 87.52% in band, positive / negative,
+    xcorr -0.993, pp 207 / 189 mV, peak 4.55 GHz, main lobes 1.04; ss_hot 89.41 / 88.59%, xcorr
+    -0.993, pp 184 / 161 mV, main lobes 1.06; no overlap (-8.0 and -12.3 ps). The guard asks for 75%
+    and -0.9. (Run G2 of the earlier sizes of run M read 75.00 / 85.57% at ss_cold.)
 
 ### Floorplan of the drawn core (wire estimate)
 
@@ -229,6 +238,14 @@ the same routes to X.
 4. **A 41 mV kick on ANT when RATEQ loaded 11** (pulse_400 at tt): the decoder drove 34-64 um switch
    gates with 50 ps edges through their overlap capacitance, and the post script counted the kick as an
    extra pulse. Fix: 4 kohm of rppd in series with each switch gate.
+5. **The ratios rose 3-4% with the retuned shaper** (run F1, `.ci/run` on a clean clone of 6d6b65e,
+   ratio bench: ratio_200 0.513-0.533 and ratio_400 0.366-0.379 over the corners, both over their
+   limits at ff_cold and ff_hot; 0.726 / 0.518 / 0.368 at tt): the new pulse is shorter and its
+   source stiffer, so the same legs take less of it. Fix: the legs' rppd widened 6 -> 6.9, 8 -> 8.9
+   and 12 -> 13.1 um, switches unchanged (their off capacitance stays 94 fF). Ratio bench (run RT1,
+   `signoff sim signoff/uwbtx.toml ratio` by hand, schematic): 0.702 / 0.492 / 0.348 at tt, 0.697 /
+   0.492 / 0.348 at ss_cold, 0.705 / 0.499 / 0.352 at ss_hot, 0.715 / 0.506 / 0.357 at ff_cold,
+   0.717 / 0.509 / 0.360 at ff_hot. Each switch is now about 29-31% of its leg at ss_hot.
 
 ## peakdet
 
@@ -518,3 +535,14 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
       (38-50 CPU-minutes, two waves, about 780 s) become five ratio runs (about 11 CPU-minutes,
       two waves of 2-3 minutes beside the POL fault's pulse run, about 330 s). About 1240 s
       (20-22 minutes) and 99-111 CPU-minutes, against CI's 25 minutes and 170 CPU-minutes.
+19. **The transient-fallback note came back with the retuned shaper** (design review W6; run F1,
+    `.ci/run` on a clean clone of 6d6b65e): wake_warm at ss_cold failed dynamic and true gmin
+    stepping and source stepping (Newton swung the rppd resistors' terminals past the model's vmax)
+    and converged only through ngspice's transient operating point; the other corners and decks
+    converged without it. The state is defined (every flop held in reset while EN is low), the
+    solver's path is not. Fix: both wake decks start from a transient (`.tran ... uic`), with VDD,
+    the bond wire's nodes and the pin drivers' rail at their values, VDDV at its deck's start and
+    every other node at 0; the macro settles in reset before EN rises at 3.51 ns. wake_warm by hand
+    on a copy (run WU, `signoff sim`, schematic): 11.48 ns at ss_cold, 10.98 at tt, 10.74 at
+    ff_hot, against 11.48, 10.98 and 10.73 from the operating point in run F1; no operating point
+    is computed, so no fallback can occur.
