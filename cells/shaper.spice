@@ -109,8 +109,8 @@ Xd4 VDDV VSS gp4 gn4 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4
 Cw_X X VSS 9f m=1
 XRXT VDDV X VSS rppd w=1u l=19u m=1 b=0
 XRXB X VSS VSS rppd w=1u l=19u m=1 b=0
-XRXST xst X VSS rppd w=1u l=2u m=1 b=0
-XRXSB X xsb VSS rppd w=1u l=2u m=1 b=0
+XRXST xst X VSS rppd w=1u l=5u m=1 b=0
+XRXSB X xsb VSS rppd w=1u l=5u m=1 b=0
 XMPXS xst pbonb VDDV VDDV sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XMNXS xsb pbon VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XCC ANT X cap_cmim w=34u l=34u m=1

@@ -626,9 +626,9 @@ C {sg13g2_pr/rppd.sym} 1800 2000 0 0 {name=RXT w=1u l=19u model=rppd body=VSS sp
 C {sg13g2_pr/rppd.sym} 1800 2060 0 0 {name=RXB w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 1950 0 1 {name=l173 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1800 2110 0 1 {name=l174 sig_type=std_logic lab=VSS}
-T {RXST, RXSB with MPXS, MNXS: 0.6 kohm halves, on while pbon is high (RSTN low, pregb low)} 1700 2250 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2000 2420 0 0 {name=RXST w=1u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2000 2480 0 0 {name=RXSB w=1u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RXST, RXSB with MPXS, MNXS: 1.5 kohm halves, on while pbon is high (RSTN low, pregb low); slow enough that X kicks ANT by under 30 mV} 1700 2250 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2000 2420 0 0 {name=RXST w=1u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 2480 0 0 {name=RXSB w=1u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 2330 0 0 {name=MPXS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 2570 0 0 {name=MNXS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 2000 2390 0 0 {name=l175 sig_type=std_logic lab=xst}

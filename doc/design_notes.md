@@ -150,6 +150,17 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     -0.993, pp 184 / 161 mV, main lobes 1.06; no overlap (-8.0 and -12.3 ps). The guard asks for 75%
     and -0.9. (Run G2 of the earlier sizes of run M read 75.00 / 85.57% at ss_cold.)
 
+33. **The wake glitch counted as an extra pulse at 400 MHz** (run F2, `.ci/run` on a clean clone of
+    409536e: pulse_400 at tt, 1 bit error, "extra outside windows 1"): with the pre-bias now on only
+    between PRE's rise and RSTN's (0.6 ns at tt), X slewed from 0.17 to 0.38 V through the 0.6 kohm
+    halves and kicked ANT through Cc by 41.3 mV at 7.0 ns, against the post script's threshold of
+    41.3 mV (0.4 of the 400 MHz pulses' pp, lower since the shunt legs were widened). Fix: the
+    pre-bias halves 1 x 2 -> 1 x 5 um of rppd (about 1.5 kohm). Runs by hand on copies (`signoff
+    sim`, schematic): pulse_400 0 bit errors at tt, ss_cold and ff_cold, largest excursion before
+    the burst 27.4, 22.2 and 34.3 mV (run PB); wake at tt and ss_hot 10.98 and 11.44 ns, ANT glitch
+    17.2 and 16.2 mV (run PW); wake_warm at ss_hot 11.44 ns (run PWW); shaper block bench at ss_hot
+    X 25.5 mV off VDDV/2 at the first pulse, which is 0.55% over the settled one (run PBB).
+
 ### Floorplan of the drawn core (wire estimate)
 
 The shaper's schematic carries a parasitic capacitor on each net, valued at 0.15 fF per um of its route in
