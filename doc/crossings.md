@@ -149,6 +149,8 @@ ps at half swing, where the target is none: they touch. At x_ss_bcs the slow gat
 gate-ramp resistors still weaken the negative main lobe (ratio 0.876, 0.756 before the retune) and
 xcorr reads -0.918; that case is listed in signoff/pending. Each enable reaches 0.79 of its window
 at x_ff_hot_lv and 0.75 at x_ss_bcs (0.83-0.85 at the others; the architecture's budget is 0.8).
+The pre-bias halves were lengthened after these runs (design notes, shaper 33); that moves X only
+before RSTN rises, not the pulses these figures read.
 
 | crossing | pp + / - (mV) | in band + / - (%) | peak (GHz) | xcorr | main lobes | steps (ps) | overlap (ps) | WIN lead (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|

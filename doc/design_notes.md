@@ -94,7 +94,8 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     hierarchy (by hand, `signoff sim benches/blocks.toml blk_shaper --samples 0`, schematic,
     2026-12-24/25), and the pulse bench runs MH1-MS likewise with `signoff sim signoff/uwbtx.toml
     pulse`; run S is the circuit drawn, its sheets compared device by device with that netlist by a
-    scratch script (equal: 270 devices, names, nets and sizes).
+    scratch script (equal: 270 devices, names, nets and sizes), before the pre-bias change of entry
+    33, which moves only the wake transient.
     - From the old sizes with the estimate in (the previous session's run w0, not kept): ss_cold
       79.6 / 85.8% in band, positive / negative, with the hold-offs and footers of entry 26.
     - Taken: taps' first inverter 5 / 9 -> 6 / 11 um and second 8 / 14 -> 11 / 20 um; the chain's
@@ -557,3 +558,24 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
     on a copy (run WU, `signoff sim`, schematic): 11.48 ns at ss_cold, 10.98 at tt, 10.74 at
     ff_hot, against 11.48, 10.98 and 10.73 from the operating point in run F1; no operating point
     is computed, so no fallback can occur.
+20. **CI runs and their times** (moved here from the README's results; each `.ci/run` on a clean clone
+    with an empty HOME, 8 cores; CPU is user plus system time of `.ci/run` and its children):
+    - Run E2, of ab9401f (2026-12-24): 1766 s (29.4 minutes), 155.1 CPU-minutes, within the aim of
+      the time (30 minutes, 200 CPU-minutes); spec part 920 s, faults part 815 s. Run E3 of 3b9db1d
+      (docs changed only): 1831 s and 157.4 CPU-minutes, 31 s over the 30-minute aim. Run E4 of
+      c05406f, after pulse_400 went to 10 bits and the pulse record to 150 ns: 1742 s, 146.8
+      CPU-minutes, SIGNOFF OPEN. A clean-clone run of 72930ab took 1607 s and 127 CPU-minutes.
+    - Run F1, of 6d6b65e (2026-12-25, the ratio bench, the W5 decks and the retuned shaper): 997 s
+      (16.6 minutes), 109.0 CPU-minutes; spec part 772 s, faults part 203 s. SIGNOFF FAIL:
+      ratio_200 and ratio_400 over their limits at ff_cold and ff_hot (shunt 5), so the shunt fault
+      could catch nothing, and wake_warm's transient-fallback note at ss_cold (entry 19).
+    - Run F2, of 409536e (legs widened, wake decks from a transient): 1028 s (17.1 minutes), 113.5
+      CPU-minutes; spec 804 s, faults 206 s. SIGNOFF FAIL: pulse_400_bits 1 at tt, the wake glitch
+      counted as an extra pulse (shaper 33); no fallback note on any bench.
+    - On a machine of 2 cores the same CPU time spread over 2 cores is about 55-57 minutes (an
+      estimate; not run).
+    - Run F3, of 854e69a (the pre-bias halves lengthened): 1129 s (18.8 minutes), 124.3
+      CPU-minutes (7426.0 s user, 30.8 s system); spec part 872 s, faults part 239 s. SIGNOFF OPEN:
+      every row met but those whose bench is not built; no fallback note on any bench. Within the
+      aim of 25 minutes and 170 CPU-minutes that leaves room for the extracted core. On 2 cores
+      about 62 minutes (an estimate; not run).
