@@ -356,14 +356,14 @@ C {devices/lab_wire.sym} 4110 260 0 0 {name=l41 sig_type=std_logic lab=cd}
 C {devices/parax_cap.sym} 4180 270 0 0 {name=Cw_cd gnd=VSS value=12f}
 T {80 um} 4220 283 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4180 260 0 1 {name=l42 sig_type=std_logic lab=cd}
-T {taps: TP = NOT c, TN = NOT TP, TZ = NOT TN} 1220 560 0 0 0.3 0.3 {}
-T {positive pulse: P1 P3 on tn, N2 N4 on tz} 1220 600 0 0 0.25 0.25 {}
-T {negative pulse: N1 N3 on tn, P2 P4 on tp} 1220 625 0 0 0.25 0.25 {}
-T {a P path has one inverter more than an N path,} 1220 650 0 0 0.25 0.25 {}
-T {so its family is one inverter earlier} 1220 675 0 0 0.25 0.25 {}
-T {T 6 / 11 um: light load on the chain} 1220 715 0 0 0.25 0.25 {}
-T {U 11 / 20 um: two NAND inputs a tap} 1220 740 0 0 0.25 0.25 {}
-T {V 4 / 7 um: one NAND input a tap} 1220 765 0 0 0.25 0.25 {}
+T {taps: TP = NOT c, TN = NOT TP, TZ = NOT TN} 1420 560 0 0 0.3 0.3 {}
+T {positive pulse: P1 P3 on tn, N2 N4 on tz} 1420 600 0 0 0.25 0.25 {}
+T {negative pulse: N1 N3 on tn, P2 P4 on tp} 1420 625 0 0 0.25 0.25 {}
+T {a P path has one inverter more than an N path,} 1420 650 0 0 0.25 0.25 {}
+T {so its family is one inverter earlier} 1420 675 0 0 0.25 0.25 {}
+T {T 6 / 11 um: light load on the chain} 1420 715 0 0 0.25 0.25 {}
+T {U 11 / 20 um: two NAND inputs a tap} 1420 740 0 0 0.25 0.25 {}
+T {V 4 / 7 um: one NAND input a tap} 1420 765 0 0 0.25 0.25 {}
 C {shaper_tap.sym} 2800 1280 0 0 {name=Xt0 wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u ngvp=2}
 C {devices/lab_pin.sym} 2760 1210 0 0 {name=l43 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 2760 1350 0 0 {name=l44 sig_type=std_logic lab=VSS}

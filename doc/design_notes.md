@@ -130,7 +130,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     overlap but left N4 0.68-0.76 of its window, under the architecture's 0.8 (run M). Fix: P3
     ended sooner through slot 3's window PMOS (1.25x), and N4 driven as N2 (entry 25).
 30. **pp_50 at ss_hot stays short of the issue's 180 mV aim** (the specification's limit is 150):
-    best 169.7 mV (run M, pulse bench), 159.7 mV as taken (run S). The negative pulse is the
+    best 169.7 mV (run M, pulse bench), 159.7 mV as taken (run MS; 159.6 in run F3). The negative pulse is the
     smaller one (block, run S: 193 / 174 mV). Attempts, block bench at ss_hot, positive / negative:
     drivers 1.35x with pre-drivers 1.15x (run C) 176 / 162 against 181 / 172 before (run A), X's
     drain load and the slower gates ate the gain; everything after the window gates 1.3x (run F)
