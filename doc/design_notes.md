@@ -579,3 +579,6 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
       every row met but those whose bench is not built; no fallback note on any bench. Within the
       aim of 25 minutes and 170 CPU-minutes that leaves room for the extracted core. On 2 cores
       about 62 minutes (an estimate; not run).
+    - Run F4, of eec29d0 (docs and the shaper sheet's note positions only; same netlists as F3):
+      1156 s (19.3 minutes), 125.8 CPU-minutes (7517.1 s user, 31.8 s system); spec 904 s, faults
+      231 s. SIGNOFF OPEN as F3.
