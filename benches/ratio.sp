@@ -6,7 +6,7 @@ uwbtx ratio bench: ANT pp of a settled pulse at each setting, normal mode
 * fall 9; RATE_IN 00, then 01, 10, 11 on CLK falls 19, 25, 37, just after each setting's last
 * pulse, as a user moves it (the sequencer holds PEN low 2 CLK around each change). Pulses fire on
 * CLK rises 11 19 | 25 | 31 33 35 37 | 43 44 45 46; pp is read on each setting's last pulse, the
-* first within 0.1% of the later ones at tt and ss_hot (design notes, benches 14).
+* first within 0.1% of the later ones at tt and ss_hot (design notes, benches 18).
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc

@@ -35,7 +35,7 @@ the shaper's block bench; its findings and their covering runs are the W rows be
        the hold capacitor; SMPL comes 6 CLK after each setting's 8th pulse (the plan had it a fixed
        count after DRST; changed for CI time, reviewed in the third round)
      - det bench, every corner (det_step); the planted fault shunt_stuck_50 fails det_step in a run
-       by hand (design notes, benches 14); in CI it fails ratio_400 on the ratio bench
+       by hand (design notes, benches 18); in CI it fails ratio_400 on the ratio bench
    * - R2
      - DATA taken on the pulse-clock fall: after reset or a PEN rise the first edge is a rise, so the
        first pulse takes the stale polarity; a pattern starting with the other bit gives one error.
@@ -188,7 +188,7 @@ the shaper's block bench; its findings and their covering runs are the W rows be
        25 fF on X) the positive pulse fell from 83.85% to 65.45% in band at ss_cold in its block
        bench; the outer slots' small pre-drivers and ramps lost their swing.
      - blocks inband on the drawn core; threatens xcorr and pp_50
-     - the shaper's sheets carry a parasitic capacitor on every net at 0.15 fF/um of its route in
+     - the shaper's sheets carry the kit's cparasitic on every net at 0.15 fF/um of its route in
        the floorplan (design notes, shaper 25), and the gate path is retuned with them; pp_50 at
        ss_hot stays short of the 180 mV aim (159.6 mV in run F3, listed as pp_50_aim; the row's 150
        holds)

@@ -250,33 +250,41 @@ C {devices/lab_wire.sym} 420 160 0 0 {name=l3 sig_type=std_logic lab=pregb}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 760 260 0 0 {name=xfire VDD=VDDV VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 770 460 0 0 {name=xflop VDD=VDDV VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 760 700 0 0 {name=xpb VDD=VDDV VSS=VSS prefix=sg13g2_}
-C {devices/parax_cap.sym} 460 490 0 0 {name=Cw_pregb gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 460 510 0 0 {name=Cw_pregb model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 540 0 0 {name=lv_Cw_pregb sig_type=std_logic lab=VSS}
 T {10 um} 500 503 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 500 240 0 0 {name=p3 lab=PCLK}
-C {devices/parax_cap.sym} 540 250 0 0 {name=Cw_PCLK gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 540 270 0 0 {name=Cw_PCLK model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 540 300 0 0 {name=lv_Cw_PCLK sig_type=std_logic lab=VSS}
 T {10 um} 580 263 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 500 460 0 0 {name=p4 lab=DATA}
 C {devices/ipin.sym} 500 680 0 0 {name=p6 lab=RSTN}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 440 0 0 {name=xspn VDD=VDDV VSS=VSS prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 560 0 0 {name=xspp VDD=VDDV VSS=VSS prefix=sg13g2_}
 C {devices/lab_wire.sym} 960 440 0 0 {name=l4 sig_type=std_logic lab=pol}
-C {devices/parax_cap.sym} 960 450 0 0 {name=Cw_pol gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 960 470 0 0 {name=Cw_pol model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 960 500 0 0 {name=lv_Cw_pol sig_type=std_logic lab=VSS}
 T {5 um} 1000 463 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 960 560 0 0 {name=l5 sig_type=std_logic lab=polb}
-C {devices/parax_cap.sym} 960 570 0 0 {name=Cw_polb gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 960 590 0 0 {name=Cw_polb model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 960 620 0 0 {name=lv_Cw_polb sig_type=std_logic lab=VSS}
 T {5 um} 1000 583 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 1200 450 0 0 {name=Cw_pn gnd=VSS value=12f}
+C {sg13g2_pr/cap_cpara.sym} 1200 470 0 0 {name=Cw_pn model=cparasitic C=12f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 500 0 0 {name=lv_Cw_pn sig_type=std_logic lab=VSS}
 T {80 um} 1240 463 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 440 0 1 {name=l6 sig_type=std_logic lab=pn}
-C {devices/parax_cap.sym} 1200 570 0 0 {name=Cw_pp gnd=VSS value=12f}
+C {sg13g2_pr/cap_cpara.sym} 1200 590 0 0 {name=Cw_pp model=cparasitic C=12f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 620 0 0 {name=lv_Cw_pp sig_type=std_logic lab=VSS}
 T {80 um} 1240 583 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 560 0 1 {name=l7 sig_type=std_logic lab=pp}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 960 700 0 0 {name=xpbb VDD=VDDV VSS=VSS prefix=sg13g2_}
 C {devices/lab_wire.sym} 860 700 0 0 {name=l8 sig_type=std_logic lab=pbon}
-C {devices/parax_cap.sym} 860 710 0 0 {name=Cw_pbon gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 860 730 0 0 {name=Cw_pbon model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 860 760 0 0 {name=lv_Cw_pbon sig_type=std_logic lab=VSS}
 T {5 um} 900 723 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1060 700 0 0 {name=l9 sig_type=std_logic lab=pbonb}
-C {devices/parax_cap.sym} 1060 710 0 0 {name=Cw_pbonb gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 1060 730 0 0 {name=Cw_pbonb model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 1060 760 0 0 {name=lv_Cw_pbonb sig_type=std_logic lab=VSS}
 T {10 um} 1100 723 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l10 sig_type=std_logic lab=pbonb}
 T {xgate: PRE reaches the fire gate and the POL flop's reset only while the chain} 0 800 0 0 0.25 0.25 {}
@@ -293,7 +301,8 @@ T {ten steps: rppd 0.5 x 1.8 um (1.1 kohm) into a 4 / 8.5 um inverter; 70-72 ps 
 T {four steps ahead of tap 0: POL settled 90 ps before slot 1 at tt} 1220 100 0 0 0.25 0.25 {}
 T {last stage: dummy, loads tap 4 as the others; its output cd closes xgate} 1220 75 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 880 260 0 0 {name=l11 sig_type=std_logic lab=q0}
-C {devices/parax_cap.sym} 880 270 0 0 {name=Cw_q0 gnd=VSS value=0.45f}
+C {sg13g2_pr/cap_cpara.sym} 880 290 0 0 {name=Cw_q0 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 880 320 0 0 {name=lv_Cw_q0 sig_type=std_logic lab=VSS}
 T {3 um} 920 283 0 0 0.15 0.15 {}
 C {shaper_stage.sym} 1300 260 0 0 {name=Xs1 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 1260 210 0 0 {name=l12 sig_type=std_logic lab=VDDV}
@@ -326,34 +335,44 @@ C {shaper_stage.sym} 4000 260 0 0 {name=Xs10 rl=1.8u wn=4u wp=8.5u}
 C {devices/lab_pin.sym} 3960 210 0 0 {name=l30 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3960 310 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1410 260 0 0 {name=l32 sig_type=std_logic lab=q1}
-C {devices/parax_cap.sym} 1410 270 0 0 {name=Cw_q1 gnd=VSS value=1.2f}
+C {sg13g2_pr/cap_cpara.sym} 1410 290 0 0 {name=Cw_q1 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 1410 320 0 0 {name=lv_Cw_q1 sig_type=std_logic lab=VSS}
 T {8 um} 1450 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1710 260 0 0 {name=l33 sig_type=std_logic lab=q2}
-C {devices/parax_cap.sym} 1710 270 0 0 {name=Cw_q2 gnd=VSS value=1.2f}
+C {sg13g2_pr/cap_cpara.sym} 1710 290 0 0 {name=Cw_q2 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 1710 320 0 0 {name=lv_Cw_q2 sig_type=std_logic lab=VSS}
 T {8 um} 1750 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2010 260 0 0 {name=l34 sig_type=std_logic lab=q3}
-C {devices/parax_cap.sym} 2010 270 0 0 {name=Cw_q3 gnd=VSS value=1.2f}
+C {sg13g2_pr/cap_cpara.sym} 2010 290 0 0 {name=Cw_q3 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2010 320 0 0 {name=lv_Cw_q3 sig_type=std_logic lab=VSS}
 T {8 um} 2050 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2310 260 0 0 {name=l35 sig_type=std_logic lab=q4}
-C {devices/parax_cap.sym} 2310 270 0 0 {name=Cw_q4 gnd=VSS value=1.2f}
+C {sg13g2_pr/cap_cpara.sym} 2310 290 0 0 {name=Cw_q4 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2310 320 0 0 {name=lv_Cw_q4 sig_type=std_logic lab=VSS}
 T {8 um} 2350 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2610 260 0 0 {name=l36 sig_type=std_logic lab=c0}
-C {devices/parax_cap.sym} 2610 270 0 0 {name=Cw_c0 gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 2610 290 0 0 {name=Cw_c0 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 2610 320 0 0 {name=lv_Cw_c0 sig_type=std_logic lab=VSS}
 T {10 um} 2650 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2910 260 0 0 {name=l37 sig_type=std_logic lab=c1}
-C {devices/parax_cap.sym} 2910 270 0 0 {name=Cw_c1 gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 2910 290 0 0 {name=Cw_c1 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 2910 320 0 0 {name=lv_Cw_c1 sig_type=std_logic lab=VSS}
 T {10 um} 2950 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 3210 260 0 0 {name=l38 sig_type=std_logic lab=c2}
-C {devices/parax_cap.sym} 3210 270 0 0 {name=Cw_c2 gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 3210 290 0 0 {name=Cw_c2 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 3210 320 0 0 {name=lv_Cw_c2 sig_type=std_logic lab=VSS}
 T {10 um} 3250 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 3510 260 0 0 {name=l39 sig_type=std_logic lab=c3}
-C {devices/parax_cap.sym} 3510 270 0 0 {name=Cw_c3 gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 3510 290 0 0 {name=Cw_c3 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 3510 320 0 0 {name=lv_Cw_c3 sig_type=std_logic lab=VSS}
 T {10 um} 3550 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 3810 260 0 0 {name=l40 sig_type=std_logic lab=c4}
-C {devices/parax_cap.sym} 3810 270 0 0 {name=Cw_c4 gnd=VSS value=1.5f}
+C {sg13g2_pr/cap_cpara.sym} 3810 290 0 0 {name=Cw_c4 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 3810 320 0 0 {name=lv_Cw_c4 sig_type=std_logic lab=VSS}
 T {10 um} 3850 283 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 4110 260 0 0 {name=l41 sig_type=std_logic lab=cd}
-C {devices/parax_cap.sym} 4180 270 0 0 {name=Cw_cd gnd=VSS value=12f}
+C {sg13g2_pr/cap_cpara.sym} 4180 290 0 0 {name=Cw_cd model=cparasitic C=12f spiceprefix=X}
+C {devices/lab_pin.sym} 4180 320 0 0 {name=lv_Cw_cd sig_type=std_logic lab=VSS}
 T {80 um} 4220 283 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4180 260 0 1 {name=l42 sig_type=std_logic lab=cd}
 T {taps: TP = NOT c, TN = NOT TP, TZ = NOT TN} 1420 560 0 0 0.3 0.3 {}
@@ -367,61 +386,76 @@ T {V 4 / 7 um: one NAND input a tap} 1420 765 0 0 0.25 0.25 {}
 C {shaper_tap.sym} 2800 1280 0 0 {name=Xt0 wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u ngvp=2}
 C {devices/lab_pin.sym} 2760 1210 0 0 {name=l43 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 2760 1350 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/parax_cap.sym} 2920 1330 0 0 {name=Cw_tz0 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 2920 1350 0 0 {name=Cw_tz0 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2920 1380 0 0 {name=lv_Cw_tz0 sig_type=std_logic lab=VSS}
 T {20 um} 2960 1343 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2970 1320 0 1 {name=l45 sig_type=std_logic lab=tz0}
-C {devices/parax_cap.sym} 3000 1290 0 0 {name=Cw_tn0 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3000 1310 0 0 {name=Cw_tn0 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1340 0 0 {name=lv_Cw_tn0 sig_type=std_logic lab=VSS}
 T {20 um} 3040 1303 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3050 1280 0 1 {name=l46 sig_type=std_logic lab=tn0}
-C {devices/parax_cap.sym} 3080 1250 0 0 {name=Cw_tp0 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3080 1270 0 0 {name=Cw_tp0 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3080 1300 0 0 {name=lv_Cw_tp0 sig_type=std_logic lab=VSS}
 T {20 um} 3120 1263 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3130 1240 0 1 {name=l47 sig_type=std_logic lab=tp0}
 C {shaper_tap.sym} 3100 1100 0 0 {name=Xt1 wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u ngvp=2}
 C {devices/lab_pin.sym} 3060 1030 0 0 {name=l48 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3060 1170 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/parax_cap.sym} 3220 1150 0 0 {name=Cw_tz1 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3220 1170 0 0 {name=Cw_tz1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3220 1200 0 0 {name=lv_Cw_tz1 sig_type=std_logic lab=VSS}
 T {20 um} 3260 1163 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3270 1140 0 1 {name=l50 sig_type=std_logic lab=tz1}
-C {devices/parax_cap.sym} 3300 1110 0 0 {name=Cw_tn1 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3300 1130 0 0 {name=Cw_tn1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3300 1160 0 0 {name=lv_Cw_tn1 sig_type=std_logic lab=VSS}
 T {20 um} 3340 1123 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3350 1100 0 1 {name=l51 sig_type=std_logic lab=tn1}
-C {devices/parax_cap.sym} 3380 1070 0 0 {name=Cw_tp1 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3380 1090 0 0 {name=Cw_tp1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3380 1120 0 0 {name=lv_Cw_tp1 sig_type=std_logic lab=VSS}
 T {20 um} 3420 1083 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3430 1060 0 1 {name=l52 sig_type=std_logic lab=tp1}
 C {shaper_tap.sym} 3400 920 0 0 {name=Xt2 wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u ngvp=2}
 C {devices/lab_pin.sym} 3360 850 0 0 {name=l53 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3360 990 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/parax_cap.sym} 3520 970 0 0 {name=Cw_tz2 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3520 990 0 0 {name=Cw_tz2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1020 0 0 {name=lv_Cw_tz2 sig_type=std_logic lab=VSS}
 T {20 um} 3560 983 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3570 960 0 1 {name=l55 sig_type=std_logic lab=tz2}
-C {devices/parax_cap.sym} 3600 930 0 0 {name=Cw_tn2 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3600 950 0 0 {name=Cw_tn2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3600 980 0 0 {name=lv_Cw_tn2 sig_type=std_logic lab=VSS}
 T {20 um} 3640 943 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3650 920 0 1 {name=l56 sig_type=std_logic lab=tn2}
-C {devices/parax_cap.sym} 3680 890 0 0 {name=Cw_tp2 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3680 910 0 0 {name=Cw_tp2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3680 940 0 0 {name=lv_Cw_tp2 sig_type=std_logic lab=VSS}
 T {20 um} 3720 903 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3730 880 0 1 {name=l57 sig_type=std_logic lab=tp2}
 C {shaper_tap.sym} 3700 740 0 0 {name=Xt3 wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u ngvp=2}
 C {devices/lab_pin.sym} 3660 670 0 0 {name=l58 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3660 810 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/parax_cap.sym} 3820 790 0 0 {name=Cw_tz3 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3820 810 0 0 {name=Cw_tz3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3820 840 0 0 {name=lv_Cw_tz3 sig_type=std_logic lab=VSS}
 T {20 um} 3860 803 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3870 780 0 1 {name=l60 sig_type=std_logic lab=tz3}
-C {devices/parax_cap.sym} 3900 750 0 0 {name=Cw_tn3 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3900 770 0 0 {name=Cw_tn3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3900 800 0 0 {name=lv_Cw_tn3 sig_type=std_logic lab=VSS}
 T {20 um} 3940 763 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3950 740 0 1 {name=l61 sig_type=std_logic lab=tn3}
-C {devices/parax_cap.sym} 3980 710 0 0 {name=Cw_tp3 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 3980 730 0 0 {name=Cw_tp3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3980 760 0 0 {name=lv_Cw_tp3 sig_type=std_logic lab=VSS}
 T {20 um} 4020 723 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4030 700 0 1 {name=l62 sig_type=std_logic lab=tp3}
 C {shaper_tap.sym} 4000 560 0 0 {name=Xt4 wtn=6.0u ngtn=2 wtp=11.0u ngtp=3 wun=11.0u ngun=3 wup=20.0u ngup=5 wvn=4.0u ngvn=1 wvp=7.0u ngvp=2}
 C {devices/lab_pin.sym} 3960 490 0 0 {name=l63 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 3960 630 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/parax_cap.sym} 4120 610 0 0 {name=Cw_tz4 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 4120 630 0 0 {name=Cw_tz4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 4120 660 0 0 {name=lv_Cw_tz4 sig_type=std_logic lab=VSS}
 T {20 um} 4160 623 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4170 600 0 1 {name=l65 sig_type=std_logic lab=tz4}
-C {devices/parax_cap.sym} 4200 570 0 0 {name=Cw_tn4 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 4200 590 0 0 {name=Cw_tn4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 4200 620 0 0 {name=lv_Cw_tn4 sig_type=std_logic lab=VSS}
 T {20 um} 4240 583 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4250 560 0 1 {name=l66 sig_type=std_logic lab=tn4}
-C {devices/parax_cap.sym} 4280 530 0 0 {name=Cw_tp4 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 4280 550 0 0 {name=Cw_tp4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 4280 580 0 0 {name=lv_Cw_tp4 sig_type=std_logic lab=VSS}
 T {20 um} 4320 543 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4330 520 0 1 {name=l67 sig_type=std_logic lab=tp4}
 T {dummy NAND inputs: every tap net carries the same gate load} 2500 1420 0 0 0.25 0.25 {}
@@ -456,6 +490,10 @@ T {skewed P pre-driver inverters (large PMOS) speed the P path's extra stage; dr
 T {slot 1} 0 1700 0 0 0.4 0.4 {}
 T {P1 10.2 um: 1.4 mA at tt} 0 1780 0 0 0.2 0.2 {}
 T {N1 4.32 um: 1.5 mA at tt} 0 1802 0 0 0.2 0.2 {}
+T {Xpp1, Xpn1: 1.8 um pull-downs, 2-3 um ramps:} 0 1824 0 0 0.2 0.2 {}
+T {the first lobe is the smallest of the pulse} 0 1846 0 0 0.2 0.2 {}
+T {stacks 7 um in slots 1, 2, 4: each pre-driver's} 0 1868 0 0 0.2 0.2 {}
+T {input within its window at ss_cold} 0 1890 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 1740 0 0 {name=Xwp1 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 1680 0 0 {name=l84 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 1800 0 0 {name=l85 sig_type=std_logic lab=VSS}
@@ -466,11 +504,13 @@ C {shaper_predrv_p.sym} 800 1740 0 0 {name=Xpp1 wni=1.8u ngni=1 wpi=3.6u ngpi=1 
 C {devices/lab_pin.sym} 760 1680 0 0 {name=l89 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 1740 0 0 {name=l91 sig_type=std_logic lab=fp1}
-C {devices/parax_cap.sym} 560 1750 0 0 {name=Cw_fp1 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 1770 0 0 {name=Cw_fp1 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 1800 0 0 {name=lv_Cw_fp1 sig_type=std_logic lab=VSS}
 T {5 um} 600 1763 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 1750 0 1 {name=l92 sig_type=std_logic lab=hp1}
 C {devices/lab_wire.sym} 1000 1730 0 0 {name=l93 sig_type=std_logic lab=gp1}
-C {devices/parax_cap.sym} 1000 1740 0 0 {name=Cw_gp1 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 1760 0 0 {name=Cw_gp1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1790 0 0 {name=lv_Cw_gp1 sig_type=std_logic lab=VSS}
 T {20 um} 1040 1753 0 0 0.15 0.15 {}
 C {shaper_window.sym} 400 1940 0 0 {name=Xwn1 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 1880 0 0 {name=l94 sig_type=std_logic lab=VDDV}
@@ -482,11 +522,13 @@ C {shaper_predrv_n.sym} 800 1940 0 0 {name=Xpn1 wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1
 C {devices/lab_pin.sym} 760 1880 0 0 {name=l99 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2000 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 1940 0 0 {name=l101 sig_type=std_logic lab=fn1}
-C {devices/parax_cap.sym} 560 1950 0 0 {name=Cw_fn1 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 1970 0 0 {name=Cw_fn1 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2000 0 0 {name=lv_Cw_fn1 sig_type=std_logic lab=VSS}
 T {5 um} 600 1963 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 1950 0 1 {name=l102 sig_type=std_logic lab=hn1}
 C {devices/lab_wire.sym} 1000 1930 0 0 {name=l103 sig_type=std_logic lab=gn1}
-C {devices/parax_cap.sym} 1000 1940 0 0 {name=Cw_gn1 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 1960 0 0 {name=Cw_gn1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1990 0 0 {name=lv_Cw_gn1 sig_type=std_logic lab=VSS}
 T {20 um} 1040 1953 0 0 0.15 0.15 {}
 C {shaper_drivers.sym} 1200 1840 0 0 {name=Xd1 wp=10.2u ngp=3 wn=4.32u ngn=2}
 C {devices/lab_pin.sym} 1160 1790 0 0 {name=l104 sig_type=std_logic lab=VDDV}
@@ -506,11 +548,13 @@ C {shaper_predrv_p.sym} 800 2160 0 0 {name=Xpp2 wni=2.8u ngni=1 wpi=7.2u ngpi=2 
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l111 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2220 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2160 0 0 {name=l113 sig_type=std_logic lab=fp2}
-C {devices/parax_cap.sym} 560 2170 0 0 {name=Cw_fp2 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 2190 0 0 {name=Cw_fp2 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2220 0 0 {name=lv_Cw_fp2 sig_type=std_logic lab=VSS}
 T {5 um} 600 2183 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 2170 0 1 {name=l114 sig_type=std_logic lab=hp2}
 C {devices/lab_wire.sym} 1000 2150 0 0 {name=l115 sig_type=std_logic lab=gp2}
-C {devices/parax_cap.sym} 1000 2160 0 0 {name=Cw_gp2 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 2180 0 0 {name=Cw_gp2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2210 0 0 {name=lv_Cw_gp2 sig_type=std_logic lab=VSS}
 T {20 um} 1040 2173 0 0 0.15 0.15 {}
 C {shaper_window.sym} 400 2360 0 0 {name=Xwn2 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2300 0 0 {name=l116 sig_type=std_logic lab=VDDV}
@@ -522,11 +566,13 @@ C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=5.5u ngp=2 rw=1
 C {devices/lab_pin.sym} 760 2300 0 0 {name=l121 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2420 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2360 0 0 {name=l123 sig_type=std_logic lab=fn2}
-C {devices/parax_cap.sym} 560 2370 0 0 {name=Cw_fn2 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 2390 0 0 {name=Cw_fn2 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2420 0 0 {name=lv_Cw_fn2 sig_type=std_logic lab=VSS}
 T {5 um} 600 2383 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 2370 0 1 {name=l124 sig_type=std_logic lab=hn2}
 C {devices/lab_wire.sym} 1000 2350 0 0 {name=l125 sig_type=std_logic lab=gn2}
-C {devices/parax_cap.sym} 1000 2360 0 0 {name=Cw_gn2 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 2380 0 0 {name=Cw_gn2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2410 0 0 {name=lv_Cw_gn2 sig_type=std_logic lab=VSS}
 T {20 um} 1040 2373 0 0 0.15 0.15 {}
 C {shaper_drivers.sym} 1200 2260 0 0 {name=Xd2 wp=27u ngp=7 wn=12.48u ngn=4}
 C {devices/lab_pin.sym} 1160 2210 0 0 {name=l126 sig_type=std_logic lab=VDDV}
@@ -550,11 +596,13 @@ C {shaper_predrv_p.sym} 800 2580 0 0 {name=Xpp3 wni=7u ngni=2 wpi=14u ngpi=4 wn=
 C {devices/lab_pin.sym} 760 2520 0 0 {name=l133 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2640 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2580 0 0 {name=l135 sig_type=std_logic lab=fp3}
-C {devices/parax_cap.sym} 560 2590 0 0 {name=Cw_fp3 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 2610 0 0 {name=Cw_fp3 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2640 0 0 {name=lv_Cw_fp3 sig_type=std_logic lab=VSS}
 T {5 um} 600 2603 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 2590 0 1 {name=l136 sig_type=std_logic lab=hp3}
 C {devices/lab_wire.sym} 1000 2570 0 0 {name=l137 sig_type=std_logic lab=gp3}
-C {devices/parax_cap.sym} 1000 2580 0 0 {name=Cw_gp3 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 2600 0 0 {name=Cw_gp3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2630 0 0 {name=lv_Cw_gp3 sig_type=std_logic lab=VSS}
 T {20 um} 1040 2593 0 0 0.15 0.15 {}
 C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 2720 0 0 {name=l138 sig_type=std_logic lab=VDDV}
@@ -566,11 +614,13 @@ C {shaper_predrv_n.sym} 800 2780 0 0 {name=Xpn3 wn=6.8u ngn=2 wp=6u ngp=2 rw=2.5
 C {devices/lab_pin.sym} 760 2720 0 0 {name=l143 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2840 0 0 {name=l144 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2780 0 0 {name=l145 sig_type=std_logic lab=fn3}
-C {devices/parax_cap.sym} 560 2790 0 0 {name=Cw_fn3 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 2810 0 0 {name=Cw_fn3 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2840 0 0 {name=lv_Cw_fn3 sig_type=std_logic lab=VSS}
 T {5 um} 600 2803 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 2790 0 1 {name=l146 sig_type=std_logic lab=hn3}
 C {devices/lab_wire.sym} 1000 2770 0 0 {name=l147 sig_type=std_logic lab=gn3}
-C {devices/parax_cap.sym} 1000 2780 0 0 {name=Cw_gn3 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 2800 0 0 {name=Cw_gn3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2830 0 0 {name=lv_Cw_gn3 sig_type=std_logic lab=VSS}
 T {20 um} 1040 2793 0 0 0.15 0.15 {}
 C {shaper_drivers.sym} 1200 2680 0 0 {name=Xd3 wp=43.2u ngp=11 wn=19.2u ngn=5}
 C {devices/lab_pin.sym} 1160 2630 0 0 {name=l148 sig_type=std_logic lab=VDDV}
@@ -592,11 +642,13 @@ C {shaper_predrv_p.sym} 800 3000 0 0 {name=Xpp4 wni=2.55u ngni=1 wpi=7.5u ngpi=2
 C {devices/lab_pin.sym} 760 2940 0 0 {name=l155 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3060 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3000 0 0 {name=l157 sig_type=std_logic lab=fp4}
-C {devices/parax_cap.sym} 560 3010 0 0 {name=Cw_fp4 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 3030 0 0 {name=Cw_fp4 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 3060 0 0 {name=lv_Cw_fp4 sig_type=std_logic lab=VSS}
 T {5 um} 600 3023 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 3010 0 1 {name=l158 sig_type=std_logic lab=hp4}
 C {devices/lab_wire.sym} 1000 2990 0 0 {name=l159 sig_type=std_logic lab=gp4}
-C {devices/parax_cap.sym} 1000 3000 0 0 {name=Cw_gp4 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 3020 0 0 {name=Cw_gp4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 3050 0 0 {name=lv_Cw_gp4 sig_type=std_logic lab=VSS}
 T {20 um} 1040 3013 0 0 0.15 0.15 {}
 C {shaper_window.sym} 400 3200 0 0 {name=Xwn4 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 3140 0 0 {name=l160 sig_type=std_logic lab=VDDV}
@@ -608,11 +660,13 @@ C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=5u ngp=2 rw=1u 
 C {devices/lab_pin.sym} 760 3140 0 0 {name=l165 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3260 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3200 0 0 {name=l167 sig_type=std_logic lab=fn4}
-C {devices/parax_cap.sym} 560 3210 0 0 {name=Cw_fn4 gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 560 3230 0 0 {name=Cw_fn4 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 560 3260 0 0 {name=lv_Cw_fn4 sig_type=std_logic lab=VSS}
 T {5 um} 600 3223 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 890 3210 0 1 {name=l168 sig_type=std_logic lab=hn4}
 C {devices/lab_wire.sym} 1000 3190 0 0 {name=l169 sig_type=std_logic lab=gn4}
-C {devices/parax_cap.sym} 1000 3200 0 0 {name=Cw_gn4 gnd=VSS value=3f}
+C {sg13g2_pr/cap_cpara.sym} 1000 3220 0 0 {name=Cw_gn4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 3250 0 0 {name=lv_Cw_gn4 sig_type=std_logic lab=VSS}
 T {20 um} 1040 3213 0 0 0.15 0.15 {}
 C {shaper_drivers.sym} 1200 3100 0 0 {name=Xd4 wp=27u ngp=7 wn=12.48u ngn=4}
 C {devices/lab_pin.sym} 1160 3050 0 0 {name=l170 sig_type=std_logic lab=VDDV}
@@ -620,7 +674,8 @@ C {devices/lab_pin.sym} 1160 3150 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1500 1840 0 0 {name=l172 sig_type=std_logic lab=X}
 T {X bias and Cc} 1700 1880 0 0 0.5 0.5 {}
 T {RXT, RXB: rppd 1 x 19 um (5 kohm each): VDDV/2, Thevenin 2.5 kohm, 120 uA} 1700 1930 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 1600 2040 0 0 {name=Cw_X gnd=VSS value=9f}
+C {sg13g2_pr/cap_cpara.sym} 1600 2060 0 0 {name=Cw_X model=cparasitic C=9f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2090 0 0 {name=lv_Cw_X sig_type=std_logic lab=VSS}
 T {60 um} 1640 2053 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 2000 0 0 {name=RXT w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1800 2060 0 0 {name=RXB w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -646,7 +701,8 @@ T {the P3 pre-driver's pull-down node, inverted: high while P3 is driven, positi
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3260 0 0 {name=MPW0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3340 0 0 {name=MNW0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 3300 0 0 {name=l181 sig_type=std_logic lab=hp3}
-C {devices/parax_cap.sym} 2000 3310 0 0 {name=Cw_WIN gnd=VSS value=0.75f}
+C {sg13g2_pr/cap_cpara.sym} 2000 3330 0 0 {name=Cw_WIN model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 3360 0 0 {name=lv_Cw_WIN sig_type=std_logic lab=VSS}
 T {5 um} 2040 3323 0 0 0.15 0.15 {}
 C {devices/opin.sym} 2100 3300 0 0 {name=p8 lab=WIN}
 C {devices/lab_pin.sym} 1920 3210 0 1 {name=l182 sig_type=std_logic lab=VDDV}

@@ -36,7 +36,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MN l=0.13u w=\{wn\} ng=\{ngn\} 
 C {sg13g2_pr/rppd.sym} 380 200 0 0 {name=R w=\{rw\} l=\{rl\} model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/opin.sym} 660 270 0 0 {name=p4 lab=G}
 C {devices/opin.sym} 660 130 0 0 {name=p5 lab=H}
-C {devices/parax_cap.sym} 500 140 0 0 {name=C2 gnd=VSS value=0.45f}
+C {sg13g2_pr/cap_cpara.sym} 500 160 0 0 {name=C2 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 500 190 0 0 {name=lv_C2 sig_type=std_logic lab=VSS}
 T {3 um} 510 170 0 0 0.2 0.2 {}
 T {shaper_predrv_n.sch   N pre-driver with rppd gate ramp} 0 -100 0 0 0.5 0.5 {}
 T {straight after the window gate, one stage fewer than P} 0 -60 0 0 0.25 0.25 {}

@@ -54,12 +54,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 220 240 0 0 {name=MNI l=0.13u w=\{wni\} ng=\{ngni
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 100 0 0 {name=MP l=0.13u w=\{wp\} ng=\{ngp\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 300 0 0 {name=MN l=0.13u w=\{wn\} ng=\{ngn\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 340 200 0 0 {name=l1 sig_type=std_logic lab=e}
-C {devices/parax_cap.sym} 340 210 0 0 {name=C1 gnd=VSS value=0.6f}
+C {sg13g2_pr/cap_cpara.sym} 340 230 0 0 {name=C1 model=cparasitic C=0.6f spiceprefix=X}
+C {devices/lab_pin.sym} 340 260 0 0 {name=lv_C1 sig_type=std_logic lab=VSS}
 T {4 um} 350 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 200 2 1 {name=R w=\{rw\} l=\{rl\} model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/opin.sym} 900 130 0 0 {name=p4 lab=G}
 C {devices/opin.sym} 900 270 0 0 {name=p5 lab=H}
-C {devices/parax_cap.sym} 780 280 0 0 {name=C2 gnd=VSS value=0.45f}
+C {sg13g2_pr/cap_cpara.sym} 780 300 0 0 {name=C2 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 780 330 0 0 {name=lv_C2 sig_type=std_logic lab=VSS}
 T {3 um} 790 310 0 0 0.2 0.2 {}
 T {shaper_predrv_p.sch   P pre-driver with rppd gate ramp} 0 -100 0 0 0.5 0.5 {}
 T {skewed inverter, large PMOS: speeds the P path's extra stage} 0 -60 0 0 0.25 0.25 {}

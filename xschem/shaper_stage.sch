@@ -32,7 +32,8 @@ C {devices/ipin.sym} 40 90 0 0 {name=p3 lab=IN}
 C {sg13g2_pr/rppd.sym} 160 120 0 0 {name=R w=0.5u l=\{rl\} model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 110 0 0 {name=MP l=0.13u w=\{wp\} ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 190 0 0 {name=MN l=0.13u w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/parax_cap.sym} 260 160 0 0 {name=C1 gnd=VSS value=0.6f}
+C {sg13g2_pr/cap_cpara.sym} 260 180 0 0 {name=C1 model=cparasitic C=0.6f spiceprefix=X}
+C {devices/lab_pin.sym} 260 210 0 0 {name=lv_C1 sig_type=std_logic lab=VSS}
 T {4 um} 270 190 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 260 150 0 0 {name=l1 sig_type=std_logic lab=r}
 C {devices/opin.sym} 640 150 0 0 {name=p4 lab=OUT}

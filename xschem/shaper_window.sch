@@ -62,10 +62,12 @@ C {devices/ipin.sym} 40 240 0 0 {name=p_A lab=A}
 C {devices/ipin.sym} 40 360 0 0 {name=p_B lab=B}
 C {devices/ipin.sym} 40 480 0 0 {name=p_EN lab=EN}
 C {devices/lab_wire.sym} 340 300 0 0 {name=l1 sig_type=std_logic lab=i1}
-C {devices/parax_cap.sym} 340 310 0 0 {name=C1 gnd=VSS value=0.15f}
+C {sg13g2_pr/cap_cpara.sym} 340 330 0 0 {name=C1 model=cparasitic C=0.15f spiceprefix=X}
+C {devices/lab_pin.sym} 340 360 0 0 {name=lv_C1 sig_type=std_logic lab=VSS}
 T {1 um} 350 340 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 340 420 0 0 {name=l2 sig_type=std_logic lab=i2}
-C {devices/parax_cap.sym} 340 430 0 0 {name=C2 gnd=VSS value=0.15f}
+C {sg13g2_pr/cap_cpara.sym} 340 450 0 0 {name=C2 model=cparasitic C=0.15f spiceprefix=X}
+C {devices/lab_pin.sym} 340 480 0 0 {name=lv_C2 sig_type=std_logic lab=VSS}
 T {1 um} 350 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MPA l=0.13u w=\{wpa\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l3 sig_type=std_logic lab=A}

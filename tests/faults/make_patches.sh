@@ -36,6 +36,6 @@ mkfault xschem/shunt.sch '/sig_type=std_logic lab=RATEQ[01]\}/ s/lab=RATEQ[01]/l
 (Written by tests/faults/make_patches.sh.) Every decoder input is tied to VSS instead of RATEQ0/RATEQ1,
 so no shunt leg turns on at any setting and the pulse keeps its 50 MHz amplitude at 100, 200 and
 400 MHz. The ratio_400 row is expected to fail (about 1, limit 0.336-0.371); det_step fails too, a
-run by hand (design notes, benches 14).
+run by hand (design notes, benches 18).
 
 '

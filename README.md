@@ -13,7 +13,7 @@ transistors (schematic); the drawn shaper, the real-number model and the sequenc
 Run F3: `.ci/run` on a clean clone of 854e69a with an empty HOME, 2026-12-25, 8 cores: 1129 s (18.8 minutes), 124.3 CPU-minutes, SIGNOFF OPEN.
 
 Every figure below is schematic and from run F3 unless its row says otherwise: every block on
-transistors, the shaper carrying the estimated wiring of its floorplan (a parasitic capacitor on
+transistors, the shaper carrying the estimated wiring of its floorplan (the kit's cparasitic on
 each net; design notes, shaper 25), no layout yet. Mismatch is 10 fixed-seed samples at tt. Every
 row not met stands in signoff/pending, which also lists pp_50_aim: the design aims kept as margin
 for the drawn core (design review W1) are met on the pulse bench (each polarity at least 86.15% in
@@ -59,7 +59,7 @@ at 6.1 GHz at tt, 4.35-4.5 GHz at ss and 7.6-7.75 GHz at ff.
 
 Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and
 ng (pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic
-in cells/uwbtx.spice; inside the shaper they are parasitic capacitors on its sheets, each labelled
+in cells/uwbtx.spice; inside the shaper they are the kit's cparasitic on its sheets too, each labelled
 with its route length (design notes, shaper 25).
 
 ## 2. Pins and timing

@@ -87,7 +87,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 25. **The shaper had no margin for its own wiring** (design review W1: 83.85% in band bare, 65.45%
     with the review's estimate, positive pulse at ss_cold). Each small pre-driver and its ramp
     formed an RC close to the window, so a few fF more cost the outer slots their swing. Fix: the
-    schematic carries its wire estimate, a parasitic capacitor (parax_cap) on each net at 0.15 fF/um
+    schematic carries its wire estimate, the kit's cparasitic on each net at 0.15 fF/um
     of its route in the floorplan below, and the shaper was redrawn as sub-sheets (delay stage, tap,
     window gate, P and N pre-driver with its ramp, driver pair) and retuned with the estimate in.
     The working runs A-S below were made on the block bench with a scratch netlist of the same
@@ -162,10 +162,21 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     17.2 and 16.2 mV (run PW); wake_warm at ss_hot 11.44 ns (run PWW); shaper block bench at ss_hot
     X 25.5 mV off VDDV/2 at the first pulse, which is 0.55% over the settled one (run PBB).
 
+34. **The wire estimate was drawn with ideal capacitors** (xschem's parax_cap, a plain C): it did not
+    follow the kit's capacitance corner or its mismatch draw, unlike the top level's cparasitic.
+    Fix: every wire capacitor of the shaper's sheets is the kit's cparasitic (cap_cpara), its value
+    and length label unchanged; the sheets' netlist compared device by device with run S's netlist
+    so converted (equal: 270 devices). At the ss corners the estimate is now 1.1x, at ff 0.9x. Runs
+    by hand on a copy (`signoff sim`, schematic): pulse bench at ss_cold 188.1 mV, 86.79 / 85.86% in
+    band, xcorr -0.989; at ss_hot 159.1 mV, 88.75 / 86.74%, -0.984 (run FC; 190.2 and 159.6 mV
+    before); block bench at ss_cold, ss_hot and ff_cold 89.1-93.1% in band, enables 0.82-0.84 of
+    their windows, no overlap (run FCB).
+
 ### Floorplan of the drawn core (wire estimate)
 
-The shaper's schematic carries a parasitic capacitor on each net, valued at 0.15 fF per um of its route in
-this floorplan (the top of the 0.1-0.15 fF/um range of Metal1-2) with the length in a label beside it.
+The shaper's schematic carries the kit's cparasitic on each net, valued at 0.15 fF per um of its route in
+this floorplan (the top of the 0.1-0.15 fF/um range of Metal1-2) with the length in a label beside it;
+the kit scales cparasitic by its capacitance corner (1.1 at wcs, 0.9 at bcs) and draws it in mismatch.
 The drawn-core layout script follows it. About 150 x 60 um, mirrored about the chain: the P half
 (P windows, P pre-drivers, PMOS drivers) above, the N half below, so that slot k's P and N paths see
 the same routes to X.
