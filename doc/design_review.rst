@@ -190,7 +190,7 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - blocks inband on the drawn core; threatens xcorr and pp_50
      - the shaper's sheets carry the kit's cparasitic on every net at 0.15 fF/um of its route in
        the floorplan (design notes, shaper 25), and the gate path is retuned with them; pp_50 at
-       ss_hot stays short of the 180 mV aim (159.6 mV in run F3, listed as pp_50_aim; the row's 150
+       ss_hot stays short of the 180 mV aim (159.1 mV in run F5, listed as pp_50_aim; the row's 150
        holds)
      - pulse bench at every corner with the estimate in (pp_50, inband, xcorr); the shaper's block
        bench at every corner; a recorded block-bench run with the estimate doubled, at ss_cold and

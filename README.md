@@ -10,42 +10,42 @@ transistors (schematic); the drawn shaper, the real-number model and the sequenc
 
 ## 1. Results
 
-Run F3: `.ci/run` on a clean clone of 854e69a with an empty HOME, 2026-12-25, 8 cores: 1129 s (18.8 minutes), 124.3 CPU-minutes, SIGNOFF OPEN.
+Run F5: `.ci/run` on a clean clone of 4599688 with an empty HOME, 2026-12-25, 8 cores: 1106 s (18.4 minutes), 124.3 CPU-minutes, SIGNOFF OPEN.
 
-Every figure below is schematic and from run F3 unless its row says otherwise: every block on
+Every figure below is schematic and from run F5 unless its row says otherwise: every block on
 transistors, the shaper carrying the estimated wiring of its floorplan (the kit's cparasitic on
 each net; design notes, shaper 25), no layout yet. Mismatch is 10 fixed-seed samples at tt. Every
 row not met stands in signoff/pending, which also lists pp_50_aim: the design aims kept as margin
-for the drawn core (design review W1) are met on the pulse bench (each polarity at least 86.15% in
-band, xcorr at most -0.9819, spectral peak 4.35 GHz at ss_cold) except pp_50 of 180 mV at every
-corner, which reads 159.6 mV at ss_hot. Energy per pulse moved from 3.70 pJ (run E2) to 4.09 pJ.
+for the drawn core (design review W1) are met on the pulse bench (each polarity at least 85.86% in
+band, xcorr at most -0.9816, spectral peak 4.35 GHz at ss_cold) except pp_50 of 180 mV at every
+corner, which reads 159.1 mV at ss_hot. Energy per pulse moved from 3.70 pJ (run E2) to 4.09 pJ.
 The history of CI runs and their times is in doc/design_notes.md (benches 20).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | function_tt, function: bit errors, 6-bit burst at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| pp_50: mV into the antenna at 50 MHz | 291.2 | 190.2 | 159.6 | 407.4 | 364.7 | >= 150 (extracted core) | met on the schematic |
-| inband: % in 3.1-10.6 GHz at 50 MHz | 96.08 | 86.15 | 86.97 | 89.61 | 91.16 | >= 75 (extracted core) | met on the schematic |
-| inband_stretch (stretch, gates nothing) | 96.08 | 86.15 | 86.97 | 89.61 | 91.16 | >= 85 | met on the schematic |
-| positive / negative pulse in band, % (printed) | 96.1 / 96.2 | 87.2 / 86.2 | 89.3 / 87.0 | 90.4 / 89.6 | 91.4 / 91.2 | | |
-| spectral peak, GHz (printed) | 6.1 | 4.35 | 4.5 | 7.75 | 7.6 | | |
-| xcorr: positive against negative pulse | -0.987 | -0.988 | -0.982 | -0.982 | -0.984 | <= -0.9 | met |
-| drivers' peak current, P / N, mA (printed) | 4.64 / 4.97 | 3.12 / 3.15 | 2.78 / 2.69 | 6.99 / 7.63 | 6.34 / 6.54 | | |
+| pp_50: mV into the antenna at 50 MHz | 291.2 | 188.1 | 159.1 | 411.5 | 366.5 | >= 150 (extracted core) | met on the schematic |
+| inband: % in 3.1-10.6 GHz at 50 MHz | 96.08 | 85.86 | 86.74 | 89.43 | 91.02 | >= 75 (extracted core) | met on the schematic |
+| inband_stretch (stretch, gates nothing) | 96.08 | 85.86 | 86.74 | 89.43 | 91.02 | >= 85 | met on the schematic |
+| positive / negative pulse in band, % (printed) | 96.1 / 96.2 | 86.8 / 85.9 | 88.8 / 86.7 | 90.3 / 89.4 | 91.3 / 91.0 | | |
+| spectral peak, GHz (printed) | 6.1 | 4.35 | 4.5 | 7.8 | 7.6 | | |
+| xcorr: positive against negative pulse | -0.987 | -0.989 | -0.984 | -0.982 | -0.983 | <= -0.9 | met |
+| drivers' peak current, P / N, mA (printed) | 4.64 / 4.97 | 3.12 / 3.15 | 2.77 / 2.68 | 6.98 / 7.68 | 6.35 / 6.56 | | |
 | energy: pJ per pulse at 400 MHz | 4.09 | | | | | <= 8 | met |
-| wake: ns from EN to the first good pulse | 10.98 | 11.48 | 11.44 | 10.71 | 10.73 | <= 20 | met |
-| ANT glitch at wake, mV (printed) | 17.2 | 16.6 | 16.2 | 19.0 | 18.3 | 50 (target) | |
-| wake_partial (own row): from VDDV at 0.7 VDD, ns | 10.98 | 11.48 | 11.44 | 10.71 | 10.74 | <= 20 | met |
+| wake: ns from EN to the first good pulse | 10.98 | 11.48 | 11.45 | 10.71 | 10.73 | <= 20 | met |
+| ANT glitch at wake, mV (printed) | 17.2 | 16.7 | 16.2 | 18.9 | 18.3 | 50 (target) | |
+| wake_partial (own row): from VDDV at 0.7 VDD, ns | 10.98 | 11.48 | 11.45 | 10.71 | 10.73 | <= 20 | met |
 | sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
-| det_step: smallest DET step, mV | 10.56 | 6.16 | 3.95 | 20.51 | 12.78 | >= 3 | met |
-| DET at 50/100/200/400 MHz, mV (printed) | 790/762/744/733 | 745/726/716/710 | 681/669/662/658 | 922/878/846/825 | 805/775/755/742 | | |
-| ratio_100 (own row): settled ANT pp, 100 over 50 MHz (ratio bench) | 0.704 | 0.697 | 0.705 | 0.713 | 0.719 | 0.672-0.743 | met |
-| ratio_200 (own row) | 0.492 | 0.491 | 0.499 | 0.506 | 0.510 | 0.475-0.525 | met |
-| ratio_400 (own row) | 0.349 | 0.348 | 0.352 | 0.357 | 0.360 | 0.336-0.371 | met |
+| det_step: smallest DET step, mV | 10.51 | 6.15 | 3.94 | 20.40 | 12.70 | >= 3 | met |
+| DET at 50/100/200/400 MHz, mV (printed) | 790/762/744/734 | 744/726/716/710 | 681/669/662/658 | 922/878/846/825 | 805/775/755/742 | | |
+| ratio_100 (own row): settled ANT pp, 100 over 50 MHz (ratio bench) | 0.704 | 0.699 | 0.706 | 0.712 | 0.720 | 0.672-0.743 | met |
+| ratio_200 (own row) | 0.495 | 0.490 | 0.501 | 0.505 | 0.510 | 0.475-0.525 | met |
+| ratio_400 (own row) | 0.349 | 0.350 | 0.353 | 0.357 | 0.362 | 0.336-0.371 | met |
 | pulse_400_bits (own row): bit errors, 10-bit burst at 400 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.000 | | | <= 1.1 | met |
 | idle_noclk (own row): uA, EN high, CLK held low 100-200 ns after EN | 121.7 | | | | 154.1 | <= 200 | met |
 | sleep_entry (own row): mA of the negative family's drivers, EN falling 100 ps into a positive pulse | 8.3e-7 | | | | | <= 0.1 | met |
-| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 282.0-300.6, in band 92.12-97.18, xcorr -0.979 to -0.986 | | | | | as above | met |
+| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 280.9-300.6, in band 92.12-97.18, xcorr -0.979 to -0.986 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
 
 The crossings of every block bench (slow and cold, fast and hot at low supply, transistors against
@@ -53,9 +53,9 @@ passives, sf and fs) are in doc/crossings.md; two cases miss there and are liste
 
 ![A settled positive and negative pulse at tt and their spectra](doc/pulse_tt.png)
 
-doc/pulse_tt.png (schematic, run F3's pulse bench at tt, drawn by scripts/plot_pulse.py; `make plots`
-redraws it) shows a settled positive and negative pulse and their energy spectra. The pulse peaks
-at 6.1 GHz at tt, 4.35-4.5 GHz at ss and 7.6-7.75 GHz at ff.
+doc/pulse_tt.png (schematic, run F3's pulse bench at tt, which run F5 reads alike; drawn by
+scripts/plot_pulse.py, and `make plots` redraws it) shows a settled positive and negative pulse and their energy spectra. The pulse peaks
+at 6.1 GHz at tt, 4.35-4.5 GHz at ss and 7.6-7.8 GHz at ff (run F5).
 
 Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and
 ng (pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic

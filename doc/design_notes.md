@@ -130,7 +130,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
     overlap but left N4 0.68-0.76 of its window, under the architecture's 0.8 (run M). Fix: P3
     ended sooner through slot 3's window PMOS (1.25x), and N4 driven as N2 (entry 25).
 30. **pp_50 at ss_hot stays short of the issue's 180 mV aim** (the specification's limit is 150):
-    best 169.7 mV (run M, pulse bench), 159.7 mV as taken (run MS; 159.6 in run F3). The negative pulse is the
+    best 169.7 mV (run M, pulse bench), 159.7 mV as taken (run MS; 159.1 in run F5). The negative pulse is the
     smaller one (block, run S: 193 / 174 mV). Attempts, block bench at ss_hot, positive / negative:
     drivers 1.35x with pre-drivers 1.15x (run C) 176 / 162 against 181 / 172 before (run A), X's
     drain load and the slower gates ate the gain; everything after the window gates 1.3x (run F)
@@ -593,3 +593,7 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
     - Run F4, of eec29d0 (docs and the shaper sheet's note positions only; same netlists as F3):
       1156 s (19.3 minutes), 125.8 CPU-minutes (7517.1 s user, 31.8 s system); spec 904 s, faults
       231 s. SIGNOFF OPEN as F3.
+    - Run F5, of 4599688 (the wire estimate as the kit's cparasitic, shaper 34): 1106 s (18.4
+      minutes), 124.3 CPU-minutes (7428.0 s user, 28.7 s system); spec 875 s, faults 209 s.
+      SIGNOFF OPEN as F3; no fallback note. On 2 cores about 62 minutes (an estimate; not run),
+      under CI's 120-minute cut.
