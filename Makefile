@@ -68,6 +68,23 @@ cells/%.spice: xschem/%.sch xschem/%.sym
 	@{ echo "* GENERATED from xschem/$*.sch by 'make cells/$*.spice' (xschem -n -s -q -x); do not edit."; \
 	   grep -Ev '^\*\* (sch|sym)_path:' build/xschem/$*.spice; } > $@.tmp && mv $@.tmp $@
 
+# the drawn shaper: Magic writes the GDS, EXTBlock goes over each rppd; LVS compares it with the
+# shaper's netlist less its wire estimate (cparasitic), which the extraction replaces
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/gds/shaper.gds build/lvs/shaper.spice
+build/gds/shaper.gds: layout/shaper.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/shaper.tcl < /dev/null > build/gds/shaper.log 2>&1
+	@test -s $@ || { tail -20 build/gds/shaper.log; echo "Magic wrote no GDS"; exit 1; }
+	@grep -E '^(band|Metal4|shaper:)' build/gds/shaper.log
+	$(PYTHON_EXE) layout/extblock.py $@
+build/lvs/shaper.spice: cells/shaper.spice
+	@mkdir -p $(@D)
+	{ echo "* GENERATED from cells/shaper.spice by 'make layout': the wire estimate left out"; \
+	  grep -v ' cparasitic ' $<; } > $@
+
 # each bench at the typical corner, while designing
 BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step ratio idle_noclk sleep_entry
 .PHONY: $(BENCHES)
