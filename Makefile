@@ -13,7 +13,7 @@ CONFIG    := signoff/uwbtx.toml
 LEAVES    := pwrgate clkdiv shaper shunt peakdet
 NETLISTS  := $(LEAVES:%=cells/%.spice)
 
-.PHONY: all netlists vvp test signoff clean
+.PHONY: all netlists vvp test rules signoff clean
 all: netlists vvp
 
 netlists: $(NETLISTS)
@@ -109,9 +109,17 @@ crossings: netlists vvp
 	  done; done; } > build/crossings/table.md
 	@cat build/crossings/table.md
 
-# the measurement code's tests
+# the measurement code's tests; the rule tests need $$PYTHON_EXE with the klayout module
 test:
 	tclsh tests/test_pulsemeas.tcl
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set: the rule tests need Python with klayout"; exit 1; }
+	"$$PYTHON_EXE" tests/test_rules.py
+
+# the project's own LU.b and wide-metal spacing figures on a drawn layout (TOP names the cell)
+GDS       ?= build/gds/shaper.gds
+rules:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set: the rule script needs Python with klayout"; exit 1; }
+	"$$PYTHON_EXE" scripts/rules.py $(GDS) $(if $(TOP),--top $(TOP))
 
 # the whole sign-off (only its last line SIGNOFF PASS is a sign-off)
 signoff: netlists vvp

@@ -597,3 +597,18 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
       minutes), 124.3 CPU-minutes (7428.0 s user, 28.7 s system); spec 875 s, faults 209 s.
       SIGNOFF OPEN as F3; no fallback note. On 2 cores about 62 minutes (an estimate; not run),
       under CI's 120-minute cut.
+
+## rule script
+
+scripts/rules.py, the project's own LU.b and wide-metal spacing figures; runs by hand on the test
+cases (tests/cases/rules, `make test`) and on a synthetic 150 x 60 um layout kept outside the tree.
+
+1. **A notch in one polygon went unflagged** (a U of two 0.5 um Metal1 arms 0.21 um apart, by
+   hand): the kit deck's form, a separation check between the metal and its own wide part, skips
+   edges of the same polygon. Fix: a space check on the metal, which sees notches, keeping the pairs
+   whose wide side runs beside the other edge for more than the run (case m1_e_notch).
+2. **LU.b took 0.46 s a bisection step** with 40 ties grown by a 1024-sided disc, and a
+   measurement takes about 18 steps. Fix: the disc's sides follow the bracket, coarse while it is wide and within half a
+   unit of the circle at the end; a 150 x 60 um layout with 214 N+ areas and 15 ties now takes 0.6 s.
+3. **The filler Metal1 square counted as a wide line** in the first metal cases (0.5 x 0.5 um is
+   wider than 0.3 um). Cause: the cases, not the script. Fix: a 0.2 x 0.5 um filler.
