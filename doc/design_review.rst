@@ -199,11 +199,13 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - The detector's steps held only with WIN within about 20 ps of the main lobe's centre, and
        WIN's route was counted at 4 fF.
      - margin risk for det_step at ss_hot
-     - not fixed: rectifying, integrating and reference-hold samples and a stronger WIN driver were
-       tried (design notes, peakdet 14-18); open: gain ahead of the rectifier, or WIN's driver and
-       the switch at the detector's end; listed as det_win_margin
-     - peakdet block bench with WIN 40 ps early and late (runs P0-P8); det bench at ss_hot with WIN's
-       route at 15 fF (runs D1, DS15: 2.40 and 1.26 mV, under the row's 3 mV)
+     - not fixed: rectifying, integrating and reference-hold samples, a stronger WIN driver and two
+       RF gain stages ahead of the rectifier were tried (design notes, peakdet 14-25); open: a
+       follower with its gate parked between windows and a matched reference path, and a WIN 20-30
+       ps earlier and wider from the shaper; listed as det_win_margin
+     - peakdet block bench with WIN 40 ps early and late (runs P0-P9); det bench at ss_hot with WIN's
+       route at 15 fF (runs D1, DS15: 2.40 and 1.26 mV, under the row's 3 mV; D3, D4 on run P9's
+       candidate)
    * - W3
      - The window gates' 0.5 um hold-off PMOS were gated by the other family's enable, so they
        fought the stack while their own family fired.

@@ -353,6 +353,68 @@ step, WIN centred / 40 ps early / 40 ps late, in mV.
     1.5 / 3 um inverter and the 4 fF route; det_win_margin stays pending with this entry and entries
     14-17 as its attempts.
 
+Review W2, second round (2026-12-25): gain ahead of the rectifier. Runs P9 are the block bench
+(`signoff sim`, schematic) on a candidate netlist copied over cells/peakdet.spice for the run and
+restored after; D3 and D4 the det bench at ss_hot on that candidate, WIN's route at 4 fF and, on a
+copy of the run folder, 15 fF. Runs Q are a scratch copy of the block bench with the five groups at
+5 ns spacing, reading the hold against its reference as well as DET (it reads P0's DET within 0.1 mV
+at ss_hot). Figures are the smallest step, WIN centred / 40 ps early / 40 ps late, in mV.
+
+19. **Two RF stages give a gain of 1.4 to 1.9 from ANT to the rectifier, and no more fits.** Two
+    AC-coupled common-source stages (2 um, 75-150 uA each, rhigh loads biased at a ratio of a
+    replica diode's current) read 1.8-1.9 at 4.3 GHz at ss_hot and 1.5 at 7.8 GHz at ff_cold (AC
+    sweeps); in the Q runs the stage-2 main lobe is 126 / 92 / 68 / 48 mV for the four settings at
+    ss_hot. The 4.9 fF tap loses half of ANT to M1's gate, and a third stage would clip at ff_cold
+    in the macro (ANT 411 mV pp). With this gain the hand model of entry 17 on the stage-2 waveform,
+    over WIN or WIN one kit buffer later (230 ps at ss_hot), gives 9.9 mV (nUt) or 12.0 mV (Ut) for
+    the smallest step at the hold, -40, 0 and +40 ps alike. The window's mean of exp(v/nUt),
+    integrated without the logarithm, is as insensitive to WIN's position but spans 11:1 (ss_hot) to
+    33:1 (ff_cold) across the settings.
+20. **A follower behind a series switch still averages** (Q1, Q2: the gain stages, an NMOS follower
+    and three 0.5-1 um switches on WIN, WIN + 1 and + 2 buffers). With a 2.8 uA sink the sink takes
+    30 mV a window off the hold; the equilibrium then needs about 75 uA through the 1.5-3 kohm switch
+    at the lobe, far above nUt / Rsw, and the sample is the window's linear mean: 1.1 mV. With a
+    0.75 uA sink the switches' rising edges lift the follower's source 60-80 mV, which the sink
+    cannot pull back within the window; the follower is off through the lobe: 0.4 mV.
+21. **The block bench's WIN tolerates about 2.5 fF more load** (Q3): a buffer, a nor2 and a 0.5 um
+    switch on WIN (about 4 fF) kept the stand-in WIN under 0.55 V at ss_hot, and the bench's
+    calibration failed. Gating the follower's drain with a PMOS instead would leave that drain's 2 fF at
+    VDDV once the window closes, to leak into the hold whenever the follower conducts at rest.
+22. **A weak-inversion PMOS switch as the rectifier holds only at ss_hot** (P9: the two stages,
+    stage 2 AC-coupled to a node biased at VX, the source voltage of a 10x PMOS with its gate at VSS;
+    three 0.5 um PMOS switches from that node onto the hold, gates WIN inverted, one and two kit
+    buffers later; the hold reset to VX). The switch carries exp(v/Ut) both ways, so the hold
+    settles at Ut ln(mean of exp(v/Ut)) with no sink. ss_hot 5.25 / 5.75 / 4.23, DET 631.3 / 607.9 /
+    597.4 / 592.2 mV, droop -0.02 mV / 100 ns, 279 uA in test mode, 0.23 uA with TEST = 0;
+    ff_cold 3.48 / 2.76 / -0.73, 553 uA; tt -19.5 / -20.1 / -17.5 (DET 621.0 / 640.5 / 646.9 /
+    648.3 mV); det bench at ss_hot -24.39 mV (D3, DET 511.1 / 535.5 / 554.5 / 567.5 mV) and -10.21 mV
+    at 15 fF (D4). Causes: the switch conducts 0.1-2 uA (33 mV per e-fold at ff_cold, moderate
+    inversion, against Ut's 20 mV), so a window moves the hold 1-3 mV while each gate edge kicks it
+    15-20 mV through the overlap (0.2 fC); both scale with the switch's width. In the macro the
+    0.5 um PMOS reset does not pull the hold to VX at 0.5 V within one CLK (hold 410 mV against
+    500 mV after DRST), so each setting starts where the last ended and DET climbs. At ff_cold
+    the late window's switch is on 10-15 ps after the stage-2 peak (ANT's peak + 18 ps). Not kept.
+23. **A delay in the signal path does not rescue P9 at ff_cold** (Q: about 6 kohm of rhigh at M2's
+    gate). The stage-2 peak moves into the late window, but the switch then carries about 2 uA at
+    74 mV forward and the window's opening kick drops the hold 17 mV: 1.0 / 0.9 / -0.6.
+24. **A follower with its gate parked between windows needs its pass device near a rail** (Q: the
+    follower's gate passed from an AC-coupled copy of stage 2 by PMOS switches and clamped low
+    outside the window; no sink; a matched reference path). At 0.6 V the PMOS pass does not turn
+    on at ss_hot (|Vt| 0.55-0.6 V with the body at VDDV) and the pass gates' edges drive the gate to
+    -190 mV; at 0.95 V the three-high 0.5 um clamp is slow and the pass gates' rising edges lift the
+    follower's gate 0.2 V above the signal after each window, so both holds climb to about 0.65 V
+    within the first setting. Not finished.
+25. **Not fixed; what the runs show is needed.** (a) Gain: two stages, by entry 19, and no more.
+    (b) A rectifier on the hold itself whose charge per window (about C nUt) is large against its own
+    switching charge: a follower qualifies, a weak switch does not (entry 22). (c) A window that
+    stops the follower without a series switch, a floating drain or a disturbed amplifier output:
+    the open way is entry 24's parked gate fed from a buffered copy of the signal near VDDV, with a
+    matched reference path so that kicks and creep cancel, and a reset that is strong at the hold's
+    level. (d) At ff_cold the signal reaches the rectifier 18 ps after ANT's peak, and WIN 40 ps late
+    rises 3 ps after it; a WIN 20-30 ps earlier and as much wider, from the shaper (slot 2's
+    pre-driver, for one), would give the detector its turn-on time. That is a change to the shaper,
+    not made here. Kept: entry 13's sample; det_win_margin stays pending with entries 14-25.
+
 ## benches and simulation
 
 1. **A pulse bench run took over 15 minutes** at tt (360 ns, 10 ps maximum step): the deck's XSPICE
