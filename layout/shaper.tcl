@@ -2,311 +2,494 @@
 # shaper.tcl                 the pulse shaper drawn in Magic
 # ------------------------------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/shaper.tcl  (make layout)
-# Writes build/gds/shaper.gds (or $SHAPER_GDS). Floorplan: design notes, shaper, "Floorplan of the
-# drawn core".
+# Writes build/gds/shaper.gds (or $SHAPER_GDS); SHAPER_DRC=1 also prints Magic's own DRC count.
+# Floorplan: design notes, shaper, "Floorplan of the drawn core".
 #
-# Three bands, each two device rows facing a routing channel: NMOS and every rppd on a VSS rail,
-# PMOS under a VDDV rail, each row in local units from its rail towards the channel, so that the
-# P row is the N row mirrored about the channel's centre line. Band A (bottom): kit cells, delay
-# chain, taps. Band B (flipped, sharing A's VDDV rail): window gates and pre-drivers, slot by slot.
-# Band C (sharing B's VSS rail): gate ramps, drivers, X divider and pre-bias, WIN buffer; Cc at
-# its right. Every terminal rises on its own Metal2 column to one Metal3 track per net and band;
-# P columns sit on a 0.96 um grid, N columns on the same grid shifted by 0.48 um, so no two meet.
-# A net in two bands joins its tracks on a Metal4 column.
+# Five rows, mirrored about the delay chain (bottom to top): NMOS drivers, N-path band, chain band,
+# P-path band, PMOS drivers. A band is a PMOS row and an NMOS row facing a 1.6 um gap that holds
+# the shared poly gates of each P/N pair; drains that meet join on Metal1 straight across the gap
+# and multi-finger drains on a Metal2 strap along the gap edge. Slot k is a 16 um slice, the
+# same in both path bands: window gate, pre-driver, gate ramp and substrate tie, with its driver
+# right over (P) or under (N) its pre-driver. Tap k sits under slot k in the chain band. Long
+# nets: Metal3 along a band, Metal4 across bands, X on Metal5. Kit cells, the delay chain's head
+# and the X divider fill the left block, under Cc.
 
 set PDK_ROOT $env(PDK_ROOT)
 set GDSOUT [expr {[info exists env(SHAPER_GDS)] ? $env(SHAPER_GDS) : "build/gds/shaper.gds"}]
-
-# --- rules used (um) ---
-set CP   0.51      ;# finger pitch: cont 0.16, cont-gate 0.11 twice, gate 0.13
-set LG   0.13      ;# gate length
-set CG   0.96      ;# column grid
-set TP   0.50      ;# track pitch
-set RH   7.00      ;# row height, local: a 5 um finger and its gate strip
-set M4P  0.60      ;# Metal4 column pitch
-
-# --- state ---
-set TERMS {}       ;# {band net x row ylocal}
-set DEFER {}       ;# row shapes {band layer row x1 y1 x2 y2}
-set RPPD {}        ;# {band x0 w l}
-set NDEV 0
-array set ORIENT {A nb B pb C nb}
-set BAND A
-foreach b {A B C} { set BX($b,n) 4.0 ; set BX($b,p) 4.0 ; set BC($b,n) -100 ; set BC($b,p) -100 }
 
 load shaper -force
 box values 0 0 0 0
 snap internal
 
 # ------------------------------------------------------------------------------------------------
-# geometry helpers: local y (from the row's rail towards the channel) to absolute
+# primitives (um, on the 5 nm grid)
 # ------------------------------------------------------------------------------------------------
-# Band b's bottom rail is at BASE(b) and its top rail at TOP(b); in band B the P row is at the
-# bottom. Row shapes wait until every channel's height is known.
-proc yabs {b row y} {
-    global ORIENT BASE TOP
-    set bottom [expr {$ORIENT($b) eq "nb" ? "n" : "p"}]
-    if {$row eq $bottom} { return [expr {$BASE($b) + $y}] }
-    return [expr {$TOP($b) - $y}]
-}
-proc r {layer row x1 y1 x2 y2} {
-    lappend ::DEFER [list $::BAND $layer $row $x1 $y1 $x2 $y2]
-}
-proc rdraw {b layer row x1 y1 x2 y2} {
-    set a [yabs $b $row $y1] ; set c [yabs $b $row $y2]
-    if {$a > $c} { set t $a ; set a $c ; set c $t }
-    box values [format %.3f $x1] [format %.3f $a] [format %.3f $x2] [format %.3f $c]
+proc g5 {v} { expr {round($v*200.0)/200.0} }
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box values [format %.3f [g5 $x1]] [format %.3f [g5 $y1]] [format %.3f [g5 $x2]] [format %.3f [g5 $y2]]
     paint $layer
 }
-proc ra {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
+# wires by centre line, 0.2 um unless told
+# (paths: each end reaches half the width past its point, so that two segments meet square)
+proc wh {layer y x1 x2 {w 0.2}} {
+    set h [expr {$w/2.0}]
+    R $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
 }
-# via1 with its Metal1 and Metal2 landing, centred at (x, local y)
-proc v1 {row x y} {
-    r m1 $row [expr {$x-0.105}] [expr {$y-0.145}] [expr {$x+0.105}] [expr {$y+0.145}]
-    r m2 $row [expr {$x-0.10}] [expr {$y-0.145}] [expr {$x+0.10}] [expr {$y+0.145}]
-    r via1 $row [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+proc wv {layer x y1 y2 {w 0.2}} {
+    set h [expr {$w/2.0}]
+    R $layer [expr {$x-$h}] [expr {min($y1,$y2)-$h}] [expr {$x+$h}] [expr {max($y1,$y2)+$h}]
 }
-# next free column at or right of x on this row's grid, in the current band
-proc col {row x} {
-    global CG BC BAND
-    set off [expr {$row eq "p" ? 0.0 : 0.48}]
-    set k [expr {int(ceil(($x - $off)/$CG - 1e-6))}]
-    set c [expr {$k*$CG + $off}]
-    while {$c < $BC($BAND,$row) + $CG - 1e-6} { set c [expr {$c + $CG}] }
-    set BC($BAND,$row) $c
-    return $c
+# vias with their landings; v1's Metal1 landing fits a 0.16 um stripe
+proc v1 {x y} {
+    R m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    R m2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R via1 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
 }
-# a terminal: Metal2 column from local y to the net's track
-proc term {net row x y} {
-    lappend ::TERMS [list $::BAND $net $x $row $y]
+proc vn {n x y} {
+    set lo [lindex {- m1 m2 m3 m4} $n] ; set hi [lindex {- m2 m3 m4 m5} $n]
+    R $lo [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R $hi [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R via$n [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
 }
-proc rail {row} { return [expr {$row eq "n" ? "VSS" : "VDDV"}] }
-# the current band's next free x of each row
-proc band {b} {
-    global BAND BX XN XP
-    if {[info exists XN]} { set BX($BAND,n) $XN ; set BX($BAND,p) $XP }
-    set BAND $b
-    set XN $BX($b,n) ; set XP $BX($b,p)
+# stacked vias from Metal a to Metal b
+proc stack {x y a b} {
+    for {set n $a} {$n < $b} {incr n} { if {$n == 1} { v1 $x $y } else { vn $n $x $y } }
 }
-band A
 
 # ------------------------------------------------------------------------------------------------
-# MOS: nf fingers of width wf, gate strip on the channel side, even stripes source, odd drain
+# bands: a gap centre YC, the N row's side SN (+1 above the gap), each row's depth to its rail
 # ------------------------------------------------------------------------------------------------
-# nets: d g s. A source or drain on the row's rail runs to it on Metal1; any other gets a Metal2
-# strap (drain at 3/4 of the finger, source at 1/4) and a column; a source column sits right of
-# the drain strap so that the two never cross.
-proc mos {row d g s w nf} {
-    global CP LG XN XP RH
-    upvar #0 [expr {$row eq "n" ? "XN" : "XP"}] X
-    set wf [expr {double($w)/$nf}]
-    if {$wf > 5.0 + 1e-6} { error "finger $wf um over the row's 5 um" }
-    set x0 $X
-    set dtype [expr {$row eq "n" ? "ndiff" : "pdiff"}]
-    set gtype [expr {$row eq "n" ? "nmos" : "pmos"}]
-    set ctype [expr {$row eq "n" ? "ndc" : "pdc"}]
-    set rl [rail $row]
-    # the device hangs from the channel side: its gate strip ends 0.45 um short of the channel
-    set Y0 [expr {round(200*($RH - 1.0 - $wf))/200.0}]
-    set yt [expr {$Y0 + $wf}]
-    set xr [expr {$x0 + 0.30 + $nf*$CP}]
-    # diffusion, gates, contacts
-    r $dtype $row $x0 $Y0 $xr $yt
-    for {set j 0} {$j < $nf} {incr j} {
-        set xg [expr {$x0 + 0.34 + $j*$CP}]
-        r $gtype $row $xg $Y0 [expr {$xg+$LG}] $yt
-        r poly $row $xg [expr {$Y0-0.18}] [expr {$xg+$LG}] $Y0
-        r poly $row $xg $yt [expr {$xg+$LG}] [expr {$yt+0.25}]
-    }
-    set xg0 [expr {$x0 + 0.34 + 0.065}]
-    set xg1 [expr {$x0 + 0.34 + ($nf-1)*$CP + 0.065}]
-    # gate strip: poly bar, a contact on each finger, Metal1 over it
-    set yb [expr {$yt + 0.25}]
-    r poly $row [expr {$xg0-0.15}] $yb [expr {$xg1+0.15}] [expr {$yb+0.30}]
-    for {set j 0} {$j < $nf} {incr j} {
-        set xc [expr {$xg0 + $j*$CP}]
-        r pc $row [expr {$xc-0.08}] [expr {$yb+0.07}] [expr {$xc+0.08}] [expr {$yb+0.23}]
-    }
-    set ys [expr {$yb + 0.15}]
-    # stripes
-    set dx {} ; set sx {}
+# Row distance d runs from the row's gap edge (d = 0) to its rail (d = H). The gap holds poly
+# bars at d -0.25..-0.8 from either edge and contacts on its centre line.
+set GAP 0.8        ;# half gap
+proc Y {b row d} {
+    global YC SN GAP
+    set s [expr {$row eq "n" ? $SN($b) : -$SN($b)}]
+    expr {$YC($b) + $s*($GAP + $d)}
+}
+proc RR {b row layer x1 d1 x2 d2} { R $layer $x1 [Y $b $row $d1] $x2 [Y $b $row $d2] }
+proc railnet {row} { expr {$row eq "n" ? "VSS" : "VDDV"} }
+
+# strip: one diffusion of equal fingers; seq = stripe net, gate net, stripe net, ... Returns
+# the stripe centres. Fingers reach into the gap to a bar; rail stripes drop to the rail.
+proc strip {b row x0 wf seq} {
+    global H
+    set nf [expr {([llength $seq]-1)/2}]
+    set wf [g5 $wf]
+    if {$row eq "n"} { lassign {ndiff nmos ndc} dt gt ct } else { lassign {pdiff pmos pdc} dt gt ct }
+    RR $b $row $dt $x0 0 [expr {$x0 + 0.30 + $nf*0.51}] $wf
+    set xs {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x0 + 0.07 + $i*$CP}]
-        r $ctype $row $xs [expr {$Y0+0.07}] [expr {$xs+0.16}] [expr {$yt-0.07}]
-        r m1 $row $xs [expr {$Y0+0.02}] [expr {$xs+0.16}] [expr {$yt-0.02}]
-        if {$i % 2 == 0} { lappend sx [expr {$xs+0.08}] } else { lappend dx [expr {$xs+0.08}] }
-    }
-    set right $xr
-    # gate
-    if {$g eq $rl} {
-        # dummy: gate strip to the rail across its own rail-tied stripes
-        set c [expr {($xg0+$xg1)/2.0}]
-        r m1 $row [expr {$xg0-0.15}] $yb [expr {$xg1+0.15}] [expr {$yb+0.30}]
-        v1 $row $c $ys
-        r m2 $row [expr {$c-0.10}] 0 [expr {$c+0.10}] $ys
-        v1 $row $c 0
-    } else {
-        set c [col $row [expr {$xg0-0.05}]]
-        r m1 $row [expr {min($xg0-0.15,$c-0.15)}] $yb [expr {max($xg1+0.15,$c+0.15)}] [expr {$yb+0.30}]
-        v1 $row $c $ys
-        term $g $row $c $ys
-        set right [expr {max($right, $c+0.30)}]
-    }
-    # drain and source
-    foreach {net xs yf} [list $d $dx 0.75 $s $sx 0.25] {
-        if {$net eq $rl} {
-            foreach x $xs { r m1 $row [expr {$x-0.08}] -0.3 [expr {$x+0.08}] [expr {$Y0+0.02}] }
-            continue
+        set x [expr {$x0 + 0.07 + $i*0.51}]
+        RR $b $row $ct $x 0.07 [expr {$x+0.16}] [expr {$wf-0.07}]
+        RR $b $row m1 $x 0.02 [expr {$x+0.16}] [expr {$wf-0.02}]
+        if {[lindex $seq [expr {2*$i}]] eq [railnet $row]} {
+            RR $b $row m1 $x [expr {$wf-0.1}] [expr {$x+0.16}] $H($b,$row)
         }
-        set ym [expr {round(100*($Y0 + $yf*$wf))/100.0}]
-        if {$wf < 1.2} { set ym [expr {round(100*($Y0 + ($yf > 0.5 ? 0.70 : 0.30)*$wf))/100.0}] }
-        foreach x $xs { v1 $row $x $ym }
-        set xa [lindex $xs 0] ; set xb [lindex $xs end]
-        if {$yf < 0.5 && $d ne $rl} {
-            # source column right of the drain strap
-            set c [col $row [expr {$xdr + 0.60}]]
+        lappend xs [expr {$x + 0.08}]
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$x0 + 0.34 + $j*0.51}]
+        RR $b $row $gt $x 0 [expr {$x+0.13}] $wf
+        RR $b $row poly $x $wf [expr {$x+0.13}] [expr {$wf+0.18}]
+        RR $b $row poly $x -0.25 [expr {$x+0.13}] 0
+    }
+    return $xs
+}
+# right end of a strip of nf fingers
+proc send {x0 nf} { expr {$x0 + 0.30 + $nf*0.51} }
+# inverter-like sequence: nf fingers of gate g between rail r and output o, rail first
+proc iseq {r g o nf} {
+    set s [list $r]
+    for {set j 0} {$j < $nf} {incr j} { lappend s $g [expr {$j % 2 ? $r : $o}] }
+    return $s
+}
+# bar: the gap's poly from x1 to x2, one contact and its Metal1 landing at xc
+proc bar {b x1 x2 xc} {
+    global YC
+    set y $YC($b)
+    R poly $x1 [expr {$y-0.55}] $x2 [expr {$y+0.55}]
+    R pc [expr {$xc-0.08}] [expr {$y-0.08}] [expr {$xc+0.08}] [expr {$y+0.08}]
+    R m1 [expr {$xc-0.13}] [expr {$y-0.18}] [expr {$xc+0.13}] [expr {$y+0.18}]
+}
+# link: Metal1 straight across the gap between the N and P stripes at x
+proc link {b x} { R m1 [expr {$x-0.08}] [Y $b n 0.02] [expr {$x+0.08}] [Y $b p 0.02] }
+# gap Metal1 on the centre line
+proc gm1 {b x1 x2} { global YC ; wh m1 $YC($b) $x1 $x2 }
+# strap: Metal2 along a row at distance d over the stripes xs (a via on each), reaching xa..xb
+proc strap {b row d xs {xa ""} {xb ""}} {
+    set lo [lindex [lsort -real $xs] 0] ; set hi [lindex [lsort -real $xs] end]
+    if {$xa ne ""} { set lo [expr {min($lo,$xa)}] }
+    if {$xb ne ""} { set hi [expr {max($hi,$xb)}] }
+    set y [Y $b $row $d]
+    R m2 [expr {$lo-0.15}] [expr {$y-0.15}] [expr {$hi+0.15}] [expr {$y+0.15}]
+    foreach x $xs { v1 $x $y }
+}
+# Metal2 from a strap at (x, row d) to the bar contact at x on the gap centre line
+proc drop {b row d x} {
+    global YC
+    wv m2 $x [Y $b $row $d] $YC($b)
+    v1 $x $YC($b)
+}
+# odd stripes (drains of an iseq strip)
+proc odd {xs} { set r {} ; foreach {a b} $xs { if {$b ne ""} { lappend r $b } } ; return $r }
+
+# ------------------------------------------------------------------------------------------------
+# rppd from the kit's generator (guard 0, bar 0), upright; heads on Metal2
+# ------------------------------------------------------------------------------------------------
+set NR 0
+proc rppd {x0 y0 w l} {
+    global NR
+    box values [format %.3f $x0] [format %.3f $y0] [format %.3f $x0] [format %.3f $y0]
+    magic::gencell sg13g2::rppd [format R%d [incr NR]] w $w l $l guard 0 bar 0
+    # head centres: bottom, top
+    return [list [expr {$y0 + 0.19}] [expr {$y0 + $l + 0.67}]]
+}
+
+# ------------------------------------------------------------------------------------------------
+# rows, bottom to top (y of rails and gap centres)
+# ------------------------------------------------------------------------------------------------
+# Driver rows: the gate bar faces the shared rail, the fingers hang away from it to an outer rail.
+set DWF 3.93                                   ;# widest driver finger (43.2 um / 11)
+set Y_OVSS 0.0
+set Y_NBAR [expr {$Y_OVSS + 1.0 + $DWF + 0.40}]
+set Y_S1   [expr {$Y_NBAR + 0.97}]             ;# bar 0.22 um clear of the 1.2 um rail (M1.e)
+set H(NP,n) 6.0 ; set H(NP,p) 6.0              ;# N row as deep as the P path's P row: equal G routes
+set SN(NP) -1 ; set YC(NP) [expr {$Y_S1 + $H(NP,n) + $GAP}]
+set Y_V1   [expr {$YC(NP) + $GAP + $H(NP,p)}]
+set H(CH,p) 5.25 ; set H(CH,n) 5.0
+set SN(CH) 1 ; set YC(CH) [expr {$Y_V1 + $H(CH,p) + $GAP}]
+set Y_S2   [expr {$YC(CH) + $GAP + $H(CH,n)}]
+set H(PP,n) 5.0 ; set H(PP,p) 6.0
+set SN(PP) -1 ; set YC(PP) [expr {$Y_S2 + $H(PP,n) + $GAP}]
+set Y_V2   [expr {$YC(PP) + $GAP + $H(PP,p)}]
+set Y_PBAR [expr {$Y_V2 + 0.97}]
+set Y_OV2  [expr {$Y_PBAR + 0.40 + $DWF + 1.0}]
+
+# ------------------------------------------------------------------------------------------------
+# slot k: window gate, pre-driver, gate ramp, tie; both path bands alike
+# ------------------------------------------------------------------------------------------------
+set XS 40.0        ;# slot 1's left edge
+set SP 17.0        ;# slot pitch, = the chain's period under it
+proc slotx {k} { global XS SP ; expr {$XS + ($k-1)*$SP} }
+
+# window gate at X: NAND3 stack F-A-i1-B-i2-EN-VSS on one diffusion (A, B) and a footer; the
+# PMOS A, B, hold-off and clamp above, each over its NMOS gates so that the gates are shared.
+# Returns the bar contacts of A, B, EN, the F strap's stripes and the right end.
+proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
+    set wfn [expr {double($wn)/$ngn}]
+    if {$ngn == 2} {
+        set xs [strip $b n $X $wfn [list $i1 $A $F $A $i1 $B $i2 $B $i1]]
+        strip $b p $X $wpa [list VDDV $A $F]
+        set pb [strip $b p [expr {$X+1.02}] [expr {$wpb/2.0}] [list $F $B VDDV $B $F]]
+        set xl [lindex $xs 1]
+        link $b $xl
+        bar $b $X [expr {$X+0.98}] [expr {$X+0.15}]
+        bar $b [expr {$X+1.36}] [expr {$X+2.0}] [set xB [expr {$X+1.68}]]
+        strap $b n 1.0 [list [lindex $xs 0] [lindex $xs 2] [lindex $xs 4]]
+        set i2s [list [lindex $xs 3]]
+        set fs [list $xl [lindex $pb 0] [lindex $pb 2]]
+        set xe [send $X 4]
+    } else {
+        set xs [strip $b n $X $wfn [list $F $A $i1 $A $F $A $i1 $B $i2 $B $i1 $B $i2]]
+        strip $b p [expr {$X+0.51}] $wpa [list VDDV $A $F]
+        set pb [strip $b p [expr {$X+2.04}] [expr {$wpb/2.0}] [list $F $B VDDV $B $F]]
+        set xl [lindex $xs 2]
+        link $b $xl
+        strap $b n 0.3 [list [lindex $xs 0] $xl]
+        bar $b $X [expr {$X+1.49}] [expr {$X+0.15}]
+        bar $b [expr {$X+1.67}] [expr {$X+3.02}] [set xB [expr {$X+2.45}]]
+        strap $b n 1.0 [list [lindex $xs 1] [lindex $xs 3] [lindex $xs 5]]
+        set i2s [list [lindex $xs 4] [lindex $xs 6]]
+        set fs [list $xl [lindex $pb 0] [lindex $pb 2]]
+        set xe [send $X 6]
+    }
+    # footer (3 x 3.33 um) and, over it, the hold-off (F) and the stack clamp (i2)
+    set xf [expr {$xe + 0.30}]
+    set fo [strip $b n $xf [expr {10.0/3}] [list $i2 $EN VSS $EN $i2 $EN VSS]]
+    set ps [strip $b p $xf 0.5 [list $F $EN VDDV $EN $i2]]
+    link $b [lindex $ps 2]
+    bar $b $xf [expr {$xf+1.49}] [expr {$xf+0.15}]
+    strap $b n 1.7 [concat $i2s [lindex $fo 0] [lindex $fo 2]]
+    lappend fs [lindex $ps 0]
+    return [list [expr {$X+0.15}] $xB [expr {$xf+0.15}] $fs [send $xf 3]]
+}
+
+# slot parameters (cells/shaper.spice)
+#        wn  ngn wpa wpb  | P pre-driver: wni ngni wpi ngpi wn ngn wp ngp rw rl | N: wn ngn wp ngp rw rl
+set SLOT(1) {7   2 2   8    1.8 1 3.6 1  1.8 1 5  2 1   2.0   1.8 1 2.4 1 1   3.0}
+set SLOT(2) {7   2 2   8    2.8 1 7.2 2  4.2 2 7  2 1   1.5   4.6 2 5.5 2 1   2.0}
+set SLOT(3) {9.8 3 2.5 10   7   2 14  4  9   3 16 4 1.5 1.0   6.8 2 6   2 2.5 1.7}
+set SLOT(4) {7   2 2   8    2.55 1 7.5 2 3.2 1 7  2 1   1.5   4.6 2 5   2 1   1.8}
+#        wp    ngp wn    ngn
+set DRV(1) {10.2  3  4.32  2}
+set DRV(2) {27    7  12.48 4}
+set DRV(3) {43.2 11  19.2  5}
+set DRV(4) {27    7  12.48 4}
+# window inputs: P window A B EN, N window A B EN
+set WIN(1) {tn0 tn1 pp  tn0 tn1 pn}
+set WIN(2) {tp1 tp2 pn  tz1 tz2 pp}
+set WIN(3) {tn2 tn3 pp  tn2 tn3 pn}
+set WIN(4) {tp3 tp4 pn  tz3 tz4 pp}
+
+# pads for the long nets: PAD(net) {band x} (A, B, EN bar contacts)
+set PADS {}
+proc pad {b net x} { lappend ::PADS [list $b $net $x] }
+
+# substrate tie column beside a ramp, to its rail
+proc tiecol {b x} {
+    global H
+    RR $b n psd $x 0.2 [expr {$x+0.36}] $H($b,n)
+    RR $b n psc [expr {$x+0.10}] 0.3 [expr {$x+0.26}] [expr {$H($b,n)-0.45}]
+    RR $b n m1 [expr {$x+0.10}] 0.25 [expr {$x+0.26}] $H($b,n)
+}
+# ramp: top at 0.2 um into the N row; returns {x0 xc ybottomhead ytophead}
+proc ramp {b x0 w l} {
+    set yt [Y $b n 0.2]
+    set y0 [expr {$yt - $l - 0.86}]
+    lassign [rppd $x0 $y0 $w $l] yb ya
+    tiecol $b [expr {$x0 + $w + 0.6}]
+    return [list [expr {$x0 + $w/2.0}] $yb $ya]
+}
+
+proc slot {k} {
+    global SLOT DRV WIN XOUT XR YC
+    set X [slotx $k]
+    lassign $SLOT($k) wn ngn wpa wpb wni ngni wpi ngpi wnp ngnp wpp ngpp rwp rlp wnn ngnn wpn ngpn rwn rln
+    lassign $WIN($k) pa pb pe na nb ne
+    # --- P path (band PP): window, F inverter, [WIN buffer], output pair, ramp ---
+    lassign [window PP $X $ngn $wn $wpa $wpb $pa $pb $pe fp$k wp${k}_i1 wp${k}_i2] xa xb xe fs xw
+    pad PP $pa $xa ; pad PP $pb $xb ; pad PP $pe $xe
+    set xi [expr {$xw + 0.4}]
+    set ip [strip PP p $xi [expr {double($wpi)/$ngpi}] [iseq VDDV fp$k pp${k}_e $ngpi]]
+    set in [strip PP n $xi [expr {double($wni)/$ngni}] [iseq VSS fp$k pp${k}_e $ngni]]
+    link PP [lindex $ip 1]
+    set nf [expr {max($ngpi,$ngni)}]
+    bar PP $xi [expr {$xi + 0.47 + ($nf-1)*0.51}] [expr {$xi+0.15}]
+    drop PP p 0.3 [expr {$xi+0.15}]
+    set xo [expr {[send $xi $nf] + 0.4}]
+    if {$k == 3} {
+        # WIN buffer on hp3, beside the output pair
+        set xwb $xo
+        set wp [strip PP p $xwb 3 [list VDDV hp3 WIN]]
+        strip PP n $xwb 1.5 [list VSS hp3 WIN]
+        link PP [lindex $wp 1]
+        bar PP $xwb [expr {$xwb+0.47}] [expr {$xwb+0.15}]
+        drop PP n 0.3 [expr {$xwb+0.15}]
+        set ::WINX [lindex $wp 1]
+        set xo [expr {[send $xwb 1] + 0.4}]
+    }
+    set XOUT($k) $xo
+    # F strap to the inverter's bar, e strap to the output pair's bar
+    strap PP p 0.3 $fs "" [expr {$xi+0.15}]
+    set op [strip PP p $xo [expr {double($wpp)/$ngpp}] [iseq VDDV pp${k}_e gp$k $ngpp]]
+    set on [strip PP n $xo [expr {double($wnp)/$ngnp}] [iseq VSS pp${k}_e hp$k $ngnp]]
+    strap PP p 0.3 [odd $ip] "" [expr {$xo+0.15}]
+    drop PP p 0.3 [expr {$xo+0.15}]
+    set nf [expr {max($ngpp,$ngnp)}]
+    bar PP $xo [expr {$xo + 0.47 + ($nf-1)*0.51}] [expr {$xo+0.15}]
+    set oendp [expr {[send $xo $nf]}]
+    # --- N path (band NP): window, output pair at the same x ---
+    lassign [window NP $X $ngn $wn $wpa $wpb $na $nb $ne fn$k wn${k}_i1 wn${k}_i2] xa xb xe fs
+    pad NP $na $xa ; pad NP $nb $xb ; pad NP $ne $xe
+    set mp [strip NP p $xo [expr {double($wpn)/$ngpn}] [iseq VDDV fn$k hn$k $ngpn]]
+    set mn [strip NP n $xo [expr {double($wnn)/$ngnn}] [iseq VSS fn$k gn$k $ngnn]]
+    strap NP p 0.3 $fs "" [expr {$xo+0.15}]
+    drop NP p 0.3 [expr {$xo+0.15}]
+    set nf [expr {max($ngpn,$ngnn)}]
+    bar NP $xo [expr {$xo + 0.47 + ($nf-1)*0.51}] [expr {$xo+0.15}]
+    set oendn [send $xo $nf]
+    # --- ramps: same x, orientation and neighbours in every slot and band ---
+    # Each ramp stands upright 0.2 um into its N row, 0.6 um right of its output pair, with a
+    # substrate tie 0.6 um to its right: every slot's gate RC sees the same surroundings.
+    set xr [expr {max($oendp,$oendn) + 0.6}]
+    set XR($k) $xr
+    # P path: top head gp (from the PMOS drains), bottom head hp (from the NMOS drains)
+    lassign [ramp PP $xr $rwp $rlp] xc yb ya
+    set xg [lindex $op 1]
+    strap PP p 0.3 [odd $op] "" $xc
+    wv m2 $xc [Y PP p 0.3] $ya
+    set xv [expr {$xr - 0.3}]
+    set hx [odd $on]
+    if {$k == 3} { strap PP n 0.3 $hx [expr {$xwb+0.15}] $xv } else { strap PP n 0.3 $hx "" $xv }
+    wv m2 $xv [Y PP n 0.3] $yb
+    wh m2 $yb $xv $xc 0.3
+    # gp up to the PMOS driver's bar
+    wv m2 $xg [Y PP p 0.3] $::Y_PBAR
+    v1 $xg $::Y_PBAR
+    # N path: top head hn (from the PMOS drains), bottom head gn (from the NMOS drains)
+    lassign [ramp NP $xr $rwn $rln] xc yb ya
+    set xg [lindex $mn 1]
+    strap NP p 0.3 [odd $mp] "" $xc
+    wv m2 $xc [Y NP p 0.3] $ya
+    strap NP n 0.3 [odd $mn]
+    wv m2 $xg [Y NP n 0.3] $::Y_NBAR
+    wh m2 $yb $xg $xc 0.3
+    v1 $xg $::Y_NBAR
+    # drivers
+    lassign $DRV($k) wpd ngpd wnd ngnd
+    driver p $xo [expr {double($wpd)/$ngpd}] $ngpd gp$k $xg
+    driver n $xo [expr {double($wnd)/$ngnd}] $ngnd gn$k $xg
+}
+
+# ------------------------------------------------------------------------------------------------
+# drivers: fingers hang from a gate bar beside the shared rail; X rises from every drain
+# ------------------------------------------------------------------------------------------------
+# Slot k's PMOS driver is the mirror of its NMOS driver about the chain, at the same x as its
+# output pair; each reaches X (Metal5 over its row) by a via stack on every drain, 1.6 um in.
+set XV {}          ;# {row x} of every drain via stack
+proc driver {row x0 wf nf g xg} {
+    global Y_PBAR Y_NBAR Y_OV2 Y_OVSS
+    if {$row eq "p"} {
+        lassign [list 1 $Y_PBAR $Y_OV2 pdiff pmos pdc VDDV] dir yb yo dt gt ct rl
+    } else {
+        lassign [list -1 $Y_NBAR $Y_OVSS ndiff nmos ndc VSS] dir yb yo dt gt ct rl
+    }
+    set wf [g5 $wf]
+    set y0 [expr {$yb + $dir*0.40}] ; set y1 [expr {$y0 + $dir*$wf}]
+    R $dt $x0 $y0 [send $x0 $nf] $y1
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + 0.07 + $i*0.51}]
+        R $ct $x [expr {$y0+$dir*0.07}] [expr {$x+0.16}] [expr {$y1-$dir*0.07}]
+        R m1 $x [expr {$y0+$dir*0.02}] [expr {$x+0.16}] [expr {$y1-$dir*0.02}]
+        if {$i % 2 == 0 || $g eq $rl} {
+            R m1 $x [expr {$y1-$dir*0.1}] [expr {$x+0.16}] $yo
         } else {
-            set c [col $row [expr {$xa - 0.05}]]
+            lappend ::XV [list $row [expr {$x+0.08}] [expr {$y0 + $dir*1.6}]]
         }
-        set xa [expr {min($xa,$c)}] ; set xb [expr {max($xb,$c)}]
-        r m2 $row [expr {$xa-0.15}] [expr {$ym-0.145}] [expr {$xb+0.15}] [expr {$ym+0.145}]
-        term $net $row $c $ym
-        set xdr [expr {$xb + 0.15}]
-        set right [expr {max($right, $c+0.30)}]
     }
-    set X [expr {$right + 0.60}]
-}
-
-# ------------------------------------------------------------------------------------------------
-# rppd, N row, upright: head a on the channel side, head b on the rail side
-# ------------------------------------------------------------------------------------------------
-# The kit's generator draws it (guard 0, bar 0) at the end; its Metal2 head pads span w/2-0.07
-# each side. Head b rises on a column right of the body. A head on VSS drops to the rail.
-proc rppd_cell {x0 w l y0} {
-    lappend ::RPPD [list $::BAND $x0 $w $l $y0]
-    incr ::NDEV
-}
-# local y of the cell's lower edge: the channel-side head ends 0.45 um short of the channel
-proc rppd_y0 {l} { global RH ; return [expr {round(200*($RH - 0.45 - $l - 0.86))/200.0}] }
-proc rppd_head {net cx hw y side} {
-    if {$net eq "VSS"} {
-        r m2 n [expr {$cx-0.10}] 0 [expr {$cx+0.10}] $y
-        v1 n $cx 0
-        return [expr {$cx + 0.30}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$x0 + 0.34 + $j*0.51}]
+        R $gt $x $y0 [expr {$x+0.13}] $y1
+        R poly $x $y1 [expr {$x+0.13}] [expr {$y1+$dir*0.18}]
+        R poly $x $yb [expr {$x+0.13}] $y0
+        R pc [expr {$x-0.015}] [expr {$yb-0.08}] [expr {$x+0.145}] [expr {$yb+0.08}]
     }
-    if {$side eq "rail"} {
-        set c [col n [expr {$cx + $hw + 0.31}]]
+    set xa [expr {$x0 + 0.255}] ; set xb [expr {$x0 + 0.555 + ($nf-1)*0.51}]
+    R poly $xa [expr {$yb-0.15}] $xb [expr {$yb+0.15}]
+    if {$g eq $rl} {
+        R m1 $xa [expr {$yb-0.15}] $xb [expr {$yb+0.15}]
+        R m1 $xa $yb $xb [expr {$yb - $dir*0.97}]
     } else {
-        set c [col n [expr {$cx - $hw + 0.10}]]
+        R m1 [expr {min($xa,$xg-0.13)}] [expr {$yb-0.15}] [expr {max($xb,$xg+0.13)}] [expr {$yb+0.15}]
     }
-    r m2 n [expr {min($cx-$hw,$c-0.10)}] [expr {$y-0.185}] [expr {max($cx+$hw,$c+0.10)}] [expr {$y+0.185}]
-    term $net n $c $y
-    return [expr {$c + 0.30}]
-}
-proc rppd {a b w l} {
-    global XN
-    set x0 $XN
-    set y0 [rppd_y0 $l]
-    rppd_cell $x0 $w $l $y0
-    set cx [expr {$x0 + $w/2.0}]
-    set hw [expr {$w/2.0 - 0.07}]
-    set ya [expr {$y0 + 0.43 + $l + 0.24}]
-    set yb [expr {$y0 + 0.19}]
-    set right [expr {$cx + $w/2.0 + 0.18}]
-    set right [expr {max($right, [rppd_head $a $cx $hw $ya chan])}]
-    set right [expr {max($right, [rppd_head $b $cx $hw $yb rail])}]
-    set XN [expr {$right + 0.70}]
-    return $cx
-}
-
-# a long rppd as n upright segments in series (serpentine on Metal2)
-proc rppd_series {a b w l n} {
-    global XN
-    set ls [expr {double($l)/$n}]
-    set y0 [rppd_y0 $ls]
-    set ya [expr {$y0 + 0.43 + $ls + 0.24}]
-    set yb [expr {$y0 + 0.19}]
-    set hw [expr {$w/2.0 - 0.07}]
-    set prev ""
-    for {set k 0} {$k < $n} {incr k} {
-        set x0 $XN
-        rppd_cell $x0 $w $ls $y0
-        set cx [expr {$x0 + $w/2.0}]
-        if {$prev ne ""} {
-            # join to the previous segment: rail side after an odd count, channel side after even
-            set y [expr {$k % 2 ? $yb : $ya}]
-            r m2 n [expr {$prev-$hw}] [expr {$y-0.185}] [expr {$cx+$hw}] [expr {$y+0.185}]
-        }
-        set XN [expr {$cx + $w/2.0 + 1.0}]
-        if {$k == 0} { set first $cx }
-        set prev $cx
-    }
-    # ends: first segment's channel head, last segment's free head
-    set yl [expr {$n % 2 ? $yb : $ya}]
-    set side [expr {$n % 2 ? "rail" : "chan"}]
-    rppd_head $a $first $hw $ya chan
-    set XN [expr {max($XN, [rppd_head $b $prev $hw $yl $side] + 0.70)}]
-}
-
-# both rows continue from the same x
-proc align {{gap 0.0}} {
-    global XN XP
-    set x [expr {max($XN,$XP) + $gap}]
-    set XN $x ; set XP $x
+    return [send $x0 $nf]
 }
 
 # ------------------------------------------------------------------------------------------------
-# delay stage: rppd into an inverter
-proc stage {k in out} {
-    align
-    rppd $in s${k}_r 0.5 1.8
-    mos p $out s${k}_r VDDV 8.5 2
-    mos n $out s${k}_r VSS 4 1
+# chain band: delay stages and taps (N row above the gap)
+# ------------------------------------------------------------------------------------------------
+# stage: rppd (0.5 x 1.8 um, upright, left of its inverter) into an inverter. The rppd's gap-side
+# head meets the inverter's bar on Metal1; its far head takes the previous output on Metal2
+# 2.67 um into the N row. Returns the inverter's output stripe x.
+set CRL 1.8
+proc stage {x0 r q} {
+    global YC
+    set y0 [Y CH n 0.2]
+    lassign [rppd $x0 $y0 0.5 $::CRL] yg yf
+    set xc [expr {$x0 + 0.25}]
+    # the generator's 0.36 um heads are under Metal2's minimum area: widen them to the body
+    R m2 $x0 [expr {$yg-0.185}] [expr {$x0+0.5}] [expr {$yg+0.185}]
+    R m2 $x0 [expr {$yf-0.185}] [expr {$x0+0.5}] [expr {$yf+0.185}]
+    set xi [expr {$x0 + 1.1}]
+    set ps [strip CH p $xi 4.25 [iseq VDDV $r $q 2]]
+    strip CH n $xi 4.0 [list VSS $r $q]
+    link CH [lindex $ps 1]
+    bar CH $xi [expr {$xi+0.98}] [expr {$xi+0.15}]
+    wv m1 $xc $YC(CH) $yg 0.16
+    gm1 CH [expr {$xc-0.08}] [expr {$xi+0.15}]
+    return [list [lindex $ps 1] $yf [expr {$xi + 1.32}]]
 }
-# tap: three inverters on a chain node
-proc tap {k c} {
-    align
-    mos p tp$k $c VDDV 11 3
-    mos n tp$k $c VSS 6 2
-    align
-    mos p tn$k tp$k VDDV 20 5
-    mos n tn$k tp$k VSS 11 3
-    align
-    mos p tz$k tn$k VDDV 7 2
-    mos n tz$k tn$k VSS 4 1
+# far head of a stage's rppd at x0, fed from the stripe at xq
+proc feed {xq x0} {
+    set y [Y CH n 2.67]
+    v1 $xq $y
+    wh m2 $y $xq [expr {$x0 + 0.25}] 0.3
 }
-# window gate: NAND3 of two taps and the family's enable, with hold-off and clamp
-proc window {name a b en f wn ngn wpa wpb ngpb} {
-    align
-    mos n $f $a ${name}_i1 $wn $ngn
-    mos n ${name}_i1 $b ${name}_i2 $wn $ngn
-    mos n ${name}_i2 $en VSS 10 3
-    mos p $f $a VDDV $wpa 1
-    mos p $f $b VDDV $wpb $ngpb
-    mos p $f $en VDDV 0.5 1
-    mos p ${name}_i2 $en VDDV 0.5 1
+# tap k on chain node c: three inverters c -> tp -> tn -> tz, each output on the gap's centre
+# line to the next bar; each output leaves by a via stack to Metal4 on the gap.
+set TAPV {}        ;# {net x} of the tap outputs' stacks
+proc tap {x0 k xq} {
+    global YC
+    set ps [strip CH p $x0 [expr {11.0/3}] [iseq VDDV c$k tp$k 3]]
+    strip CH n $x0 3.0 [iseq VSS c$k tp$k 2]
+    link CH [lindex $ps 1]
+    bar CH $x0 [expr {$x0+1.49}] [expr {$x0+0.15}]
+    strap CH p 0.3 [odd $ps]
+    gm1 CH $xq [expr {$x0+0.15}]
+    set xu [expr {[send $x0 3] + 0.7}]
+    set pu [strip CH p $xu 4.0 [iseq VDDV tp$k tn$k 5]]
+    set nu [strip CH n $xu [expr {11.0/3}] [iseq VSS tp$k tn$k 3]]
+    link CH [lindex $pu 1]
+    bar CH $xu [expr {$xu+2.51}] [expr {$xu+0.15}]
+    strap CH p 0.3 [odd $pu]
+    strap CH n 0.3 [odd $nu]
+    gm1 CH [lindex $ps 1] [expr {$xu+0.15}]
+    set x [expr {([send $x0 3] + $xu)/2.0}]
+    stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tp$k $x]
+    set xv [expr {[send $xu 5] + 0.7}]
+    set pv [strip CH p $xv 3.5 [iseq VDDV tn$k tz$k 2]]
+    strip CH n $xv 4.0 [list VSS tn$k tz$k]
+    link CH [lindex $pv 1]
+    bar CH $xv [expr {$xv+0.98}] [expr {$xv+0.15}]
+    gm1 CH [lindex $pu 1] [expr {$xv+0.15}]
+    set x [expr {([send $xu 5] + $xv)/2.0}]
+    stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tn$k $x]
+    set x [expr {$xv + 1.6}]
+    gm1 CH [lindex $pv 1] $x
+    stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tz$k $x]
+    return [expr {[send $xv 2] + 0.6}]
 }
-# P pre-driver: inverter, then the PMOS and NMOS of the ramp (ramp rppd in the ramp array)
-proc predrv_p {name f g h wni ngni wpi ngpi wn ngn wp ngp} {
-    align
-    mos p ${name}_e $f VDDV $wpi $ngpi
-    mos n ${name}_e $f VSS $wni $ngni
-    align
-    mos p $g ${name}_e VDDV $wp $ngp
-    mos n $h ${name}_e VSS $wn $ngn
+# dummy load: PMOS 4/1 and NMOS 7/2 with gate on net, both ends on the rails (bar at x0+0.15)
+proc dload {b x0 net} {
+    strip $b p $x0 4.0 [list VDDV $net VDDV]
+    strip $b n $x0 3.5 [list VSS $net VSS $net VSS]
+    bar $b $x0 [expr {$x0+0.98}] [expr {$x0+0.15}]
+    pad $b $net [expr {$x0+0.15}]
 }
-proc predrv_n {name f g h wn ngn wp ngp} {
-    align
-    mos p $h $f VDDV $wp $ngp
-    mos n $g $f VSS $wn $ngn
+
+# --- placement: slots, chain, taps ---
+for {set k 1} {$k <= 4} {incr k} { slot $k }
+set TOFF 5.0       ;# tap k's first inverter from slot k's left edge
+set x [expr {[slotx 0] + $TOFF - $SP + 10.42 - 1.32 - 1.1 - 4*3.02}]
+set CH0 $x
+set q q0
+foreach {i r o} {1 s1_r q1 2 s2_r q2 3 s3_r q3 4 s4_r q4 5 s5_r c0} {
+    lassign [stage $x xs${i}_r $o] xq yf xe
+    if {$i == 1} { set Q0HEAD [list [expr {$x+0.25}] $yf] } else { feed $xprev $x }
+    set xprev $xq
+    set x [expr {$xe + 0.6}]
+}
+for {set k 0} {$k <= 4} {incr k} {
+    set x [tap [expr {[slotx $k] + $TOFF}] $k $xprev]
+    set s [expr {6+$k}]
+    set out [expr {$k < 4 ? "c[expr {$k+1}]" : "cd"}]
+    feed $xprev [expr {$x + 0.0}]
+    lassign [stage $x xs${s}_r $out] xq yf xe
+    set xprev $xq
+}
+set CDX $xprev
+
+# --- dummy loads on the end taps, where slot 0's and slot 5's windows would be ---
+dload PP [expr {[slotx 1] - 2.2}] tp0
+dload NP [expr {[slotx 1] - 2.2}] tz0
+dload PP [expr {[slotx 5] + 0.2}] tn4
+dload NP [expr {[slotx 5] + 0.2}] tn4
+set XEND [expr {[slotx 5] + 2.0}]
+
+# --- driver arrays: a dummy at each end ---
+foreach row {p n} {
+    set yb [expr {$row eq "p" ? $Y_PBAR : $Y_NBAR}]
+    driver $row [expr {$XOUT(1) - 1.41}] $DWF 1 [railnet $row] 0
+    set xl [expr {$XOUT(4) + 0.30 + 7*0.51 + 0.6}]
+    driver $row $xl $DWF 1 [railnet $row] 0
 }
 
 # ------------------------------------------------------------------------------------------------
-# placement
+# left block: kit cells on the P path's VSS rail; pre-bias; X divider in the NMOS driver row
 # ------------------------------------------------------------------------------------------------
-# --- band A: kit cells on the VSS rail at the left, then the delay chain and its taps ---
 gds readonly true
 gds read $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load shaper
@@ -321,286 +504,254 @@ set STD {
     xspp sg13g2_inv_4 2.88 {A polb 1.24 1.71 Y pp 2.39 1.70}
 }
 set x 0.0
+set SPIN {}        ;# {net x y} of the kit cells' pins
 foreach {inst cell w pins} $STD {
-    box values $x 0 $x 0
+    box values $x $Y_S2 $x $Y_S2
     getcell $cell
     identify $inst
-    foreach {pin net px py} $pins {
-        set cx [expr {$x+$px}]
-        ra m2 [expr {$cx-0.10}] [expr {$py-0.145}] [expr {$cx+0.10}] [expr {$py+0.145}]
-        ra via1 [expr {$cx-0.10}] [expr {$py-0.10}] [expr {$cx+0.10}] [expr {$py+0.10}]
-        term $net n $cx $py
-    }
+    foreach {pin net px py} $pins { lappend SPIN [list $net [expr {$x+$px}] [expr {$Y_S2+$py}]] }
     set x [expr {$x + $w}]
 }
 set XSTD $x
-set XN [expr {$XSTD + 3.0}] ; set XP $XN
-set BC(A,n) $XN ; set BC(A,p) $XN
 
-# delay chain and taps (the chain's rppd 0.5 x 1.8 um, upright, each between its own inverters)
-foreach {k i o} {1 q0 q1 2 q1 q2 3 q2 q3 4 q3 q4 5 q4 c0} { stage $k $i $o }
-foreach {k i o} {6 c0 c1 7 c1 c2 8 c2 c3 9 c3 c4 10 c4 cd} {
-    tap [expr {$k-6}] $i
-    stage $k $i $o
+# pre-bias in the N path band: MNXS, RXSB (2 x 2.5 um), RXST (2 x 2.5 um), MPXS over RXST
+set xa 18.0
+set mn [strip NP n $xa 4.0 [list VSS pbon xsb]]
+bar NP $xa [expr {$xa+0.47}] [expr {$xa+0.15}]
+pad NP pbon [expr {$xa+0.15}]
+proc rseg {x0 b} {
+    # upright 1 x 2.5 um segment 0.2 um into band b's N row; returns {xc ybottom ytop}
+    set yt [Y $b n 0.2]
+    lassign [rppd $x0 [expr {$yt - 3.36}] 1 2.5] yb ya
+    return [list [expr {$x0+0.5}] $yb $ya]
 }
-# balancing loads on tp0, tn4 (two) and tz0
-align
-foreach net {tp0 tn4 tn4 tz0} {
-    mos p VDDV $net VDDV 4 1
-    mos n VSS $net VSS 7 2
-    align
-}
+set s1 [rseg [expr {$xa + 1.4}] NP]
+set s2 [rseg [expr {$xa + 3.4}] NP]
+set s3 [rseg [expr {$xa + 5.4}] NP]
+set s4 [rseg [expr {$xa + 7.4}] NP]
+# xsb: MNXS drain to s1's top; s1-s2 at the bottom; s2-s3 at the top (X); s3-s4 at the bottom
+wh m2 [lindex $s1 2] [lindex $mn 1] [lindex $s1 0] 0.3
+v1 [lindex $mn 1] [lindex $s1 2]
+wh m2 [lindex $s1 1] [lindex $s1 0] [lindex $s2 0] 0.3
+wh m2 [lindex $s2 2] [lindex $s2 0] [lindex $s3 0] 0.3
+wh m2 [lindex $s3 1] [lindex $s3 0] [lindex $s4 0] 0.3
+set XPB [list [expr {([lindex $s2 0]+[lindex $s3 0])/2.0}] [lindex $s2 2]]
+# MPXS over s4, its drain (xst) straight down to s4's top
+set xp [expr {[lindex $s4 0] - 0.66}]
+set mp [strip NP p $xp 4.0 [iseq VDDV pbonb xst 2]]
+bar NP $xp [expr {$xp+0.98}] [expr {$xp+0.15}]
+pad NP pbonb [expr {$xp+0.15}]
+wv m2 [lindex $mp 1] [Y NP p 0.3] [lindex $s4 2]
+v1 [lindex $mp 1] [Y NP p 0.3]
 
-# --- band B: each slot's window gates, pre-drivers and ramps beside the drivers ---
-# Slots 1-2 left of the drivers, slots 3-4 right of them in mirror order, so that every gate path
-# is short and slot k's P and N paths run side by side.
-band B
-window wp1 tn0 tn1 pp fp1 7 2 2 8 2
-window wn1 tn0 tn1 pn fn1 7 2 2 8 2
-predrv_p pp1 fp1 gp1 hp1 1.8 1 3.6 1 1.8 1 5 2
-predrv_n pn1 fn1 gn1 hn1 1.8 1 2.4 1
-window wp2 tp1 tp2 pn fp2 7 2 2 8 2
-window wn2 tz1 tz2 pp fn2 7 2 2 8 2
-predrv_p pp2 fp2 gp2 hp2 2.8 1 7.2 2 4.2 2 7 2
-predrv_n pn2 fn2 gn2 hn2 4.6 2 5.5 2
-# gate ramps of slots 1-2, upright, same orientation, a dummy at each end
-align 0.5
-rppd VSS VSS 1 1.5
-foreach {h g w l} {hp1 gp1 1 2.0 hn1 gn1 1 3.0 hp2 gp2 1 1.5 hn2 gn2 1 2.0} { rppd $h $g $w $l }
-rppd VSS VSS 1 1.5
-# drivers: slot k's PMOS over its NMOS, mirrored about X in the channel; a dummy at each end
-align
-mos p VDDV VDDV VDDV 2 1
-mos n VSS VSS VSS 2 1
-foreach {k wp ngp wn ngn} {1 10.2 3 4.32 2 2 27 7 12.48 4 3 43.2 11 19.2 5 4 27 7 12.48 4} {
-    align
-    mos p X gp$k VDDV $wp $ngp
-    mos n X gn$k VSS $wn $ngn
-}
-align
-mos p VDDV VDDV VDDV 2 1
-mos n VSS VSS VSS 2 1
-# gate ramps of slots 3-4
-align 0.5
-rppd VSS VSS 1 1.5
-foreach {h g w l} {hp3 gp3 1.5 1.0 hn3 gn3 2.5 1.7 hp4 gp4 1 1.5 hn4 gn4 1 1.8} { rppd $h $g $w $l }
-rppd VSS VSS 1 1.5
-# slots 3-4, mirror order
-predrv_n pn3 fn3 gn3 hn3 6.8 2 6 2
-predrv_p pp3 fp3 gp3 hp3 7 2 14 4 9 3 16 4
-window wn3 tn2 tn3 pn fn3 9.8 3 2.5 10 2
-window wp3 tn2 tn3 pp fp3 9.8 3 2.5 10 2
-predrv_n pn4 fn4 gn4 hn4 4.6 2 5 2
-predrv_p pp4 fp4 gp4 hp4 2.55 1 7.5 2 3.2 1 7 2
-window wn4 tz3 tz4 pp fn4 7 2 2 8 2
-window wp4 tp3 tp4 pn fp4 7 2 2 8 2
-align 1.0
-
-# --- band C: X divider, pre-bias, WIN buffer ---
-band C
-set c [col p $XP]
-term VDDV p $c 0
-r m2 p [expr {$c-0.10}] 0 [expr {$c+0.10}] 0.3
-v1 p $c 0
-set XP [expr {$c + 1.0}]
-# divider: 19 um rppd as 4.75 and 3.8 um segments, the VSS end on the rail side
-rppd_series VDDV X 1 19 4
-rppd_series X VSS 1 19 5
-# pre-bias halves (5 um rppd as two segments) and their switches
-align 1.0
-rppd_series xst X 1 5 2
-rppd_series X xsb 1 5 2
-mos p xst pbonb VDDV 8 2
-mos n xsb pbon VSS 4 1
-# WIN buffer
-align
-mos p WIN hp3 VDDV 3 1
-mos n WIN hp3 VSS 1.5 1
-align 1.0
-band C
-
-# ------------------------------------------------------------------------------------------------
-# channels: one Metal3 track a net and band; Metal4 columns join a net's bands
-# ------------------------------------------------------------------------------------------------
-set XEND 0
-foreach b {A B C} { set XEND [expr {max($XEND, $BX($b,n), $BX($b,p))}] }
-foreach t $TERMS {
-    lassign $t b net x row y
-    lappend NET($b,$net) [list $x $row $y]
-    set INB($net,$b) 1
-}
-# Cc's strap: midway along the drivers' X columns
-set xs [lsort -real [lmap t $NET(B,X) {lindex $t 0}]]
-set CCXS [expr {round(([lindex $xs 0] + [lindex $xs end])/2.0/$M4P)*$M4P}]
-# Metal4 column of each net in two or more bands: near the middle of its terminals
-set M4USED [list [expr {$CCXS-$M4P}] $CCXS [expr {$CCXS+$M4P}]]
-foreach key [lsort [array names NET]] {
-    lassign [split $key ,] b net
-    lappend NETX($net) {*}[lmap t $NET($key) {lindex $t 0}]
-}
-foreach net [lsort [array names NETX]] {
-    set bs [lmap b {A B C} {expr {[info exists INB($net,$b)] ? $b : [continue]}}]
-    if {[llength $bs] < 2} continue
-    set xs [lsort -real $NETX($net)]
-    set xm [lindex $xs [expr {[llength $xs]/2}]]
-    set xm [expr {round($xm/$M4P)*$M4P}]
-    for {set d 0} {1} {incr d} {
-        set ok 0
-        foreach xc [list [expr {$xm + $d*$M4P}] [expr {$xm - $d*$M4P}]] {
-            if {$xc < 1.0 || $xc > $XEND} continue
-            if {[lsearch -real -exact $M4USED $xc] < 0} { set ok 1 ; break }
-        }
-        if {$ok} break
+# X divider: 14 segments of 19/7 um in the NMOS driver row, one serpentine (RXT 1-7, RXB 8-14)
+set RXL [expr {19.0/7}]
+set yb0 [expr {$Y_OVSS + 1.2}]
+set prev "" ; set xs0 2.0
+for {set i 1} {$i <= 14} {incr i} {
+    set x0 [expr {$xs0 + ($i-1)*2.0}]
+    lassign [rppd $x0 $yb0 1 $RXL] yb yt
+    set xc [expr {$x0 + 0.5}]
+    if {$i == 1} { set RXT0 [list $xc $yb] }
+    if {$prev ne ""} {
+        set y [expr {$i % 2 ? $yb : $yt}]
+        wh m2 $y $prev $xc 0.3
+        if {$i == 8} { set XDIV [list [expr {($prev+$xc)/2.0}] $y] }
     }
-    lappend M4USED $xc
-    set M4($net) [list $xc $bs]
-    foreach b $bs { lappend NET($b,$net) [list $xc m4 0] }
+    set prev $xc
 }
+# RXB's free end (bottom of segment 14) to the VSS rail
+wv m2 $prev $yb $Y_OVSS
+v1 $prev $Y_OVSS
 
-proc span {b net} {
-    global NET
-    set xs [lsort -real [lmap t $NET($b,$net) {lindex $t 0}]]
-    set a [expr {[lindex $xs 0]-0.35}] ; set c [expr {[lindex $xs end]+0.35}]
-    if {$c - $a < 1.0} { set c [expr {$a + 1.0}] }
-    return [list $a $c]
+# ------------------------------------------------------------------------------------------------
+# long nets: Metal3 along a band, Metal4 across; tap nets on tracks in the chain band
+# ------------------------------------------------------------------------------------------------
+# Tracks: tn and tp over the chain's N row, tz and cd over its P row (slot 2 and 4's windows take
+# tp above and tz below at the same x); pp and pn over the P path's P row and the N path's N row.
+set TRK(tn) [Y CH n 1.2] ; set TRK(tp) [Y CH n 2.0]
+set TRK(tz) [Y CH p 1.2] ; set TRK(cd) [Y CH p 2.0]
+set ENTRK(PP,pp) [Y PP p 1.5] ; set ENTRK(PP,pn) [Y PP p 2.1]
+set ENTRK(NP,pp) [Y NP n 1.5] ; set ENTRK(NP,pn) [Y NP n 2.1]
+# a Metal4 column from (x, y1) to (x, y2) with a via3 onto the Metal3 track at y2
+proc col4 {x y1 y2} { wv m4 $x $y1 $y2 ; vn 3 $x $y2 }
+foreach k {0 1 2 3 4} {
+    foreach t {tn tp tz} {
+        set net $t$k
+        set xs {}
+        foreach e $TAPV { if {[lindex $e 0] eq $net} { set xt [lindex $e 1] } }
+        col4 $xt $YC(CH) $TRK($t)
+        lappend xs $xt
+        foreach p $PADS {
+            lassign $p b n x
+            if {$n ne $net} continue
+            stack $x $YC($b) 1 4
+            col4 $x $YC($b) $TRK($t)
+            lappend xs $x
+        }
+        set xs [lsort -real $xs]
+        wh m3 $TRK($t) [lindex $xs 0] [lindex $xs end]
+    }
 }
-proc fits {t a c} {
+# enables: each window's EN bar to its band's track; the kit inverters' outputs to both bands
+set XEN(pp) 31.6 ; set XEN(pn) 32.4
+foreach p $PADS {
+    lassign $p b n x
+    if {$n ni {pp pn}} continue
+    stack $x $YC($b) 1 4
+    col4 $x $YC($b) $ENTRK($b,$n)
+    lappend ENX($b,$n) $x
+}
+foreach n {pp pn} {
+    foreach b {PP NP} {
+        set xs [lsort -real $ENX($b,$n)]
+        wh m3 $ENTRK($b,$n) $XEN($n) [lindex $xs end]
+    }
+    wv m4 $XEN($n) $ENTRK(NP,$n) $ENTRK(PP,$n)
+    vn 3 $XEN($n) $ENTRK(NP,$n) ; vn 3 $XEN($n) $ENTRK(PP,$n)
+}
+# cd: the last stage's output back to xgate
+set x [expr {$CDX + 0.8}]
+gm1 CH $CDX $x
+stack $x $YC(CH) 1 4
+col4 $x $YC(CH) $TRK(cd)
+set XCD 4.2
+wh m3 $TRK(cd) $XCD $x
+
+# kit cells' nets: each pin rises on Metal2 to a Metal3 track over the cells; a net leaving the
+# block drops on a Metal4 column (q0 to the chain's head, cd from its track, pbon and pbonb to the
+# pre-bias, pp and pn to their bands). Port nets run left to the block's edge.
+set XPORT -4.0
+set STRK0 [expr {$Y_S2 + 4.6}]
+set STP 0.6        ;# track pitch over the kit cells
+set SNET [list PCLK port DATA port PRE port RSTN port pregb {} pol {} polb {} \
+    q0 [list col [lindex $Q0HEAD 0]] cd [list col $XCD] pbon [list col [expr {$xa+0.15}]] \
+    pbonb [list col [expr {$xp+0.15}]] pp en pn en]
+# free intervals per track
+proc tfits {t a c} {
     global OCC
     if {![info exists OCC($t)]} { return 1 }
-    foreach iv $OCC($t) {
-        lassign $iv p q
-        if {$a < $q + 0.3 && $p < $c + 0.3} { return 0 }
-    }
+    foreach iv $OCC($t) { lassign $iv p q ; if {$a < $q + 0.6 && $p < $c + 0.6} { return 0 } }
     return 1
 }
-# the fewest tracks (odd, X in band B's middle) that take every net of band b
-proc assign {b nt} {
-    global NET TRK OCC
-    array unset OCC
-    set tx [expr {($nt-1)/2}]
-    set pin {}
-    if {$b eq "B"} {
-        lappend pin X $tx
-        foreach k {1 2 3 4} { lappend pin gp$k [expr {$tx+$k}] gn$k [expr {$tx-$k}] }
-    }
-    array set PIN $pin
-    set order {}
-    foreach key [array names NET $b,*] {
-        set net [lindex [split $key ,] 1]
-        lassign [span $b $net] p q
-        if {[info exists PIN($net)]} { set TRK($b,$net) $PIN($net) ; lappend OCC($PIN($net)) [list $p $q] }
-        lappend order [list $net $p $q]
-    }
-    foreach e [lsort -real -index 1 $order] {
-        lassign $e net p q
-        if {[info exists PIN($net)]} continue
-        for {set t 0} {$t < $nt} {incr t} {
-            if {[fits $t $p $q]} break
-        }
-        if {$t >= $nt} { return 0 }
-        set TRK($b,$net) $t
-        lappend OCC($t) [list $p $q]
-    }
-    return 1
+set ty(pp) $ENTRK(PP,pp) ; set ty(pn) $ENTRK(PP,pn)
+foreach n {pp pn} {
+    set t [expr {int(floor(($ty($n) - $STRK0)/$STP))}]
+    lappend OCC($t) [list 20.0 200.0] ; lappend OCC([expr {$t+1}]) [list 20.0 200.0]
 }
-set y 0.0
-foreach b {A B C} {
-    for {set nt 9} {![assign $b $nt]} {incr nt 2} {
-        if {$nt > 99} { error "band $b: no fit in 99 tracks" }
+foreach {net how} $SNET {
+    set xs {}
+    foreach p $SPIN { if {[lindex $p 0] eq $net} { lappend xs [lindex $p 1] } }
+    lassign $how kind arg
+    if {$kind eq "port"} { lappend xs $XPORT }
+    if {$kind eq "col"} { lappend xs $arg }
+    if {$kind eq "en"} { lappend xs $XEN($net) }
+    set xs [lsort -real $xs]
+    set a [lindex $xs 0] ; set c [lindex $xs end]
+    if {$kind eq "en"} {
+        set y $ty($net)
+    } else {
+        for {set t 0} {![tfits $t $a $c]} {incr t} {}
+        lappend OCC($t) [list $a $c]
+        set y [expr {$STRK0 + $STP*$t}]
+        if {$y > $Y_V2 - 1.0} { error "kit cell tracks: no room for $net" }
     }
-    set NT($b) $nt
-    set BASE($b) $y
-    set YC($b) [expr {$y + $RH}]
-    set TOP($b) [expr {$y + $RH + 0.6 + ($nt-1)*$TP + $RH}]
-    set y $TOP($b)
-    puts "band $b: [llength [array names NET $b,*]] nets on $nt tracks, rails at $BASE($b) and $TOP($b)"
-}
-proc ytrk {b t} { global YC TP ; return [expr {$YC($b) + 0.3 + $t*$TP}] }
-
-# rows, then each band's tracks and columns
-foreach d $DEFER { rdraw {*}$d }
-set NR 0
-foreach e $RPPD {
-    lassign $e b x0 w l y0
-    if {$ORIENT($b) eq "nb"} { set yb [expr {$BASE($b) + $y0}] } else { set yb [expr {$TOP($b) - $y0 - $l - 0.86}] }
-    box values $x0 $yb $x0 $yb
-    magic::gencell sg13g2::rppd [format R%d [incr NR]] w $w l $l guard 0 bar 0
-}
-foreach key [array names NET] {
-    lassign [split $key ,] b net
-    set ty [ytrk $b $TRK($key)]
-    lassign [span $b $net] p q
-    ra m3 [expr {$p+0.1}] [expr {$ty-0.10}] [expr {$q-0.1}] [expr {$ty+0.10}]
-    foreach t $NET($key) {
-        lassign $t x row y
-        if {$row eq "m4"} {
-            ra via3 [expr {$x-0.10}] [expr {$ty-0.10}] [expr {$x+0.10}] [expr {$ty+0.10}]
-            continue
-        }
-        set y [yabs $b $row $y]
-        if {$y < $ty} { set y1 $y ; set y2 [expr {$ty+0.15}] } else { set y1 [expr {$ty-0.15}] ; set y2 $y }
-        ra m2 [expr {$x-0.10}] $y1 [expr {$x+0.10}] $y2
-        ra via2 [expr {$x-0.10}] [expr {$ty-0.10}] [expr {$x+0.10}] [expr {$ty+0.10}]
+    # minimum-width landings here: the pins' columns sit as close as 0.48 um
+    R m3 [expr {$a-0.15}] [expr {$y-0.1}] [expr {$c+0.15}] [expr {$y+0.1}]
+    foreach p $SPIN {
+        lassign $p n x yp
+        if {$n ne $net} continue
+        R m2 [expr {$x-0.1}] [expr {$yp-0.15}] [expr {$x+0.1}] [expr {$y+0.15}]
+        R via1 [expr {$x-0.1}] [expr {$yp-0.1}] [expr {$x+0.1}] [expr {$yp+0.1}]
+        R via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
     }
+    if {$kind eq "port"} { set PORTY($net) $y }
+    if {$kind eq "col"} { set COLY($net) [list $arg $y] }
 }
-foreach net [array names M4] {
-    lassign $M4($net) x bs
-    set ys [lmap b $bs {ytrk $b $TRK($b,$net)}]
-    set ys [lsort -real $ys]
-    ra m4 [expr {$x-0.10}] [expr {[lindex $ys 0]-0.15}] [expr {$x+0.10}] [expr {[lindex $ys end]+0.15}]
+# q0 to the chain's first rppd; cd to its track; pbon, pbonb to the pre-bias bars
+lassign $COLY(q0) x y
+lassign $Q0HEAD xh yh
+vn 3 $x $y ; wv m4 $x $y $yh ; stack $x $yh 2 4
+lassign $COLY(cd) x y
+vn 3 $x $y ; col4 $x $y $TRK(cd)
+foreach n {pbon pbonb} {
+    lassign $COLY($n) x y
+    foreach p $PADS { if {[lindex $p 1] eq $n} { set xp [lindex $p 2] } }
+    vn 3 $x $y
+    wv m4 $x $y $YC(NP)
+    if {abs($xp - $x) > 0.01} { error "$n column $x is not over its bar $xp" }
+    stack $x $YC(NP) 1 4
 }
-puts "Metal4 columns: [array size M4]"
 
 # ------------------------------------------------------------------------------------------------
 # rails, ties, wells, supply straps
 # ------------------------------------------------------------------------------------------------
-# VSS at BASE(A) and TOP(B), VDDV at TOP(A) and TOP(C): Metal1 1.2 um over a continuous tie
-# (LU.b: every NMOS within 8 um of one). Straps at both ends join the rails of a net.
-set XL -4.2
-set XR [expr {$XEND + 0.5}]
+# Every rail is Metal1 1.2 um over a continuous tie (LU.b: no NMOS is 6 um from one), except
+# that the kit cells bring their own rail and taps. Straps at both ends join the rails of a net.
+set XL -3.2
+set XRT [expr {$XEND + 3.5}]
 proc tie {net y x1 x2} {
-    ra m1 $x1 [expr {$y-0.6}] $x2 [expr {$y+0.6}]
+    R m1 $x1 [expr {$y-0.6}] $x2 [expr {$y+0.6}]
     if {$net eq "VSS"} { set d psd ; set c psc } else { set d nsd ; set c nsc }
-    ra $d [expr {$x1+0.6}] [expr {$y-0.3}] [expr {$x2-0.6}] [expr {$y+0.3}]
-    ra $c [expr {$x1+0.7}] [expr {$y-0.08}] [expr {$x2-0.7}] [expr {$y+0.08}]
+    R $d [expr {$x1+0.6}] [expr {$y-0.3}] [expr {$x2-0.6}] [expr {$y+0.3}]
+    R $c [expr {$x1+0.7}] [expr {$y-0.08}] [expr {$x2-0.7}] [expr {$y+0.08}]
 }
-# the kit cells' VSS rail (0.44 um) continues left of them to the strap
-ra m1 $XL -0.22 0 0.22
-tie VSS 0 $XSTD [expr {$XR+2.8}]
-tie VDDV $TOP(A) $XL [expr {$XR+2.8}]
-tie VSS $TOP(B) $XL [expr {$XR+2.8}]
-tie VDDV $TOP(C) $XL [expr {$XR+2.8}]
-ra nwell [expr {$XL-0.4}] [expr {$TOP(A)-$RH+0.4}] [expr {$XR+3.2}] [expr {$TOP(A)+$RH-0.4}]
-ra nwell [expr {$XL-0.4}] [expr {$TOP(C)-$RH+0.4}] [expr {$XR+3.2}] [expr {$TOP(C)+0.9}]
+tie VSS $Y_OVSS $XL $XRT
+tie VSS $Y_S1 $XL $XRT
+tie VDDV $Y_V1 $XL $XRT
+tie VSS $Y_S2 $XL -0.3
+R m1 -0.3 [expr {$Y_S2-0.22}] 0.1 [expr {$Y_S2+0.22}]
+tie VSS $Y_S2 $XSTD $XRT
+R m1 [expr {$XSTD-0.6}] [expr {$Y_S2-0.6}] $XSTD [expr {$Y_S2+0.22}]
+tie VDDV $Y_V2 $XL $XRT
+tie VDDV $Y_OV2 $XL $XRT
 # kit cells' VDD rail to the VDDV strap
-ra m1 -2.6 3.56 0 4.0
-proc strap {x y1 y2 ys} {
-    ra m2 $x [expr {$y1-0.5}] [expr {$x+1.0}] [expr {$y2+0.5}]
-    foreach y $ys {
-        ra via1 [expr {$x+0.1}] [expr {$y-0.15}] [expr {$x+0.9}] [expr {$y+0.15}]
-    }
+R m1 [expr {$XL+0.0}] [expr {$Y_S2+3.56}] 0.1 [expr {$Y_S2+4.0}]
+R nwell [expr {$XL-0.4}] $YC(NP) [expr {$XRT+0.4}] $YC(CH)
+R nwell [expr {$XL-0.4}] $YC(PP) [expr {$XRT+0.4}] [expr {$Y_OV2+0.9}]
+proc rstrap {x ys {ylo ""}} {
+    set ys [lsort -real $ys]
+    set y0 [expr {[lindex $ys 0]-0.5}]
+    if {$ylo ne ""} { set y0 [expr {min($y0,$ylo)}] }
+    R m2 $x $y0 [expr {$x+1.0}] [expr {[lindex $ys end]+0.5}]
+    foreach y $ys { R via1 [expr {$x+0.1}] [expr {$y-0.15}] [expr {$x+0.9}] [expr {$y+0.15}] }
 }
-strap -4.0 0 $TOP(B) [list 0 $TOP(B)]
-strap -2.5 3.78 $TOP(C) [list 3.78 $TOP(A) $TOP(C)]
-strap $XR 0 $TOP(B) [list 0 $TOP(B)]
-strap [expr {$XR+1.6}] $TOP(A) $TOP(C) [list $TOP(A) $TOP(C)]
+rstrap [expr {$XL+0.1}] [list $Y_OVSS $Y_S1 $Y_S2]
+rstrap [expr {$XL+1.5}] [list [expr {$Y_S2+3.78}] $Y_V1 $Y_V2 $Y_OV2] [expr {[lindex $RXT0 1]-0.3}]
+rstrap [expr {$XRT-2.6}] [list $Y_OVSS $Y_S1 $Y_S2]
+rstrap [expr {$XRT-1.2}] [list $Y_V1 $Y_V2 $Y_OV2]
+# RXT's VDDV end: Metal2 to the VDDV strap
+lassign $RXT0 x y
+wh m2 $y [expr {$XL+2.0}] $x 0.3
 
 # ------------------------------------------------------------------------------------------------
-# Cc: 34 x 34 um cmim over the drivers, bottom plate (Metal5) on X, top plate (TopMetal1) on ANT
+# Cc over the left block; X on Metal5: a bar over each driver row, joined to Cc's bottom plate
 # ------------------------------------------------------------------------------------------------
-# Its lower edge sits 2 um above X's track, midway along the drivers; a Metal4 strap from the
-# track meets a Metal5 tab below the MIM, so that no Via4 lies under it.
-set ty [ytrk B $TRK(B,X)]
-set bx [expr {$CCXS - 17.6}]
-set by [expr {$ty + 2.0}]
-box values $bx $by $bx $by
+# The bars and their joins to the plate are mirror images about the chain, so each slot's PMOS
+# and NMOS driver reach Cc by equal Metal5. No Via4 lies under the MIM.
+set PX 1.0
+set PY [expr {$YC(CH) - 17.6}]
+box values $PX $PY $PX $PY
 magic::gencell sg13g2::cap_cmim CC w 34 l 34 wmax 40 lmax 40
-set CCX [expr {$bx + 17.6}]
-ra via3 [expr {$CCXS-0.5}] [expr {$ty-0.10}] [expr {$CCXS+0.5}] [expr {$ty+0.10}]
-ra m3 [expr {$CCXS-0.55}] [expr {$ty-0.10}] [expr {$CCXS+0.55}] [expr {$ty+0.10}]
-ra m4 [expr {$CCXS-0.55}] [expr {$ty-0.15}] [expr {$CCXS+0.55}] [expr {$by-0.3}]
-ra via4 [expr {$CCXS-0.45}] [expr {$by-1.3}] [expr {$CCXS+0.45}] [expr {$by-0.5}]
-ra m5 [expr {$CCXS-0.6}] [expr {$by-1.5}] [expr {$CCXS+0.6}] [expr {$by+0.3}]
+set XV5 0
+foreach e $XV {
+    lassign $e row x y
+    stack $x $y 1 5
+    set XV5 [expr {max($XV5, $x)}]
+}
+set yb [expr {$Y_NBAR - 2.0}] ; set yt [expr {$Y_PBAR + 2.0}]
+R m5 $PX [expr {$yb-1.0}] [expr {$XV5+0.5}] [expr {$yb+1.0}]
+R m5 $PX [expr {$yt-1.0}] [expr {$XV5+0.5}] [expr {$yt+1.0}]
+R m5 $PX [expr {$yb+0.9}] [expr {$PX+35.2}] [expr {$PY+0.3}]
+R m5 $PX [expr {$PY+35.2-0.3}] [expr {$PX+35.2}] [expr {$yt-0.9}]
+# divider junction and pre-bias junction up to Metal5 below the MIM
+lassign $XDIV x y
+stack $x $y 2 5
+lassign $XPB x y
+stack $x $y 2 4
+set y5 [expr {$PY - 1.0}]
+wv m4 $x $y $y5
+vn 4 $x $y5
 
 # ------------------------------------------------------------------------------------------------
 # ports
@@ -610,21 +761,24 @@ proc port_label {name layer x y} {
     label $name c $layer
     port make
 }
-port_label VSS m1 [expr {$XSTD+1.0}] 0
-port_label VDDV m1 [expr {$XSTD+1.0}] $TOP(A)
-foreach {b net} {A PCLK A DATA A PRE A RSTN C WIN} {
-    lassign [span $b $net] p q
-    port_label $net m3 [expr {$p+0.25}] [ytrk $b $TRK($b,$net)]
-}
+port_label VSS m1 [expr {$XSTD+1.0}] $Y_OVSS
+port_label VDDV m1 [expr {$XSTD+1.0}] $Y_V1
+foreach net {PCLK DATA PRE RSTN} { port_label $net m3 [expr {$XPORT+0.1}] $PORTY($net) }
+port_label WIN m1 $WINX $YC(PP)
 # ANT's label needs a TopMetal1 shape of the top cell: a patch on the top plate
-ra m6 [expr {$CCX-1.0}] [expr {$by+16.6}] [expr {$CCX+1.0}] [expr {$by+18.6}]
-port_label ANT m6 $CCX [expr {$by + 17.6}]
+set CCX [expr {$PX + 17.6}] ; set CCY [expr {$PY + 17.6}]
+R m6 [expr {$CCX-1.0}] [expr {$CCY-1.0}] [expr {$CCX+1.0}] [expr {$CCY+1.0}]
+port_label ANT m6 $CCX $CCY
 
 # ------------------------------------------------------------------------------------------------
 # write
 # ------------------------------------------------------------------------------------------------
 select top cell
-puts "shaper: [box values] (um), $NDEV rppd"
+puts "shaper: [box values] (um), $NR rppd"
+if {[info exists env(SHAPER_DRC)]} {
+    drc on ; drc check ; drc catchup
+    puts "magic drc: [drc list count total]"
+}
 file mkdir [file dirname $GDSOUT]
 if {[catch {gds write $GDSOUT} e]} { puts "gds write failed: $e" ; exit 1 }
 quit -noprompt
