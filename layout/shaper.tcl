@@ -61,9 +61,10 @@ proc stack {x y a b} {
 # ------------------------------------------------------------------------------------------------
 # bands: a gap centre YC, the N row's side SN (+1 above the gap), each row's depth to its rail
 # ------------------------------------------------------------------------------------------------
-# Row distance d runs from the row's gap edge (d = 0) to its rail (d = H). The gap holds poly
-# bars at d -0.25..-0.8 from either edge and contacts on its centre line.
-set GAP 0.8        ;# half gap
+# Row distance d runs from the row's gap edge (d = 0) to its rail (d = H). The 0.8 um gap holds
+# one 0.3 um poly bar per shared gate, its contact on the centre line (Cnt.e 0.14 from either
+# diffusion) and the well edge (NW.c, NW.d 0.31).
+set GAP 0.4        ;# half gap
 proc Y {b row d} {
     global YC SN GAP
     set s [expr {$row eq "n" ? $SN($b) : -$SN($b)}]
@@ -73,8 +74,10 @@ proc RR {b row layer x1 d1 x2 d2} { R $layer $x1 [Y $b $row $d1] $x2 [Y $b $row 
 proc railnet {row} { expr {$row eq "n" ? "VSS" : "VDDV"} }
 
 # strip: one diffusion of equal fingers; seq = stripe net, gate net, stripe net, ... Returns
-# the stripe centres. Fingers reach into the gap to a bar; rail stripes drop to the rail.
-proc strip {b row x0 wf seq} {
+# the stripe centres. Fingers reach into the gap to a bar; rail stripes drop to the rail. reach
+# (net d ...) contacts a signal stripe only from the gap edge to d: the stripe's Metal1 then runs
+# beside its rail neighbours for that length only, and the drain resistance added is some 20 ohm.
+proc strip {b row x0 wf seq {reach {}}} {
     global H
     set nf [expr {([llength $seq]-1)/2}]
     set wf [g5 $wf]
@@ -83,9 +86,12 @@ proc strip {b row x0 wf seq} {
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + 0.07 + $i*0.51}]
-        RR $b $row $ct $x 0.07 [expr {$x+0.16}] [expr {$wf-0.07}]
-        RR $b $row m1 $x 0.02 [expr {$x+0.16}] [expr {$wf-0.02}]
-        if {[lindex $seq [expr {2*$i}]] eq [railnet $row]} {
+        set net [lindex $seq [expr {2*$i}]]
+        set dm $wf
+        if {[dict exists $reach $net]} { set dm [expr {min($wf, [dict get $reach $net])}] }
+        RR $b $row $ct $x 0.07 [expr {$x+0.16}] [expr {$dm-0.07}]
+        RR $b $row m1 $x 0.02 [expr {$x+0.16}] [expr {$dm-0.02}]
+        if {$net eq [railnet $row]} {
             RR $b $row m1 $x [expr {$wf-0.1}] [expr {$x+0.16}] $H($b,$row)
         }
         lappend xs [expr {$x + 0.08}]
@@ -110,7 +116,7 @@ proc iseq {r g o nf} {
 proc bar {b x1 x2 xc} {
     global YC
     set y $YC($b)
-    R poly $x1 [expr {$y-0.55}] $x2 [expr {$y+0.55}]
+    R poly $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
     R pc [expr {$xc-0.08}] [expr {$y-0.08}] [expr {$xc+0.08}] [expr {$y+0.08}]
     R m1 [expr {$xc-0.13}] [expr {$y-0.18}] [expr {$xc+0.13}] [expr {$y+0.18}]
 }
@@ -181,9 +187,9 @@ proc slotx {k} { global XS SP ; expr {$XS + ($k-1)*$SP} }
 proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
     set wfn [expr {double($wn)/$ngn}]
     if {$ngn == 2} {
-        set xs [strip $b n $X $wfn [list $i1 $A $F $A $i1 $B $i2 $B $i1]]
-        strip $b p $X $wpa [list VDDV $A $F]
-        set pb [strip $b p [expr {$X+1.02}] [expr {$wpb/2.0}] [list $F $B VDDV $B $F]]
+        set xs [strip $b n $X $wfn [list $i1 $A $F $A $i1 $B $i2 $B $i1] [list $F 0.6 $i1 1.3 $i2 2.0]]
+        strip $b p $X $wpa [list VDDV $A $F] [list $F 0.6]
+        set pb [strip $b p [expr {$X+1.02}] [expr {$wpb/2.0}] [list $F $B VDDV $B $F] [list $F 0.6]]
         set xl [lindex $xs 1]
         link $b $xl
         bar $b $X [expr {$X+0.98}] [expr {$X+0.15}]
@@ -193,9 +199,10 @@ proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
         set fs [list $xl [lindex $pb 0] [lindex $pb 2]]
         set xe [send $X 4]
     } else {
-        set xs [strip $b n $X $wfn [list $F $A $i1 $A $F $A $i1 $B $i2 $B $i1 $B $i2]]
-        strip $b p [expr {$X+0.51}] $wpa [list VDDV $A $F]
-        set pb [strip $b p [expr {$X+2.04}] [expr {$wpb/2.0}] [list $F $B VDDV $B $F]]
+        set xs [strip $b n $X $wfn [list $F $A $i1 $A $F $A $i1 $B $i2 $B $i1 $B $i2] \
+            [list $F 0.6 $i1 1.3 $i2 2.0]]
+        strip $b p [expr {$X+0.51}] $wpa [list VDDV $A $F] [list $F 0.6]
+        set pb [strip $b p [expr {$X+2.04}] [expr {$wpb/2.0}] [list $F $B VDDV $B $F] [list $F 0.6]]
         set xl [lindex $xs 2]
         link $b $xl
         strap $b n 0.3 [list [lindex $xs 0] $xl]
@@ -208,7 +215,7 @@ proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
     }
     # footer (3 x 3.33 um) and, over it, the hold-off (F) and the stack clamp (i2)
     set xf [expr {$xe + 0.30}]
-    set fo [strip $b n $xf [expr {10.0/3}] [list $i2 $EN VSS $EN $i2 $EN VSS]]
+    set fo [strip $b n $xf [expr {10.0/3}] [list $i2 $EN VSS $EN $i2 $EN VSS] [list $i2 2.0]]
     set ps [strip $b p $xf 0.5 [list $F $EN VDDV $EN $i2]]
     link $b [lindex $ps 2]
     bar $b $xf [expr {$xf+1.49}] [expr {$xf+0.15}]
@@ -263,8 +270,8 @@ proc slot {k} {
     lassign [window PP $X $ngn $wn $wpa $wpb $pa $pb $pe fp$k wp${k}_i1 wp${k}_i2] xa xb xe fs xw
     pad PP $pa $xa ; pad PP $pb $xb ; pad PP $pe $xe
     set xi [expr {$xw + 0.4}]
-    set ip [strip PP p $xi [expr {double($wpi)/$ngpi}] [iseq VDDV fp$k pp${k}_e $ngpi]]
-    set in [strip PP n $xi [expr {double($wni)/$ngni}] [iseq VSS fp$k pp${k}_e $ngni]]
+    set ip [strip PP p $xi [expr {double($wpi)/$ngpi}] [iseq VDDV fp$k pp${k}_e $ngpi] [list pp${k}_e 0.6]]
+    set in [strip PP n $xi [expr {double($wni)/$ngni}] [iseq VSS fp$k pp${k}_e $ngni] [list pp${k}_e 0.6]]
     link PP [lindex $ip 1]
     set nf [expr {max($ngpi,$ngni)}]
     bar PP $xi [expr {$xi + 0.47 + ($nf-1)*0.51}] [expr {$xi+0.15}]
@@ -394,8 +401,8 @@ proc stage {x0 r q} {
     R m2 $x0 [expr {$yg-0.185}] [expr {$x0+0.5}] [expr {$yg+0.185}]
     R m2 $x0 [expr {$yf-0.185}] [expr {$x0+0.5}] [expr {$yf+0.185}]
     set xi [expr {$x0 + 1.1}]
-    set ps [strip CH p $xi 4.25 [iseq VDDV $r $q 2]]
-    strip CH n $xi 4.0 [list VSS $r $q]
+    set ps [strip CH p $xi 4.25 [iseq VDDV $r $q 2] [list $q 0.6]]
+    strip CH n $xi 4.0 [list VSS $r $q] [list $q 2.95]
     link CH [lindex $ps 1]
     bar CH $xi [expr {$xi+0.98}] [expr {$xi+0.15}]
     wv m1 $xc $YC(CH) $yg 0.16
@@ -413,15 +420,15 @@ proc feed {xq x0} {
 set TAPV {}        ;# {net x} of the tap outputs' stacks
 proc tap {x0 k xq} {
     global YC
-    set ps [strip CH p $x0 [expr {11.0/3}] [iseq VDDV c$k tp$k 3]]
-    strip CH n $x0 3.0 [iseq VSS c$k tp$k 2]
+    set ps [strip CH p $x0 [expr {11.0/3}] [iseq VDDV c$k tp$k 3] [list tp$k 0.6]]
+    strip CH n $x0 3.0 [iseq VSS c$k tp$k 2] [list tp$k 0.6]
     link CH [lindex $ps 1]
     bar CH $x0 [expr {$x0+1.49}] [expr {$x0+0.15}]
     strap CH p 0.3 [odd $ps]
     gm1 CH $xq [expr {$x0+0.15}]
     set xu [expr {[send $x0 3] + 0.7}]
-    set pu [strip CH p $xu 4.0 [iseq VDDV tp$k tn$k 5]]
-    set nu [strip CH n $xu [expr {11.0/3}] [iseq VSS tp$k tn$k 3]]
+    set pu [strip CH p $xu 4.0 [iseq VDDV tp$k tn$k 5] [list tn$k 0.6]]
+    set nu [strip CH n $xu [expr {11.0/3}] [iseq VSS tp$k tn$k 3] [list tn$k 0.6]]
     link CH [lindex $pu 1]
     bar CH $xu [expr {$xu+2.51}] [expr {$xu+0.15}]
     strap CH p 0.3 [odd $pu]
@@ -430,8 +437,8 @@ proc tap {x0 k xq} {
     set x [expr {([send $x0 3] + $xu)/2.0}]
     stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tp$k $x]
     set xv [expr {[send $xu 5] + 0.7}]
-    set pv [strip CH p $xv 3.5 [iseq VDDV tn$k tz$k 2]]
-    strip CH n $xv 4.0 [list VSS tn$k tz$k]
+    set pv [strip CH p $xv 3.5 [iseq VDDV tn$k tz$k 2] [list tz$k 0.6]]
+    strip CH n $xv 4.0 [list VSS tn$k tz$k] [list tz$k 0.6]
     link CH [lindex $pv 1]
     bar CH $xv [expr {$xv+0.98}] [expr {$xv+0.15}]
     gm1 CH [lindex $pu 1] [expr {$xv+0.15}]
@@ -569,10 +576,12 @@ v1 $prev $Y_OVSS
 # ------------------------------------------------------------------------------------------------
 # Tracks: tn and tp over the chain's N row, tz and cd over its P row (slot 2 and 4's windows take
 # tp above and tz below at the same x); pp and pn over the P path's P row and the N path's N row.
-set TRK(tn) [Y CH n 1.2] ; set TRK(tp) [Y CH n 2.0]
-set TRK(tz) [Y CH p 1.2] ; set TRK(cd) [Y CH p 2.0]
-set ENTRK(PP,pp) [Y PP p 1.5] ; set ENTRK(PP,pn) [Y PP p 2.1]
-set ENTRK(NP,pp) [Y NP n 1.5] ; set ENTRK(NP,pn) [Y NP n 2.1]
+# Tracks that run side by side sit 2 um or more apart: coupling beside them, not the area under
+# them, is what a 0.2 um line carries most.
+set TRK(tn) [Y CH n 1.0] ; set TRK(tp) [Y CH n 3.4]
+set TRK(tz) [Y CH p 1.0] ; set TRK(cd) [Y CH p 3.6]
+set ENTRK(PP,pp) [Y PP p 1.2] ; set ENTRK(PP,pn) [Y PP p 3.6]
+set ENTRK(NP,pp) [Y NP n 1.2] ; set ENTRK(NP,pn) [Y NP n 3.6]
 # a Metal4 column from (x, y1) to (x, y2) with a via3 onto the Metal3 track at y2
 proc col4 {x y1 y2} { wv m4 $x $y1 $y2 ; vn 3 $x $y2 }
 foreach k {0 1 2 3 4} {
@@ -725,33 +734,32 @@ lassign $RXT0 x y
 wh m2 $y [expr {$XL+2.0}] $x 0.3
 
 # ------------------------------------------------------------------------------------------------
-# Cc over the left block; X on Metal5: a bar over each driver row, joined to Cc's bottom plate
+# Cc right of the core; X on Metal5: a bar over each driver row, joined to Cc's bottom plate
 # ------------------------------------------------------------------------------------------------
-# The bars and their joins to the plate are mirror images about the chain, so each slot's PMOS
-# and NMOS driver reach Cc by equal Metal5. No Via4 lies under the MIM.
-set PX 1.0
+# Nothing but substrate lies under Cc, so no net couples to X through its plate. The two bars
+# and their joins to the plate are mirror images about the chain: each slot's PMOS and NMOS
+# driver reach Cc by equal Metal5. No Via4 lies under the MIM.
+set PX [expr {$XRT + 1.0}]
 set PY [expr {$YC(CH) - 17.6}]
 box values $PX $PY $PX $PY
 magic::gencell sg13g2::cap_cmim CC w 34 l 34 wmax 40 lmax 40
-set XV5 0
 foreach e $XV {
     lassign $e row x y
     stack $x $y 1 5
-    set XV5 [expr {max($XV5, $x)}]
 }
 set yb [expr {$Y_NBAR - 2.0}] ; set yt [expr {$Y_PBAR + 2.0}]
-R m5 $PX [expr {$yb-1.0}] [expr {$XV5+0.5}] [expr {$yb+1.0}]
-R m5 $PX [expr {$yt-1.0}] [expr {$XV5+0.5}] [expr {$yt+1.0}]
-R m5 $PX [expr {$yb+0.9}] [expr {$PX+35.2}] [expr {$PY+0.3}]
-R m5 $PX [expr {$PY+35.2-0.3}] [expr {$PX+35.2}] [expr {$yt-0.9}]
-# divider junction and pre-bias junction up to Metal5 below the MIM
-lassign $XDIV x y
-stack $x $y 2 5
+lassign $XDIV xd yd
+R m5 [expr {$xd-0.5}] [expr {$yb-0.6}] [expr {$PX+4.0}] [expr {$yb+0.6}]
+R m5 [expr {$XOUT(1)-1.0}] [expr {$yt-0.6}] [expr {$PX+4.0}] [expr {$yt+0.6}]
+R m5 $PX [expr {$yb-0.6}] [expr {$PX+4.0}] [expr {$PY+0.3}]
+R m5 $PX [expr {$PY+35.2-0.3}] [expr {$PX+4.0}] [expr {$yt+0.6}]
+# divider junction and pre-bias junction down to the lower bar
+stack $xd $yd 2 5
+R m5 [expr {$xd-0.5}] $yb [expr {$xd+0.5}] [expr {$yd+0.3}]
 lassign $XPB x y
 stack $x $y 2 4
-set y5 [expr {$PY - 1.0}]
-wv m4 $x $y $y5
-vn 4 $x $y5
+wv m4 $x $y $yb
+vn 4 $x $yb
 
 # ------------------------------------------------------------------------------------------------
 # ports
