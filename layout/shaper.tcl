@@ -53,9 +53,25 @@ proc vn {n x y} {
     R $hi [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     R via$n [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
 }
-# stacked vias from Metal a to Metal b
-proc stack {x y a b} {
+# stacked vias from Metal a to Metal b; a stack reaching Metal4 is registered under net
+proc stack {x y a b {net ""}} {
     for {set n $a} {$n < $b} {incr n} { if {$n == 1} { v1 $x $y } else { vn $n $x $y } }
+    if {$net ne "" && $b >= 4} { m4reg $net $x $y $y }
+}
+# Metal4 columns cross every band, so each is registered and checked against the others at the
+# end: two nets' columns (0.4 um landings) must not come within 0.65 um where their spans meet.
+set M4COL {}
+proc m4reg {net x y1 y2} { lappend ::M4COL [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]] }
+proc m4check {} {
+    set n [llength $::M4COL]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $::M4COL $i] na xa a1 a2
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $::M4COL $j] nb xb b1 b2
+            if {$na eq $nb || abs($xa-$xb) >= 0.65} continue
+            if {$a1 < $b2 + 0.65 && $b1 < $a2 + 0.65} { error "Metal4: $na at $xa and $nb at $xb meet" }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------------------------
@@ -161,7 +177,7 @@ proc rppd {x0 y0 w l} {
 set DWF 3.93                                   ;# widest driver finger (43.2 um / 11)
 set Y_OVSS 0.0
 set Y_NBAR [expr {$Y_OVSS + 1.0 + $DWF + 0.40}]
-set Y_S1   [expr {$Y_NBAR + 0.97}]             ;# bar 0.22 um clear of the 1.2 um rail (M1.e)
+set Y_S1   [expr {$Y_NBAR + 1.25}]             ;# bar 0.5 um clear of the rail: less gate-rail Metal1
 set H(NP,n) 6.0 ; set H(NP,p) 6.0              ;# N row as deep as the P path's P row: equal G routes
 set SN(NP) -1 ; set YC(NP) [expr {$Y_S1 + $H(NP,n) + $GAP}]
 set Y_V1   [expr {$YC(NP) + $GAP + $H(NP,p)}]
@@ -171,7 +187,7 @@ set Y_S2   [expr {$YC(CH) + $GAP + $H(CH,n)}]
 set H(PP,n) 5.0 ; set H(PP,p) 6.0
 set SN(PP) -1 ; set YC(PP) [expr {$Y_S2 + $H(PP,n) + $GAP}]
 set Y_V2   [expr {$YC(PP) + $GAP + $H(PP,p)}]
-set Y_PBAR [expr {$Y_V2 + 0.97}]
+set Y_PBAR [expr {$Y_V2 + 1.25}]
 set Y_OV2  [expr {$Y_PBAR + 0.40 + $DWF + 1.0}]
 
 # ------------------------------------------------------------------------------------------------
@@ -378,7 +394,7 @@ proc driver {row x0 wf nf g xg} {
     R poly $xa [expr {$yb-0.15}] $xb [expr {$yb+0.15}]
     if {$g eq $rl} {
         R m1 $xa [expr {$yb-0.15}] $xb [expr {$yb+0.15}]
-        R m1 $xa $yb $xb [expr {$yb - $dir*0.97}]
+        R m1 $xa $yb $xb [expr {$yb - $dir*1.25}]
     } else {
         R m1 [expr {min($xa,$xg-0.13)}] [expr {$yb-0.15}] [expr {max($xb,$xg+0.13)}] [expr {$yb+0.15}]
     }
@@ -435,7 +451,7 @@ proc tap {x0 k xq} {
     strap CH n 0.3 [odd $nu]
     gm1 CH [lindex $ps 1] [expr {$xu+0.15}]
     set x [expr {([send $x0 3] + $xu)/2.0}]
-    stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tp$k $x]
+    stack $x $YC(CH) 1 4 tp$k ; lappend ::TAPV [list tp$k $x]
     set xv [expr {[send $xu 5] + 0.7}]
     set pv [strip CH p $xv 3.5 [iseq VDDV tn$k tz$k 2] [list tz$k 0.6]]
     strip CH n $xv 4.0 [list VSS tn$k tz$k] [list tz$k 0.6]
@@ -443,10 +459,10 @@ proc tap {x0 k xq} {
     bar CH $xv [expr {$xv+0.98}] [expr {$xv+0.15}]
     gm1 CH [lindex $pu 1] [expr {$xv+0.15}]
     set x [expr {([send $xu 5] + $xv)/2.0}]
-    stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tn$k $x]
+    stack $x $YC(CH) 1 4 tn$k ; lappend ::TAPV [list tn$k $x]
     set x [expr {$xv + 1.6}]
     gm1 CH [lindex $pv 1] $x
-    stack $x $YC(CH) 1 4 ; lappend ::TAPV [list tz$k $x]
+    stack $x $YC(CH) 1 4 tz$k ; lappend ::TAPV [list tz$k $x]
     return [expr {[send $xv 2] + 0.6}]
 }
 # dummy load: PMOS 4/1 and NMOS 7/2 with gate on net, both ends on the rails (bar at x0+0.15)
@@ -583,19 +599,19 @@ set TRK(tz) [Y CH p 1.0] ; set TRK(cd) [Y CH p 3.6]
 set ENTRK(PP,pp) [Y PP p 1.2] ; set ENTRK(PP,pn) [Y PP p 3.6]
 set ENTRK(NP,pp) [Y NP n 1.2] ; set ENTRK(NP,pn) [Y NP n 3.6]
 # a Metal4 column from (x, y1) to (x, y2) with a via3 onto the Metal3 track at y2
-proc col4 {x y1 y2} { wv m4 $x $y1 $y2 ; vn 3 $x $y2 }
+proc col4 {net x y1 y2} { wv m4 $x $y1 $y2 ; vn 3 $x $y2 ; m4reg $net $x $y1 $y2 }
 foreach k {0 1 2 3 4} {
     foreach t {tn tp tz} {
         set net $t$k
         set xs {}
         foreach e $TAPV { if {[lindex $e 0] eq $net} { set xt [lindex $e 1] } }
-        col4 $xt $YC(CH) $TRK($t)
+        col4 $net $xt $YC(CH) $TRK($t)
         lappend xs $xt
         foreach p $PADS {
             lassign $p b n x
             if {$n ne $net} continue
             stack $x $YC($b) 1 4
-            col4 $x $YC($b) $TRK($t)
+            col4 $net $x $YC($b) $TRK($t)
             lappend xs $x
         }
         set xs [lsort -real $xs]
@@ -603,12 +619,12 @@ foreach k {0 1 2 3 4} {
     }
 }
 # enables: each window's EN bar to its band's track; the kit inverters' outputs to both bands
-set XEN(pp) 31.6 ; set XEN(pn) 32.4
+set XEN(pp) 31.6 ; set XEN(pn) 32.6   ;# clear of tap 0's stacks
 foreach p $PADS {
     lassign $p b n x
     if {$n ni {pp pn}} continue
     stack $x $YC($b) 1 4
-    col4 $x $YC($b) $ENTRK($b,$n)
+    col4 $n $x $YC($b) $ENTRK($b,$n)
     lappend ENX($b,$n) $x
 }
 foreach n {pp pn} {
@@ -617,13 +633,14 @@ foreach n {pp pn} {
         wh m3 $ENTRK($b,$n) $XEN($n) [lindex $xs end]
     }
     wv m4 $XEN($n) $ENTRK(NP,$n) $ENTRK(PP,$n)
+    m4reg $n $XEN($n) $ENTRK(NP,$n) $ENTRK(PP,$n)
     vn 3 $XEN($n) $ENTRK(NP,$n) ; vn 3 $XEN($n) $ENTRK(PP,$n)
 }
 # cd: the last stage's output back to xgate
 set x [expr {$CDX + 0.8}]
 gm1 CH $CDX $x
 stack $x $YC(CH) 1 4
-col4 $x $YC(CH) $TRK(cd)
+col4 cd $x $YC(CH) $TRK(cd)
 set XCD 4.2
 wh m3 $TRK(cd) $XCD $x
 
@@ -680,14 +697,15 @@ foreach {net how} $SNET {
 # q0 to the chain's first rppd; cd to its track; pbon, pbonb to the pre-bias bars
 lassign $COLY(q0) x y
 lassign $Q0HEAD xh yh
-vn 3 $x $y ; wv m4 $x $y $yh ; stack $x $yh 2 4
+vn 3 $x $y ; wv m4 $x $y $yh ; stack $x $yh 2 4 ; m4reg q0 $x $y $yh
 lassign $COLY(cd) x y
-vn 3 $x $y ; col4 $x $y $TRK(cd)
+vn 3 $x $y ; col4 cd $x $y $TRK(cd)
 foreach n {pbon pbonb} {
     lassign $COLY($n) x y
     foreach p $PADS { if {[lindex $p 1] eq $n} { set xp [lindex $p 2] } }
     vn 3 $x $y
     wv m4 $x $y $YC(NP)
+    m4reg $n $x $y $YC(NP)
     if {abs($xp - $x) > 0.01} { error "$n column $x is not over its bar $xp" }
     stack $x $YC(NP) 1 4
 }
@@ -745,7 +763,7 @@ box values $PX $PY $PX $PY
 magic::gencell sg13g2::cap_cmim CC w 34 l 34 wmax 40 lmax 40
 foreach e $XV {
     lassign $e row x y
-    stack $x $y 1 5
+    stack $x $y 1 5 x
 }
 set yb [expr {$Y_NBAR - 2.0}] ; set yt [expr {$Y_PBAR + 2.0}]
 lassign $XDIV xd yd
@@ -754,11 +772,12 @@ R m5 [expr {$XOUT(1)-1.0}] [expr {$yt-0.6}] [expr {$PX+4.0}] [expr {$yt+0.6}]
 R m5 $PX [expr {$yb-0.6}] [expr {$PX+4.0}] [expr {$PY+0.3}]
 R m5 $PX [expr {$PY+35.2-0.3}] [expr {$PX+4.0}] [expr {$yt+0.6}]
 # divider junction and pre-bias junction down to the lower bar
-stack $xd $yd 2 5
+stack $xd $yd 2 5 x
 R m5 [expr {$xd-0.5}] $yb [expr {$xd+0.5}] [expr {$yd+0.3}]
 lassign $XPB x y
 stack $x $y 2 4
 wv m4 $x $y $yb
+m4reg x $x $y $yb
 vn 4 $x $yb
 
 # ------------------------------------------------------------------------------------------------
@@ -777,6 +796,8 @@ port_label WIN m1 $WINX $YC(PP)
 set CCX [expr {$PX + 17.6}] ; set CCY [expr {$PY + 17.6}]
 R m6 [expr {$CCX-1.0}] [expr {$CCY-1.0}] [expr {$CCX+1.0}] [expr {$CCY+1.0}]
 port_label ANT m6 $CCX $CCY
+
+m4check
 
 # ------------------------------------------------------------------------------------------------
 # write
