@@ -3,16 +3,16 @@
 # ------------------------------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/shaper.tcl  (make layout)
 # Writes build/gds/shaper.gds (or $SHAPER_GDS); SHAPER_DRC=1 also prints Magic's own DRC count.
-# Floorplan: design notes, shaper, "Floorplan of the drawn core".
+# Floorplan: design notes, shaper layout, "Drawn core".
 #
 # Five rows, mirrored about the delay chain (bottom to top): NMOS drivers, N-path band, chain band,
-# P-path band, PMOS drivers. A band is a PMOS row and an NMOS row facing a 1.6 um gap that holds
-# the shared poly gates of each P/N pair; drains that meet join on Metal1 straight across the gap
-# and multi-finger drains on a Metal2 strap along the gap edge. Slot k is a 16 um slice, the
-# same in both path bands: window gate, pre-driver, gate ramp and substrate tie, with its driver
-# right over (P) or under (N) its pre-driver. Tap k sits under slot k in the chain band. Long
-# nets: Metal3 along a band, Metal4 across bands, X on Metal5. Kit cells, the delay chain's head
-# and the X divider fill the left block, under Cc.
+# P-path band, PMOS drivers. A band is a PMOS row and an NMOS row facing a 0.8 um gap that holds
+# the shared poly gate of each P/N pair; drains that meet join on Metal1 straight across the gap,
+# multi-finger drains on a Metal2 strap along the gap edge. Slot k is a 17 um slice, alike in
+# both path bands: window gate, pre-driver, gate ramp, substrate tie, with its driver right over
+# (P) or under (N) its pre-driver. Tap k sits under slot k in the chain band. Long nets: Metal3
+# along a band, Metal4 across bands, X on Metal5. Left block: kit cells, chain head, pre-bias,
+# X divider. Cc stands right of the core.
 
 set PDK_ROOT $env(PDK_ROOT)
 set GDSOUT [expr {[info exists env(SHAPER_GDS)] ? $env(SHAPER_GDS) : "build/gds/shaper.gds"}]
@@ -31,8 +31,7 @@ proc R {layer x1 y1 x2 y2} {
     box values [format %.3f [g5 $x1]] [format %.3f [g5 $y1]] [format %.3f [g5 $x2]] [format %.3f [g5 $y2]]
     paint $layer
 }
-# wires by centre line, 0.2 um unless told
-# (paths: each end reaches half the width past its point, so that two segments meet square)
+# wires by centre line, 0.2 um unless told; ends reach half a width past (square joins)
 proc wh {layer y x1 x2 {w 0.2}} {
     set h [expr {$w/2.0}]
     R $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
@@ -58,8 +57,8 @@ proc stack {x y a b {net ""}} {
     for {set n $a} {$n < $b} {incr n} { if {$n == 1} { v1 $x $y } else { vn $n $x $y } }
     if {$net ne "" && $b >= 4} { m4reg $net $x $y $y }
 }
-# Metal4 columns cross every band, so each is registered and checked against the others at the
-# end: two nets' columns (0.4 um landings) must not come within 0.65 um where their spans meet.
+# Metal4 column register and check: two nets' columns (0.4 um landings) 0.65 um apart or more.
+# A short here passes DRC and shows only in LVS (design notes, shaper layout 5).
 set M4COL {}
 proc m4reg {net x y1 y2} { lappend ::M4COL [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]] }
 proc m4check {} {
@@ -89,10 +88,9 @@ proc Y {b row d} {
 proc RR {b row layer x1 d1 x2 d2} { R $layer $x1 [Y $b $row $d1] $x2 [Y $b $row $d2] }
 proc railnet {row} { expr {$row eq "n" ? "VSS" : "VDDV"} }
 
-# strip: one diffusion of equal fingers; seq = stripe net, gate net, stripe net, ... Returns
-# the stripe centres. Fingers reach into the gap to a bar; rail stripes drop to the rail. reach
-# (net d ...) contacts a signal stripe only from the gap edge to d: the stripe's Metal1 then runs
-# beside its rail neighbours for that length only, and the drain resistance added is some 20 ohm.
+# strip: one diffusion of equal fingers; seq = stripe, gate, stripe, ...; returns stripe centres.
+# reach (net d ...): a signal stripe contacted only from the gap edge to d, so that its Metal1
+# runs beside the rail stripes for that length only (some 20 ohm more drain resistance).
 proc strip {b row x0 wf seq {reach {}}} {
     global H
     set nf [expr {([llength $seq]-1)/2}]
@@ -173,7 +171,7 @@ proc rppd {x0 y0 w l} {
 # ------------------------------------------------------------------------------------------------
 # rows, bottom to top (y of rails and gap centres)
 # ------------------------------------------------------------------------------------------------
-# Driver rows: the gate bar faces the shared rail, the fingers hang away from it to an outer rail.
+# driver rows: gate bar by the shared rail, fingers to an outer rail
 set DWF 3.93                                   ;# widest driver finger (43.2 um / 11)
 set Y_OVSS 0.0
 set Y_NBAR [expr {$Y_OVSS + 1.0 + $DWF + 0.40}]
@@ -197,9 +195,8 @@ set XS 40.0        ;# slot 1's left edge
 set SP 17.0        ;# slot pitch, = the chain's period under it
 proc slotx {k} { global XS SP ; expr {$XS + ($k-1)*$SP} }
 
-# window gate at X: NAND3 stack F-A-i1-B-i2-EN-VSS on one diffusion (A, B) and a footer; the
-# PMOS A, B, hold-off and clamp above, each over its NMOS gates so that the gates are shared.
-# Returns the bar contacts of A, B, EN, the F strap's stripes and the right end.
+# window gate: stack F-A-i1-B-i2 on one diffusion, footer beside; PMOS over their NMOS gates.
+# Returns the A, B, EN contacts, the F stripes, the right end.
 proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
     set wfn [expr {double($wn)/$ngn}]
     if {$ngn == 2} {
@@ -325,8 +322,9 @@ proc slot {k} {
     bar NP $xo [expr {$xo + 0.47 + ($nf-1)*0.51}] [expr {$xo+0.15}]
     set oendn [send $xo $nf]
     # --- ramps: same x, orientation and neighbours in every slot and band ---
-    # Each ramp stands upright 0.2 um into its N row, 0.6 um right of its output pair, with a
-    # substrate tie 0.6 um to its right: every slot's gate RC sees the same surroundings.
+    # upright in every slot: one orientation, one sheet-resistance direction
+    # 0.2 um into the N row, 0.6 um right of the output pair: same gap, same head routes
+    # substrate tie 0.6 um to its right: same neighbour, same substrate under it
     set xr [expr {max($oendp,$oendn) + 0.6}]
     set XR($k) $xr
     # P path: top head gp (from the PMOS drains), bottom head hp (from the NMOS drains)
@@ -360,8 +358,8 @@ proc slot {k} {
 # ------------------------------------------------------------------------------------------------
 # drivers: fingers hang from a gate bar beside the shared rail; X rises from every drain
 # ------------------------------------------------------------------------------------------------
-# Slot k's PMOS driver is the mirror of its NMOS driver about the chain, at the same x as its
-# output pair; each reaches X (Metal5 over its row) by a via stack on every drain, 1.6 um in.
+# slot k's P and N drivers: mirror images about the chain, at the output pair's x
+# X: a via stack on every drain, 1.6 um in, to the Metal5 bar over the row
 set XV {}          ;# {row x} of every drain via stack
 proc driver {row x0 wf nf g xg} {
     global Y_PBAR Y_NBAR Y_OV2 Y_OVSS
@@ -404,9 +402,8 @@ proc driver {row x0 wf nf g xg} {
 # ------------------------------------------------------------------------------------------------
 # chain band: delay stages and taps (N row above the gap)
 # ------------------------------------------------------------------------------------------------
-# stage: rppd (0.5 x 1.8 um, upright, left of its inverter) into an inverter. The rppd's gap-side
-# head meets the inverter's bar on Metal1; its far head takes the previous output on Metal2
-# 2.67 um into the N row. Returns the inverter's output stripe x.
+# stage: rppd (upright, left of its inverter) into the inverter's bar on Metal1; far head fed
+# on Metal2 2.67 um into the N row. Returns the output stripe, the far head, the right end.
 set CRL 1.8
 proc stage {x0 r q} {
     global YC
@@ -431,8 +428,8 @@ proc feed {xq x0} {
     v1 $xq $y
     wh m2 $y $xq [expr {$x0 + 0.25}] 0.3
 }
-# tap k on chain node c: three inverters c -> tp -> tn -> tz, each output on the gap's centre
-# line to the next bar; each output leaves by a via stack to Metal4 on the gap.
+# tap k on node c: inverters c -> tp -> tn -> tz, each output along the gap to the next bar and
+# up a via stack to Metal4
 set TAPV {}        ;# {net x} of the tap outputs' stacks
 proc tap {x0 k xq} {
     global YC
@@ -590,10 +587,9 @@ v1 $prev $Y_OVSS
 # ------------------------------------------------------------------------------------------------
 # long nets: Metal3 along a band, Metal4 across; tap nets on tracks in the chain band
 # ------------------------------------------------------------------------------------------------
-# Tracks: tn and tp over the chain's N row, tz and cd over its P row (slot 2 and 4's windows take
-# tp above and tz below at the same x); pp and pn over the P path's P row and the N path's N row.
-# Tracks that run side by side sit 2 um or more apart: coupling beside them, not the area under
-# them, is what a 0.2 um line carries most.
+# tn, tp over the chain's N row; tz, cd over its P row (slots 2, 4 take tp above, tz below)
+# pp, pn over the P path's P row and the N path's N row
+# side-by-side tracks 2 um apart or more: a 0.2 um line's cap is mostly to its neighbours
 set TRK(tn) [Y CH n 1.0] ; set TRK(tp) [Y CH n 3.4]
 set TRK(tz) [Y CH p 1.0] ; set TRK(cd) [Y CH p 3.6]
 set ENTRK(PP,pp) [Y PP p 1.2] ; set ENTRK(PP,pn) [Y PP p 3.6]
@@ -644,9 +640,8 @@ col4 cd $x $YC(CH) $TRK(cd)
 set XCD 4.2
 wh m3 $TRK(cd) $XCD $x
 
-# kit cells' nets: each pin rises on Metal2 to a Metal3 track over the cells; a net leaving the
-# block drops on a Metal4 column (q0 to the chain's head, cd from its track, pbon and pbonb to the
-# pre-bias, pp and pn to their bands). Port nets run left to the block's edge.
+# kit cells' nets: pin up on Metal2 to a Metal3 track over the cells; Metal4 columns out of the
+# block (q0, cd, pbon, pbonb, pp, pn); port nets to the block's left edge
 set XPORT -4.0
 set STRK0 [expr {$Y_S2 + 4.6}]
 set STP 0.6        ;# track pitch over the kit cells
@@ -713,8 +708,8 @@ foreach n {pbon pbonb} {
 # ------------------------------------------------------------------------------------------------
 # rails, ties, wells, supply straps
 # ------------------------------------------------------------------------------------------------
-# Every rail is Metal1 1.2 um over a continuous tie (LU.b: no NMOS is 6 um from one), except
-# that the kit cells bring their own rail and taps. Straps at both ends join the rails of a net.
+# rails: Metal1 1.2 um over a continuous tie (LU.b: no NMOS 6 um from one); kit cells own theirs
+# straps at both ends join a net's rails
 set XL -3.2
 set XRT [expr {$XEND + 3.5}]
 proc tie {net y x1 x2} {
@@ -754,9 +749,9 @@ wh m2 $y [expr {$XL+2.0}] $x 0.3
 # ------------------------------------------------------------------------------------------------
 # Cc right of the core; X on Metal5: a bar over each driver row, joined to Cc's bottom plate
 # ------------------------------------------------------------------------------------------------
-# Nothing but substrate lies under Cc, so no net couples to X through its plate. The two bars
-# and their joins to the plate are mirror images about the chain: each slot's PMOS and NMOS
-# driver reach Cc by equal Metal5. No Via4 lies under the MIM.
+# nothing but substrate under Cc: no net couples to X through the plate
+# bars and joins mirrored about the chain: equal Metal5 from each slot's P and N driver
+# no Via4 under the MIM
 set PX [expr {$XRT + 1.0}]
 set PY [expr {$YC(CH) - 17.6}]
 box values $PX $PY $PX $PY
