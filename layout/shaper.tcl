@@ -175,8 +175,8 @@ proc rppd {x0 y0 w l} {
 set DWF 3.93                                   ;# widest driver finger (43.2 um / 11)
 set Y_OVSS 0.0
 set Y_NBAR [expr {$Y_OVSS + 1.0 + $DWF + 0.40}]
-set Y_S1   [expr {$Y_NBAR + 1.25}]             ;# bar 0.5 um clear of the rail: less gate-rail Metal1
-set H(NP,n) 6.0 ; set H(NP,p) 6.0              ;# N row as deep as the P path's P row: equal G routes
+set Y_S1   [expr {$Y_NBAR + 1.25}]             ;# bar 0.5 um off the rail: less gate-rail cap
+set H(NP,n) 6.0 ; set H(NP,p) 6.0              ;# N row = P path's P row: equal G routes
 set SN(NP) -1 ; set YC(NP) [expr {$Y_S1 + $H(NP,n) + $GAP}]
 set Y_V1   [expr {$YC(NP) + $GAP + $H(NP,p)}]
 set H(CH,p) 5.25 ; set H(CH,n) 5.0
@@ -238,7 +238,8 @@ proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
 }
 
 # slot parameters (cells/shaper.spice)
-#        wn  ngn wpa wpb  | P pre-driver: wni ngni wpi ngpi wn ngn wp ngp rw rl | N: wn ngn wp ngp rw rl
+#        window: wn ngn wpa wpb | P pre-driver: wni ngni wpi ngpi wn ngn wp ngp rw rl
+#        N pre-driver: wn ngn wp ngp rw rl
 set SLOT(1) {7   2 2   8    1.8 1 3.6 1  1.8 1 5  2 1   2.0   1.8 1 2.4 1 1   3.0}
 set SLOT(2) {7   2 2   8    2.8 1 7.2 2  4.2 2 7  2 1   1.5   4.6 2 5.5 2 1   2.0}
 set SLOT(3) {9.8 3 2.5 10   7   2 14  4  9   3 16 4 1.5 1.0   6.8 2 6   2 2.5 1.7}

@@ -177,7 +177,7 @@ figures. Runs under /work/scratch were working runs outside the repository and a
 The shaper's schematic carries the kit's cparasitic on each net, valued at 0.15 fF per um of its route in
 this floorplan (the top of the 0.1-0.15 fF/um range of Metal1-2) with the length in a label beside it;
 the kit scales cparasitic by its capacitance corner (1.1 at wcs, 0.9 at bcs) and draws it in mismatch.
-The drawn-core layout script follows it. About 150 x 60 um, mirrored about the chain: the P half
+The drawn core departs from it (shaper layout, "Drawn core"). About 150 x 60 um, mirrored about the chain: the P half
 (P windows, P pre-drivers, PMOS drivers) above, the N half below, so that slot k's P and N paths see
 the same routes to X.
 
@@ -196,6 +196,79 @@ the same routes to X.
   pp, pn: 80 um each along both window rows; PCLK 10, pregb 10, q0 3, pol/polb 5, pbon 5,
   pbonb 10, WIN 5 um (the route to the detector is counted at the top level)
 ```
+
+## shaper layout
+
+Runs: `make layout`, `signoff run signoff/shaper.toml --only drc,lvs`, `signoff extract
+signoff/shaper.toml` and `signoff sim signoff/shaper.toml shaper_pp --samples 0` (extracted core,
+shaper alone into 50 ohm in parallel with 150 fF), 2026-12-25, working runs under /work/scratch (not
+kept). Wiring is each net's extracted capacitance to every other net. Run V3 is the layout as
+committed. Runs D1-D7 are the bench's deck run by hand with ngspice, to find a cause: D1 and D5
+cells/shaper.spice at tt and ss_cold; D2 V3's extracted netlist at tt; D3 D2 without its wire
+capacitors; D4 and D6 V3's netlist with pre_layout=1 at tt and ss_cold; D7 D2 with the chain's
+rppd 2.25 um long.
+
+### Drawn core
+
+```
+  y  50 +-------+--------------------------------------------------+---+
+        |       | PMOS drivers d1-d4, a dummy at each end; X bar M5 |   |  Cc 34 x 34 um
+        |  kit  | P path: slot 1 | slot 2 | slot 3 | slot 4 (17 um) |   |  (Metal5 on X,
+     25 | cells | chain: s1-s5, then tap k + stage under slot k     | = |   TopMetal1 on
+        | chain | N path: slot 1 | slot 2 | slot 3 | slot 4         |   |   ANT), nothing
+        | head  | NMOS drivers d1-d4, dummies; X bar M5             |   |   under it
+      0 +-------+--------------------------------------------------+---+
+        0      40                                                  111 150 um
+  slot: window gate | (P: F inverter, slot 3: WIN buffer) | output pair | ramp | tie
+  left block: kit cells on the P path's VSS rail, chain s1-s5, pre-bias, X divider (NMOS row)
+```
+
+1. **The first cut's wiring was four to ten times the estimate** (146 / 120 mV at tt against the
+   schematic's 311 / 324). Every terminal rose on its own Metal2 column across a 5-9 um channel,
+   beside other columns and tracks: f 10-17 fF, h 6-25, g 11-22, taps 11-31, pp and pn 62-69. Fix:
+   the core redrawn as gate-matrix slices (layout/shaper.tcl): P over N with one shared poly bar per
+   gate in a 0.8 um gap, drains across the gap on Metal1, stacks on shared diffusion, the pre-driver
+   beside its ramp and under or over its driver, taps under their slots, long nets on Metal3 and
+   Metal4. Extracted now: f 1.9-3.1 fF, e 1.2-2.6, h 1.0-2.7, g 1.9-6.3, i1 and i2 1.1-2.0, tp
+   4.8-5.0, tn 6.1-6.8, tz 2.5-3.4, c 4.0-4.1, pp and pn 17.5-18.7, X 51.7 (66.0 before). Core
+   118 x 50 um, 154 x 50 um with Cc (7740 um2), against 193 x 69 um.
+2. **gp3 stays at 6.3 fF, over the 5 fF aim.** Slot 3's PMOS driver has 11 fingers, and each carries
+   about 0.5 fF of its own: poly bar and finger ends over the well (VDDV), and the fringe from its
+   stripes' Metal1 to the gate. Moving the bar 0.5 um off the VDDV rail took it from 6.9 fF. Kept.
+3. **Metal1 stripes beside the rails carried half of f and e** (fp1 3.8 fF, 1.9 of it to VDDV, first
+   redrawn cut). A drain's Metal1 ran its whole finger beside the source stripes. Fix: signal
+   stripes contacted from the gap edge to their strap only (0.6 um, 1.3 and 2.0 um on i1 and i2);
+   about 20 ohm more drain resistance. With the 0.8 um gap (1.6 before) and spaced tracks: fp1
+   1.9 fF.
+4. **pp and pn coupled 12.9 fF to each other** on tracks 0.6 um apart. Fix: their tracks 2.4 um
+   apart, their columns 1 um apart; 4.2 fF left.
+5. **pn shorted to tn0, DRC clean** (LVS: pp and pn unmatched): moving pn's Metal4 column onto tap
+   0's via stack. Fix: the script registers every Metal4 column and stops when two nets' columns
+   meet.
+6. **Dummy loads on tn4 shorted to VSS** (LVS) through the right VSS strap drawn inside the core;
+   **RXT's VDDV end open** (LVS), the VDDV strap began above it. Fix: straps 3.5 um past the core,
+   the VDDV strap reaching down to RXT's head.
+7. **Every finger of 7 um and 5 um devices drawn 0.5 um short** (LVS: XMNA W=6 against 7): Tcl's
+   integer division, 7/2 = 3. Fix: widths divided as doubles.
+8. **Magic DRC on the first redraw** (728 errors, none left): isolated landings under the minimum
+   areas (Metal1 0.09, Metal2-4 0.144 um2), the 0.5 um rppd's 0.36 um heads, 0.02 um gaps between a
+   stripe and its drop to the rail, and slot 3's N ramp (2.5 um) putting its tie onto slot 4 at a
+   16 um pitch. Fix: 0.26 x 0.36 and 0.4 x 0.4 um landings, the heads widened, drops overlapping, a
+   17 um pitch.
+9. **Open: the extracted core misses 280 mV at tt, and the spec's 180 mV at ss_cold and ss_hot.**
+   shaper_pp, extracted (run V3), positive / negative mV: tt 237.3 / 223.8, ss_cold 130.2 / 129.6,
+   ss_hot 98.1 / 103.5, ff_cold 243.2 / 240.0, ff_hot 290.0 / 292.8. Schematic, same bench (D1, D5):
+   tt 311.3 / 323.6, ss_cold 225.4 / 216.8. Cause, mostly not wiring: signoff runs extracted MOS
+   with pre_layout=0, and the kit's model then drops the gate overlap and fringe it expects the
+   extraction to add back; Magic adds less, so every gate node is lighter than in the schematic and
+   the delay chain runs fast (c0 to c2: 57 ps a stage against 70 at tt, D2), the windows shrink and
+   so does the pulse. The same netlist at tt (D2-D4): without any wiring 251.6 / 248.4 (the ceiling
+   for any layout; the wiring costs 6-10%), with pre_layout=1 278.5 / 276.9 (chain 77 ps a stage);
+   at ss_cold with pre_layout=1 (D6) 178.8 / 166.8. With the chain's rppd at 2.25 um in place of 1.8
+   (D7, extracted, tt) 270.7 / 269.4 at 61 ps a stage. Not fixed in the layout: it needs the
+   schematic retuned on extracted runs (chain step, then the ramps), or pre_layout kept at 1 for
+   Magic's extraction; capacitance drawn only to slow the chain would hide a device from the
+   schematic.
 
 ## pwrgate
 
