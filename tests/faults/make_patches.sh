@@ -39,3 +39,14 @@ so no shunt leg turns on at any setting and the pulse keeps its 50 MHz amplitude
 run by hand (design notes, benches 18).
 
 '
+
+mkfault layout/shaper.tcl \
+'s#^(set SLOT\(3\) \{9\.8 3 2\.5 10   7   2 14  4  9   3 16 4 1\.5) 1\.0 #\1 2.0 #' \
+ramp_p3_long \
+'Deliberate test bug: slot 3'"'"'s P gate ramp drawn at twice its length.
+(Written by tests/faults/make_patches.sh.) The layout script draws the rppd from hp3 to gp3 at
+2.0 um instead of the schematic'"'"'s 1.0 um, a slip in its slot table. The drawn core'"'"'s LVS is
+expected to fail (the ramp'"'"'s L differs); the P3 driver'"'"'s gate also ramps slower, which would move
+the shaper_pp row.
+
+'

@@ -6,7 +6,9 @@ pulses formed by the four-phase technique, BPSK-modulated, at 50, 100, 200 or 40
 bench clock, straight into a 50 ohm antenna through an on-chip MIM capacitor. A shunt bank scales the
 amplitude as 1/sqrt(PRF), a power-down header holds the sleep current, and a test-mode peak detector,
 stepped by a SystemVerilog sequencer, reads the amplitude on an analog pin. Every block is on
-transistors (schematic); the drawn shaper, the real-number model and the sequencer's flow come next.
+transistors. The shaper is drawn in Magic (layout/shaper.tcl), DRC-clean, LVS-matched and extracted,
+but its extracted core misses its own row at the slow corners, so the macro's rows are still judged
+on its schematic; the real-number model and the sequencer's flow come next.
 
 ## 1. Results
 
@@ -49,7 +51,26 @@ The history of CI runs and their times is in doc/design_notes.md (benches 20).
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
 
 The crossings of every block bench (slow and cold, fast and hot at low supply, transistors against
-passives, sf and fs) are in doc/crossings.md; two cases miss there and are listed in signoff/pending.
+passives, sf and fs) are in doc/crossings.md; three cases miss there and are listed in signoff/pending.
+
+The drawn shaper (signoff/shaper.toml, extracted layout, run F6) is DRC-clean in the kit's deck, matches
+its schematic in LVS, and holds LU.b and the wide-metal spacing rules of the project's own script
+(largest distance from N+ to a tie 5.7 um, no spacing violation). Its one row, the shaper alone into
+50 ohm and 150 fF, is judged on the project's extracted netlist, Magic's with the kit's
+pre_layout=1 (design notes, shaper layout 10):
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|---|
+| shaper_pp: smaller pp of the two polarities, mV, extracted layout | 278.5 | 166.7 | 142.8 | 379.9 | 339.9 | >= 180 | missed (pending) |
+| the same bench on the schematic with its wire estimate, mV (printed) | 311.3 | 216.8 | 184.9 | 421.2 | 381.3 | | |
+
+![The drawn shaper: PMOS drivers, P path, chain, N path, NMOS drivers; kit cells at the left, Cc at the right](doc/shaper_layout.png)
+
+doc/shaper_layout.png (drawn by scripts/layout_png.py from build/gds/shaper.gds; `make layout-png`)
+shows the core, 118 x 50 um and 154 x 50 um with Cc: five rows mirrored about the delay chain, each
+slot's window gate, pre-driver and gate ramp under or over its driver (design notes, shaper layout).
+Every row of the macro above is schematic: signoff/uwbtx.toml keeps the shaper's schematic until the
+gate path is retuned for the drawn wiring.
 
 ![A settled positive and negative pulse at tt and their spectra](doc/pulse_tt.png)
 
@@ -126,12 +147,14 @@ tool is missing.
 
     make pulse      # netlists from xschem, Icarus images, then the pulse bench at typical (144 s at tt in a run by hand beside six others)
     make test       # the measurement tests; closes with "N passed, N failed"
-    make rules GDS=build/tests/rules/lub_diag_21.gds   # LU.b and wide-metal spacing on a GDS
+    make layout     # the drawn shaper: Magic writes build/gds/shaper.gds, EXTBlock added
+    make pex        # its extracted netlist (build/pex/shaper.spice)
+    make rules      # LU.b and wide-metal spacing on build/gds/shaper.gds (GDS= for another)
 
-`make test` and `make rules` need `$PYTHON_EXE`, a Python with the klayout module (this kind of
-machine has one); `.ci/run` fails without it. `make rules` reads build/gds/shaper.gds unless
-`GDS=` names another (and `TOP=` a cell); the drawn core does not exist yet, so it has run only on
-the test cases, which `make test` writes under build/tests/rules.
+`make test`, `make layout` and `make rules` need `$PYTHON_EXE`, a Python with the klayout module
+(this kind of machine has one), and Magic, KLayout and netgen; `.ci/run` fails without them. `make
+rules` reads build/gds/shaper.gds unless `GDS=` names another (and `TOP=` a cell); `make test`
+writes its own cases under build/tests/rules. `make layout-png` redraws doc/shaper_layout.png.
 
 `make signoff` (or `.ci/run`, which also installs and prints signoff/pending) runs the whole
 sign-off. `make crossings` runs every block bench at the crossings (doc/crossings.md), outside CI.
@@ -144,6 +167,12 @@ judges every row of the specification, locked in signoff/uwbtx.limits.toml, at e
 mismatch, and plants the faults under tests/faults/. Only a last line of **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything still failing stands in signoff/pending, the one list of
 what is unmet or not built yet, which CI prints.
+
+`signoff run signoff/shaper.toml` judges the drawn shaper alone: the kit's DRC deck, LVS against
+its schematic less the wire estimate (build/lvs/shaper.spice), the project's extracted netlist, the
+shaper_pp row at the five corners, and the planted layout fault (slot 3's P gate ramp drawn at
+twice its length, which LVS must catch). CI runs both configurations, and the rule script below on
+the drawn core.
 
 The project's own measurement of two kit rules, scripts/rules.py, prints one figure a line and exits
 0 when both hold, 1 on a violation and 2 when it cannot judge (no file, an unreadable one, no single
@@ -167,7 +196,8 @@ beyond 20 um, and notches in one polygon as well as spaces between two.
 | cells/ | uwbtx.spice, the top level; the leaves' netlists, generated by `make netlists` |
 | benches/ | one deck a bench; sources.inc and macro.inc (the product at its pins); bench_top.v and ctrl.v (the benches' controller); block benches blk_*.sp with blocks.toml and crossings.toml |
 | rtl/ | seq.sv, the sequencer |
-| scripts/ | the pulse measurements in Tcl (pulsemeas.tcl), the benches' post scripts, rules.py (LU.b and wide-metal spacing on a GDS) |
+| layout/ | shaper.tcl (the drawn shaper, Magic), extblock.py (EXTBlock over each rppd), extract.toml (Magic's extraction for `make pex`) |
+| scripts/ | the pulse measurements in Tcl (pulsemeas.tcl), the benches' post scripts, rules.py (LU.b and wide-metal spacing on a GDS), layout_png.py |
 | tests/ | test_pulsemeas.tcl; test_rules.py and rulecase.py (text cases to GDS); cases/ (inputs written here, cases/rules/ the layouts); faults/ (the planted faults) |
-| signoff/ | the configuration, the locked limits' copy, pending |
-| doc/ | design_review.rst, design_notes.md, crossings.md, pulse_tt.png |
+| signoff/ | the configurations (uwbtx.toml, shaper.toml), the locked limits' copy, pending |
+| doc/ | design_review.rst, design_notes.md, crossings.md, pulse_tt.png, shaper_layout.png |

@@ -231,7 +231,9 @@ rppd 2.25 um long.
    beside its ramp and under or over its driver, taps under their slots, long nets on Metal3 and
    Metal4. Extracted now: f 1.9-3.1 fF, e 1.2-2.6, h 1.0-2.7, g 1.9-6.3, i1 and i2 1.1-2.0, tp
    4.8-5.0, tn 6.1-6.8, tz 2.5-3.4, c 4.0-4.1, pp and pn 17.5-18.7, X 51.7 (66.0 before). Core
-   118 x 50 um, 154 x 50 um with Cc (7740 um2), against 193 x 69 um.
+   118 x 50 um, 154 x 50 um with Cc (7740 um2), against 193 x 69 um. Before that first cut, one pair
+   of rows with one channel (386 x 38 um, 1158 fF of wiring against the estimate's 155) read 194 /
+   115 mV at tt, and three bands with the gate path split across them (188 x 71 um) 40 / 29 mV.
 2. **gp3 stays at 6.3 fF, over the 5 fF aim.** Slot 3's PMOS driver has 11 fingers, and each carries
    about 0.5 fF of its own: poly bar and finger ends over the well (VDDV), and the fringe from its
    stripes' Metal1 to the gate. Moving the bar 0.5 um off the VDDV rail took it from 6.9 fF. Kept.
@@ -269,6 +271,16 @@ rppd 2.25 um long.
    schematic retuned on extracted runs (chain step, then the ramps), or pre_layout kept at 1 for
    Magic's extraction; capacitance drawn only to slow the chain would hide a device from the
    schematic.
+10. **The sign-off now runs the project's own extracted netlist** (`make pex`: Magic's, from
+    `signoff extract layout/extract.toml`, with pre_layout=1 on each transistor; signoff/shaper.toml
+    names it as extracted, and its pex check matches it with the schematic). Cause: with
+    pre_layout=0 the kit's model shortens the gate overlap (lov 29.4 nm less 9 nm for the lv NMOS)
+    for an extractor to add back, and Magic adds about 0.1 fF between gate and drain of a 12.5 um
+    inverter against about 1.8 fF taken out. shaper_pp on it (run O, `signoff run
+    signoff/shaper.toml`, 2026-12-25), smallest pp: tt 278.5, ss_cold 166.7, ss_hot 142.8, ff_cold
+    379.9, ff_hot 339.9 mV against 180; the schematic with its wire estimate (run S5, same bench)
+    reads 311.3, 216.8, 184.9, 421.2 and 381.3. The row misses at ss_cold and ss_hot: pending
+    (shaper:spec:shaper_pp), and signoff/uwbtx.toml keeps the shaper's schematic until it holds.
 
 ## pwrgate
 
