@@ -269,6 +269,32 @@ rppd 2.25 um long.
    schematic retuned on extracted runs (chain step, then the ramps), or pre_layout kept at 1 for
    Magic's extraction; capacitance drawn only to slow the chain would hide a device from the
    schematic.
+10. **A retune for ss on the extracted core, explored, not taken** (runs B0-C4: shaper_pp's deck by
+    hand with ngspice on copies of V3's extracted netlist with pre_layout=1, widths scaled in the
+    netlist with their diffusion, wiring not re-extracted; 2026-12-25, /work/scratch/tune, not
+    kept; pp positive / negative in mV, peak from this bench's 2 ns window). Base (B0): ss_hot
+    146.5 / 142.8, ss_cold 178.8 / 166.7, ff_cold 379.9 / 405.8. Cause: at ss the driver gates do
+    not reach VDDV within their windows (slots 2-4 peak at 835-905 mV of 1080, ss_hot): the window
+    gates' stacks and the ramps' turn-on legs are too weak for the extracted loads.
+    - Single changes at ss_hot: drivers 1.25x (S1, +38.9 um) 136.9 / 125.8, their gates slower;
+      turn-on legs 1.3x (S2, +11.1 um) 167.7 / 182.4, +2.2 mV/um, the best per um; P pre-drivers'
+      inverters 1.3x (S5, +13.9 um) 109.9 / 126.3, f overloaded; window gates 1.3x (S6, +86.5 um)
+      196.5 / 187.3; their NMOS stacks alone in slots 2-4 1.3x (S7, +46.6 um) 234.4 / 215.1, +1.6
+      mV/um, windows wider (peak -0.15 to -0.2 GHz); ramps 0.7x long (S3) 157.8 / 150.1; chain
+      rppd 2.0 um (S4) 173.0 / 159.6, peak -0.15 GHz.
+    - Proposed (C2, +34.4 um): turn-on legs 1.3x in every slot (P pre-driver wn 2.35 / 5.45 / 11.7
+      / 4.15 um, N pre-driver wp 3.1 / 7.15 / 7.8 / 6.5 um) and slots 2-4's window stacks 1.15x (wn
+      8.05, slot 3 11.27, wf 11.5 um). ss_hot 226.1 / 226.1, ss_cold 255.0 / 256.8, tt 340.7 /
+      354.5, ff_cold 442.3 / 481.6 (schematic 421.2 / 456.6); xcorr -0.962, -0.963, -0.949, -0.947
+      (B0 -0.892 at ss_hot); in band 85.7-87.7% at ss. S2 with S6 (C1, +97.6 um): ss_hot 219.6 /
+      226.0, ss_cold 249.2 / 257.5.
+    - Open, the spectral peak: the extracted chain steps 107 ps at ss_hot and 110.5 ps at ss_cold,
+      and this bench reads 4.20 / 4.25 GHz at ss_cold on B0 against 4.60 / 4.80 on the schematic
+      (SCH); C2 takes it to 4.10 / 4.15. A 1.44 um chain rppd with every stack 1.3x and slots 1-2's
+      ramps 0.7x (C4) reads 4.30 / 4.40 GHz and 268.0 / 260.7 mV at ss_cold, but P2 starves at
+      ss_hot (84 ps, 853 mV; xcorr -0.872); at 1.26 um (C3) slots 1-2 fail (xcorr -0.80).
+    - Not run: ff_hot, the macro's pulse and energy benches, mismatch, and a redraw with its
+      extraction; the wider stacks must still fit the 17 um slot pitch.
 
 ## pwrgate
 
