@@ -1,8 +1,8 @@
-uwbtx sleep_entry bench: drivers' current when EN falls inside a positive pulse
+uwbtx sleep_entry bench: drivers' gate drive when EN falls inside a positive pulse
 * ------------------------------------------------------------------------------------------------
 * sleep_entry.sp             EN falling inside a positive pulse
 * ------------------------------------------------------------------------------------------------
-* Feeds sleep_entry (wrong_family_ma) at tt; prints right_family_ma, the same two for the pulse
+* Feeds sleep_entry (wrong_family_mv) at tt; prints right_family_mv, the same two for the pulse
 * before (EN high), and en_lag_ps. 50 MHz, DATA 1: positive pulses, P1 N2 P3 N4. EN falls 100 ps
 * after the second pulse's PCLK rise, at 33.78 ns at tt as in the wake bench.
 .include $ROOT/benches/sources.inc
@@ -22,30 +22,28 @@ Xte lo test vdrv 0 pinr
 .model bench_m d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bench_wake.vvp"]
 
 .ic v(vddv)=0
-.save v(xdut.pclk) v(en)
-.save @n.xdut.xsh.xd1.xmp.nsg13_lv_pmos[ids] @n.xdut.xsh.xd2.xmp.nsg13_lv_pmos[ids]
-.save @n.xdut.xsh.xd3.xmp.nsg13_lv_pmos[ids] @n.xdut.xsh.xd4.xmp.nsg13_lv_pmos[ids]
-.save @n.xdut.xsh.xd1.xmn.nsg13_lv_nmos[ids] @n.xdut.xsh.xd2.xmn.nsg13_lv_nmos[ids]
-.save @n.xdut.xsh.xd3.xmn.nsg13_lv_nmos[ids] @n.xdut.xsh.xd4.xmn.nsg13_lv_nmos[ids]
+.save v(xdut.pclk) v(en) v(vddv) v(xdut.xsh.gp1) v(xdut.xsh.gp2) v(xdut.xsh.gp3) v(xdut.xsh.gp4)
+.save v(xdut.xsh.gn1) v(xdut.xsh.gn2) v(xdut.xsh.gn3) v(xdut.xsh.gn4)
 .tran 50p 37n 0 50p
 .control
 run
 
-* each family's largest driver current, 3 ns from each PCLK rise; (a + b + |a - b|) / 2 is the
-* pointwise larger, since max() of a vector is its largest value
-let ip1 = abs(@n.xdut.xsh.xd1.xmp.nsg13_lv_pmos[ids])
-let in2 = abs(@n.xdut.xsh.xd2.xmn.nsg13_lv_nmos[ids])
-let ip3 = abs(@n.xdut.xsh.xd3.xmp.nsg13_lv_pmos[ids])
-let in4 = abs(@n.xdut.xsh.xd4.xmn.nsg13_lv_nmos[ids])
-let in1 = abs(@n.xdut.xsh.xd1.xmn.nsg13_lv_nmos[ids])
-let ip2 = abs(@n.xdut.xsh.xd2.xmp.nsg13_lv_pmos[ids])
-let in3 = abs(@n.xdut.xsh.xd3.xmn.nsg13_lv_nmos[ids])
-let ip4 = abs(@n.xdut.xsh.xd4.xmp.nsg13_lv_pmos[ids])
-let right_a = (ip1 + in2 + abs(ip1 - in2)) / 2
-let right_b = (ip3 + in4 + abs(ip3 - in4)) / 2
+* each family's largest driver gate drive (VDDV - gate for a PMOS, gate for an NMOS), 3 ns from
+* each PCLK rise; (a + b + |a - b|) / 2 is the pointwise larger, since max() of a vector is its
+* largest value
+let dp1 = v(vddv) - v(xdut.xsh.gp1)
+let dn2 = v(xdut.xsh.gn2)
+let dp3 = v(vddv) - v(xdut.xsh.gp3)
+let dn4 = v(xdut.xsh.gn4)
+let dn1 = v(xdut.xsh.gn1)
+let dp2 = v(vddv) - v(xdut.xsh.gp2)
+let dn3 = v(xdut.xsh.gn3)
+let dp4 = v(vddv) - v(xdut.xsh.gp4)
+let right_a = (dp1 + dn2 + abs(dp1 - dn2)) / 2
+let right_b = (dp3 + dn4 + abs(dp3 - dn4)) / 2
 let right = (right_a + right_b + abs(right_a - right_b)) / 2
-let wrong_a = (in1 + ip2 + abs(in1 - ip2)) / 2
-let wrong_b = (in3 + ip4 + abs(in3 - ip4)) / 2
+let wrong_a = (dn1 + dp2 + abs(dn1 - dp2)) / 2
+let wrong_b = (dn3 + dp4 + abs(dn3 - dp4)) / 2
 let wrong = (wrong_a + wrong_b + abs(wrong_a - wrong_b)) / 2
 
 * pulse before, EN high
@@ -61,15 +59,15 @@ let t_end = t_pulse + 3e-9
 meas tran right_pk max right from=$&t_pulse to=$&t_end
 meas tran wrong_pk max wrong from=$&t_pulse to=$&t_end
 
-let wrong_family_ma = wrong_pk * 1e3
-let right_family_ma = right_pk * 1e3
-let wrong_family_ref_ma = wrong_ref * 1e3
-let right_family_ref_ma = right_ref * 1e3
+let wrong_family_mv = wrong_pk * 1e3
+let right_family_mv = right_pk * 1e3
+let wrong_family_ref_mv = wrong_ref * 1e3
+let right_family_ref_mv = right_ref * 1e3
 let en_lag_ps = (t_en_fall - t_pulse) * 1e12
-echo "wrong_family_ma = $&wrong_family_ma"
-echo "right_family_ma = $&right_family_ma"
-echo "wrong_family_ref_ma = $&wrong_family_ref_ma"
-echo "right_family_ref_ma = $&right_family_ref_ma"
+echo "wrong_family_mv = $&wrong_family_mv"
+echo "right_family_mv = $&right_family_mv"
+echo "wrong_family_ref_mv = $&wrong_family_ref_mv"
+echo "right_family_ref_mv = $&right_family_ref_mv"
 echo "en_lag_ps = $&en_lag_ps"
 .endc
 .end

@@ -71,38 +71,38 @@ XMNXB41 VSS tn4 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
 XMPXZ00 VDDV tz0 VDDV VDDV sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNXZ00 VSS tz0 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1
 Xwp1 VDDV VSS tn0 tn1 pp fp1 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpp1 VDDV VSS fp1 gp1 hp1 shaper_predrv_p wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1u rl=2.0u
+Xpp1 VDDV VSS fp1 gp1 hp1 shaper_predrv_p wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=2.35u ngn=1 wp=5u ngp=2 rw=1u rl=2.0u
 XCw_fp1 fp1 VSS cparasitic C=0.75f
 XCw_gp1 gp1 VSS cparasitic C=3f
 Xwn1 VDDV VSS tn0 tn1 pn fn1 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn1 VDDV VSS fn1 gn1 hn1 shaper_predrv_n wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1u rl=3.0u
+Xpn1 VDDV VSS fn1 gn1 hn1 shaper_predrv_n wn=1.8u ngn=1 wp=3.1u ngp=1 rw=1u rl=3.0u
 XCw_fn1 fn1 VSS cparasitic C=0.75f
 XCw_gn1 gn1 VSS cparasitic C=3f
 Xd1 VDDV VSS gp1 gn1 X shaper_drivers wp=10.2u ngp=3 wn=4.32u ngn=2
-Xwp2 VDDV VSS tp1 tp2 pn fp2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpp2 VDDV VSS fp2 gp2 hp2 shaper_predrv_p wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1u rl=1.5u
+Xwp2 VDDV VSS tp1 tp2 pn fp2 shaper_window wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3
+Xpp2 VDDV VSS fp2 gp2 hp2 shaper_predrv_p wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=5.45u ngn=2 wp=7u ngp=2 rw=1u rl=1.5u
 XCw_fp2 fp2 VSS cparasitic C=0.75f
 XCw_gp2 gp2 VSS cparasitic C=3f
-Xwn2 VDDV VSS tz1 tz2 pp fn2 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=5.5u ngp=2 rw=1u rl=2.0u
+Xwn2 VDDV VSS tz1 tz2 pp fn2 shaper_window wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3
+Xpn2 VDDV VSS fn2 gn2 hn2 shaper_predrv_n wn=4.6u ngn=2 wp=7.15u ngp=2 rw=1u rl=2.0u
 XCw_fn2 fn2 VSS cparasitic C=0.75f
 XCw_gn2 gn2 VSS cparasitic C=3f
 Xd2 VDDV VSS gp2 gn2 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4
-Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3
-Xpp3 VDDV VSS fp3 gp3 hp3 shaper_predrv_p wni=7u ngni=2 wpi=14u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u
+Xwp3 VDDV VSS tn2 tn3 pp fp3 shaper_window wn=11.25u ngn=3 wpa=2.5u wpb=10u wf=11.55u ngf=3
+Xpp3 VDDV VSS fp3 gp3 hp3 shaper_predrv_p wni=7u ngni=2 wpi=14u ngpi=4 wn=11.7u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u
 XCw_fp3 fp3 VSS cparasitic C=0.75f
 XCw_gp3 gp3 VSS cparasitic C=3f
-Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3
-Xpn3 VDDV VSS fn3 gn3 hn3 shaper_predrv_n wn=6.8u ngn=2 wp=6u ngp=2 rw=2.5u rl=1.7u
+Xwn3 VDDV VSS tn2 tn3 pn fn3 shaper_window wn=11.25u ngn=3 wpa=2.5u wpb=10u wf=11.55u ngf=3
+Xpn3 VDDV VSS fn3 gn3 hn3 shaper_predrv_n wn=6.8u ngn=2 wp=7.8u ngp=2 rw=2.5u rl=1.7u
 XCw_fn3 fn3 VSS cparasitic C=0.75f
 XCw_gn3 gn3 VSS cparasitic C=3f
 Xd3 VDDV VSS gp3 gn3 X shaper_drivers wp=43.2u ngp=11 wn=19.2u ngn=5
-Xwp4 VDDV VSS tp3 tp4 pn fp4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpp4 VDDV VSS fp4 gp4 hp4 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1u rl=1.5u
+Xwp4 VDDV VSS tp3 tp4 pn fp4 shaper_window wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3
+Xpp4 VDDV VSS fp4 gp4 hp4 shaper_predrv_p wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=4.15u ngn=1 wp=7u ngp=2 rw=1u rl=1.5u
 XCw_fp4 fp4 VSS cparasitic C=0.75f
 XCw_gp4 gp4 VSS cparasitic C=3f
-Xwn4 VDDV VSS tz3 tz4 pp fn4 shaper_window wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3
-Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=5u ngp=2 rw=1u rl=1.8u
+Xwn4 VDDV VSS tz3 tz4 pp fn4 shaper_window wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3
+Xpn4 VDDV VSS fn4 gn4 hn4 shaper_predrv_n wn=4.6u ngn=2 wp=6.5u ngp=2 rw=1u rl=1.8u
 XCw_fn4 fn4 VSS cparasitic C=0.75f
 XCw_gn4 gn4 VSS cparasitic C=3f
 Xd4 VDDV VSS gp4 gn4 X shaper_drivers wp=27u ngp=7 wn=12.48u ngn=4

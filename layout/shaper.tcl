@@ -197,7 +197,7 @@ proc slotx {k} { global XS SP ; expr {$XS + ($k-1)*$SP} }
 
 # window gate: stack F-A-i1-B-i2 on one diffusion, footer beside; PMOS over their NMOS gates.
 # Returns the A, B, EN contacts, the F stripes, the right end.
-proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
+proc window {b X ngn wn wpa wpb wff A B EN F i1 i2} {
     set wfn [expr {double($wn)/$ngn}]
     if {$ngn == 2} {
         set xs [strip $b n $X $wfn [list $i1 $A $F $A $i1 $B $i2 $B $i1] [list $F 0.6 $i1 1.3 $i2 2.0]]
@@ -226,9 +226,9 @@ proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
         set fs [list $xl [lindex $pb 0] [lindex $pb 2]]
         set xe [send $X 6]
     }
-    # footer (3 x 3.33 um) and, over it, the hold-off (F) and the stack clamp (i2)
+    # footer (3 fingers) and, over it, the hold-off (F) and the stack clamp (i2)
     set xf [expr {$xe + 0.30}]
-    set fo [strip $b n $xf [expr {10.0/3}] [list $i2 $EN VSS $EN $i2 $EN VSS] [list $i2 2.0]]
+    set fo [strip $b n $xf [expr {double($wff)/3}] [list $i2 $EN VSS $EN $i2 $EN VSS] [list $i2 2.0]]
     set ps [strip $b p $xf 0.5 [list $F $EN VDDV $EN $i2]]
     link $b [lindex $ps 2]
     bar $b $xf [expr {$xf+1.49}] [expr {$xf+0.15}]
@@ -240,10 +240,12 @@ proc window {b X ngn wn wpa wpb A B EN F i1 i2} {
 # slot parameters (cells/shaper.spice)
 #        window: wn ngn wpa wpb | P pre-driver: wni ngni wpi ngpi wn ngn wp ngp rw rl
 #        N pre-driver: wn ngn wp ngp rw rl
-set SLOT(1) {7   2 2   8    1.8 1 3.6 1  1.8 1 5  2 1   2.0   1.8 1 2.4 1 1   3.0}
-set SLOT(2) {7   2 2   8    2.8 1 7.2 2  4.2 2 7  2 1   1.5   4.6 2 5.5 2 1   2.0}
-set SLOT(3) {9.8 3 2.5 10   7   2 14  4  9   3 16 4 1.5 1.0   6.8 2 6   2 2.5 1.7}
-set SLOT(4) {7   2 2   8    2.55 1 7.5 2 3.2 1 7  2 1   1.5   4.6 2 5   2 1   1.8}
+set SLOT(1) {7   2 2   8    1.8 1 3.6 1  2.35 1 5  2 1   2.0   1.8 1 3.1 1 1   3.0}
+set SLOT(2) {8.05 2 2   8    2.8 1 7.2 2  5.45 2 7  2 1   1.5   4.6 2 7.15 2 1   2.0}
+set SLOT(3) {11.25 3 2.5 10  7   2 14  4  11.7 3 16 4 1.5 1.0   6.8 2 7.8 2 2.5 1.7}
+set SLOT(4) {8.05 2 2   8    2.55 1 7.5 2 4.15 1 7  2 1   1.5   4.6 2 6.5 2 1   1.8}
+# window footers (3 fingers)
+set FOOT(1) 10 ; set FOOT(2) 11.55 ; set FOOT(3) 11.55 ; set FOOT(4) 11.55
 #        wp    ngp wn    ngn
 set DRV(1) {10.2  3  4.32  2}
 set DRV(2) {27    7  12.48 4}
@@ -281,7 +283,7 @@ proc slot {k} {
     lassign $SLOT($k) wn ngn wpa wpb wni ngni wpi ngpi wnp ngnp wpp ngpp rwp rlp wnn ngnn wpn ngpn rwn rln
     lassign $WIN($k) pa pb pe na nb ne
     # --- P path (band PP): window, F inverter, [WIN buffer], output pair, ramp ---
-    lassign [window PP $X $ngn $wn $wpa $wpb $pa $pb $pe fp$k wp${k}_i1 wp${k}_i2] xa xb xe fs xw
+    lassign [window PP $X $ngn $wn $wpa $wpb $::FOOT($k) $pa $pb $pe fp$k wp${k}_i1 wp${k}_i2] xa xb xe fs xw
     pad PP $pa $xa ; pad PP $pb $xb ; pad PP $pe $xe
     set xi [expr {$xw + 0.4}]
     set ip [strip PP p $xi [expr {double($wpi)/$ngpi}] [iseq VDDV fp$k pp${k}_e $ngpi] [list pp${k}_e 0.6]]
@@ -313,7 +315,7 @@ proc slot {k} {
     bar PP $xo [expr {$xo + 0.47 + ($nf-1)*0.51}] [expr {$xo+0.15}]
     set oendp [expr {[send $xo $nf]}]
     # --- N path (band NP): window, output pair at the same x ---
-    lassign [window NP $X $ngn $wn $wpa $wpb $na $nb $ne fn$k wn${k}_i1 wn${k}_i2] xa xb xe fs
+    lassign [window NP $X $ngn $wn $wpa $wpb $::FOOT($k) $na $nb $ne fn$k wn${k}_i1 wn${k}_i2] xa xb xe fs
     pad NP $na $xa ; pad NP $nb $xb ; pad NP $ne $xe
     set mp [strip NP p $xo [expr {double($wpn)/$ngpn}] [iseq VDDV fn$k hn$k $ngpn]]
     set mn [strip NP n $xo [expr {double($wnn)/$ngnn}] [iseq VSS fn$k gn$k $ngnn]]

@@ -293,7 +293,7 @@ T {POL on the PCLK rise, reset while pregb is low;} 560 520 0 0 0.2 0.2 {}
 T {settles 312 ps after the rise at tt} 560 540 0 0 0.2 0.2 {}
 T {fire: chain starts on the PCLK rise} 640 310 0 0 0.2 0.2 {}
 T {pn, pp: static NOT POL and POL, inv_4} 1060 600 0 0 0.2 0.2 {}
-T {for 44 um of footer and PMOS a family} 1060 620 0 0 0.2 0.2 {}
+T {for 49 um of footer and PMOS a family} 1060 620 0 0 0.2 0.2 {}
 T {pbon = nor2(RSTN, pregb): X's pre-bias on} 640 760 0 0 0.2 0.2 {}
 T {only while RSTN is low (design review W5)} 640 780 0 0 0.2 0.2 {}
 T {delay chain} 1220 0 0 0 0.5 0.5 {}
@@ -490,17 +490,17 @@ T {skewed P pre-driver inverters (large PMOS) speed the P path's extra stage; dr
 T {slot 1} 0 1700 0 0 0.4 0.4 {}
 T {P1 10.2 um: 1.4 mA at tt} 0 1780 0 0 0.2 0.2 {}
 T {N1 4.32 um: 1.5 mA at tt} 0 1802 0 0 0.2 0.2 {}
-T {Xpp1, Xpn1: 1.8 um pull-downs, 2-3 um ramps:} 0 1824 0 0 0.2 0.2 {}
+T {Xpp1, Xpn1: 2.35 / 3.1 um turn-on, 2-3 um ramps:} 0 1824 0 0 0.2 0.2 {}
 T {the first lobe is the smallest of the pulse} 0 1846 0 0 0.2 0.2 {}
-T {stacks 7 um in slots 1, 2, 4: each pre-driver's} 0 1868 0 0 0.2 0.2 {}
-T {input within its window at ss_cold} 0 1890 0 0 0.2 0.2 {}
+T {stacks 7 um in slot 1, 8.05 um in 2 and 4: each pre-driver's} 0 1868 0 0 0.2 0.2 {}
+T {input within its window at ss, drawn core} 0 1890 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 1740 0 0 {name=Xwp1 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
 C {devices/lab_pin.sym} 360 1680 0 0 {name=l84 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 1800 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1720 0 0 {name=l86 sig_type=std_logic lab=tn0}
 C {devices/lab_pin.sym} 320 1740 0 0 {name=l87 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 320 1760 0 0 {name=l88 sig_type=std_logic lab=pp}
-C {shaper_predrv_p.sym} 800 1740 0 0 {name=Xpp1 wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=1.8u ngn=1 wp=5u ngp=2 rw=1u rl=2.0u}
+C {shaper_predrv_p.sym} 800 1740 0 0 {name=Xpp1 wni=1.8u ngni=1 wpi=3.6u ngpi=1 wn=2.35u ngn=1 wp=5u ngp=2 rw=1u rl=2.0u}
 C {devices/lab_pin.sym} 760 1680 0 0 {name=l89 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 1740 0 0 {name=l91 sig_type=std_logic lab=fp1}
@@ -518,7 +518,7 @@ C {devices/lab_pin.sym} 360 2000 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1920 0 0 {name=l96 sig_type=std_logic lab=tn0}
 C {devices/lab_pin.sym} 320 1940 0 0 {name=l97 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 320 1960 0 0 {name=l98 sig_type=std_logic lab=pn}
-C {shaper_predrv_n.sym} 800 1940 0 0 {name=Xpn1 wn=1.8u ngn=1 wp=2.4u ngp=1 rw=1u rl=3.0u}
+C {shaper_predrv_n.sym} 800 1940 0 0 {name=Xpn1 wn=1.8u ngn=1 wp=3.1u ngp=1 rw=1u rl=3.0u}
 C {devices/lab_pin.sym} 760 1880 0 0 {name=l99 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2000 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 1940 0 0 {name=l101 sig_type=std_logic lab=fn1}
@@ -536,15 +536,15 @@ C {devices/lab_pin.sym} 1160 1890 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {slot 2} 0 2120 0 0 0.4 0.4 {}
 T {P2 27 um: 3.0 mA at tt} 0 2200 0 0 0.2 0.2 {}
 T {N2 12.48 um: 3.5 mA at tt} 0 2222 0 0 0.2 0.2 {}
-T {Xpn2 5.5 um PMOS:} 0 2244 0 0 0.2 0.2 {}
+T {Xpn2 7.15 um PMOS:} 0 2244 0 0 0.2 0.2 {}
 T {N2 opens as P1 closes} 0 2266 0 0 0.2 0.2 {}
-C {shaper_window.sym} 400 2160 0 0 {name=Xwp2 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
+C {shaper_window.sym} 400 2160 0 0 {name=Xwp2 wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3}
 C {devices/lab_pin.sym} 360 2100 0 0 {name=l106 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2220 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2140 0 0 {name=l108 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 320 2160 0 0 {name=l109 sig_type=std_logic lab=tp2}
 C {devices/lab_pin.sym} 320 2180 0 0 {name=l110 sig_type=std_logic lab=pn}
-C {shaper_predrv_p.sym} 800 2160 0 0 {name=Xpp2 wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=4.2u ngn=2 wp=7u ngp=2 rw=1u rl=1.5u}
+C {shaper_predrv_p.sym} 800 2160 0 0 {name=Xpp2 wni=2.8u ngni=1 wpi=7.2u ngpi=2 wn=5.45u ngn=2 wp=7u ngp=2 rw=1u rl=1.5u}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l111 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2220 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2160 0 0 {name=l113 sig_type=std_logic lab=fp2}
@@ -556,13 +556,13 @@ C {devices/lab_wire.sym} 1000 2150 0 0 {name=l115 sig_type=std_logic lab=gp2}
 C {sg13g2_pr/cap_cpara.sym} 1000 2180 0 0 {name=Cw_gp2 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 2210 0 0 {name=lv_Cw_gp2 sig_type=std_logic lab=VSS}
 T {20 um} 1040 2173 0 0 0.15 0.15 {}
-C {shaper_window.sym} 400 2360 0 0 {name=Xwn2 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
+C {shaper_window.sym} 400 2360 0 0 {name=Xwn2 wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3}
 C {devices/lab_pin.sym} 360 2300 0 0 {name=l116 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2420 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2340 0 0 {name=l118 sig_type=std_logic lab=tz1}
 C {devices/lab_pin.sym} 320 2360 0 0 {name=l119 sig_type=std_logic lab=tz2}
 C {devices/lab_pin.sym} 320 2380 0 0 {name=l120 sig_type=std_logic lab=pp}
-C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=5.5u ngp=2 rw=1u rl=2.0u}
+C {shaper_predrv_n.sym} 800 2360 0 0 {name=Xpn2 wn=4.6u ngn=2 wp=7.15u ngp=2 rw=1u rl=2.0u}
 C {devices/lab_pin.sym} 760 2300 0 0 {name=l121 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2420 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2360 0 0 {name=l123 sig_type=std_logic lab=fn2}
@@ -580,19 +580,19 @@ C {devices/lab_pin.sym} 1160 2310 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {slot 3} 0 2540 0 0 0.4 0.4 {}
 T {P3 43.2 um: 4.9 mA at tt} 0 2620 0 0 0.2 0.2 {}
 T {N3 19.2 um: 5.3 mA at tt} 0 2642 0 0 0.2 0.2 {}
-T {stacks 9.8 um, end PMOS 10 um: largest drivers, P3 ends on time} 0 2664 0 0 0.2 0.2 {}
-T {Xpp3: 9 um turn-on via 1.5 x 1 um} 0 2686 0 0 0.2 0.2 {}
+T {stacks 11.25 um, end PMOS 10 um: largest drivers, P3 ends on time} 0 2664 0 0 0.2 0.2 {}
+T {Xpp3: 11.7 um turn-on via 1.5 x 1 um} 0 2686 0 0 0.2 0.2 {}
 T {rppd (200 ohm), 16 um turn-off} 0 2708 0 0 0.2 0.2 {}
-T {Xpn3: 6.8 um turn-off; 6 um turn-on} 0 2730 0 0 0.2 0.2 {}
+T {Xpn3: 6.8 um turn-off; 7.8 um turn-on} 0 2730 0 0 0.2 0.2 {}
 T {via 2.5 x 1.7 um rppd: N3 tracks P3} 0 2752 0 0 0.2 0.2 {}
 T {over sf, fs and ss} 0 2774 0 0 0.2 0.2 {}
-C {shaper_window.sym} 400 2580 0 0 {name=Xwp3 wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3}
+C {shaper_window.sym} 400 2580 0 0 {name=Xwp3 wn=11.25u ngn=3 wpa=2.5u wpb=10u wf=11.55u ngf=3}
 C {devices/lab_pin.sym} 360 2520 0 0 {name=l128 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2640 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2560 0 0 {name=l130 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 320 2580 0 0 {name=l131 sig_type=std_logic lab=tn3}
 C {devices/lab_pin.sym} 320 2600 0 0 {name=l132 sig_type=std_logic lab=pp}
-C {shaper_predrv_p.sym} 800 2580 0 0 {name=Xpp3 wni=7u ngni=2 wpi=14u ngpi=4 wn=9u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u}
+C {shaper_predrv_p.sym} 800 2580 0 0 {name=Xpp3 wni=7u ngni=2 wpi=14u ngpi=4 wn=11.7u ngn=3 wp=16u ngp=4 rw=1.5u rl=1.0u}
 C {devices/lab_pin.sym} 760 2520 0 0 {name=l133 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2640 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2580 0 0 {name=l135 sig_type=std_logic lab=fp3}
@@ -604,13 +604,13 @@ C {devices/lab_wire.sym} 1000 2570 0 0 {name=l137 sig_type=std_logic lab=gp3}
 C {sg13g2_pr/cap_cpara.sym} 1000 2600 0 0 {name=Cw_gp3 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 2630 0 0 {name=lv_Cw_gp3 sig_type=std_logic lab=VSS}
 T {20 um} 1040 2593 0 0 0.15 0.15 {}
-C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=9.8u ngn=3 wpa=2.5u wpb=10u wf=10u ngf=3}
+C {shaper_window.sym} 400 2780 0 0 {name=Xwn3 wn=11.25u ngn=3 wpa=2.5u wpb=10u wf=11.55u ngf=3}
 C {devices/lab_pin.sym} 360 2720 0 0 {name=l138 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 2840 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2760 0 0 {name=l140 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 320 2780 0 0 {name=l141 sig_type=std_logic lab=tn3}
 C {devices/lab_pin.sym} 320 2800 0 0 {name=l142 sig_type=std_logic lab=pn}
-C {shaper_predrv_n.sym} 800 2780 0 0 {name=Xpn3 wn=6.8u ngn=2 wp=6u ngp=2 rw=2.5u rl=1.7u}
+C {shaper_predrv_n.sym} 800 2780 0 0 {name=Xpn3 wn=6.8u ngn=2 wp=7.8u ngp=2 rw=2.5u rl=1.7u}
 C {devices/lab_pin.sym} 760 2720 0 0 {name=l143 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 2840 0 0 {name=l144 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 2780 0 0 {name=l145 sig_type=std_logic lab=fn3}
@@ -628,17 +628,17 @@ C {devices/lab_pin.sym} 1160 2730 0 0 {name=l149 sig_type=std_logic lab=VSS}
 T {slot 4} 0 2960 0 0 0.4 0.4 {}
 T {P4 27 um: 2.9 mA at tt} 0 3040 0 0 0.2 0.2 {}
 T {N4 12.48 um: 3.4 mA at tt} 0 3062 0 0 0.2 0.2 {}
-T {Xpp4 3.2 um: P4 opens} 0 3084 0 0 0.2 0.2 {}
+T {Xpp4 4.15 um: P4 opens} 0 3084 0 0 0.2 0.2 {}
 T {after N3 closes} 0 3106 0 0 0.2 0.2 {}
-T {Xpn4: 5 um PMOS, 1 x 1.8 um rppd:} 0 3128 0 0 0.2 0.2 {}
+T {Xpn4: 6.5 um PMOS, 1 x 1.8 um rppd:} 0 3128 0 0 0.2 0.2 {}
 T {N4 opens as P3 closes} 0 3150 0 0 0.2 0.2 {}
-C {shaper_window.sym} 400 3000 0 0 {name=Xwp4 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
+C {shaper_window.sym} 400 3000 0 0 {name=Xwp4 wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3}
 C {devices/lab_pin.sym} 360 2940 0 0 {name=l150 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 3060 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2980 0 0 {name=l152 sig_type=std_logic lab=tp3}
 C {devices/lab_pin.sym} 320 3000 0 0 {name=l153 sig_type=std_logic lab=tp4}
 C {devices/lab_pin.sym} 320 3020 0 0 {name=l154 sig_type=std_logic lab=pn}
-C {shaper_predrv_p.sym} 800 3000 0 0 {name=Xpp4 wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=3.2u ngn=1 wp=7u ngp=2 rw=1u rl=1.5u}
+C {shaper_predrv_p.sym} 800 3000 0 0 {name=Xpp4 wni=2.55u ngni=1 wpi=7.5u ngpi=2 wn=4.15u ngn=1 wp=7u ngp=2 rw=1u rl=1.5u}
 C {devices/lab_pin.sym} 760 2940 0 0 {name=l155 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3060 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3000 0 0 {name=l157 sig_type=std_logic lab=fp4}
@@ -650,13 +650,13 @@ C {devices/lab_wire.sym} 1000 2990 0 0 {name=l159 sig_type=std_logic lab=gp4}
 C {sg13g2_pr/cap_cpara.sym} 1000 3020 0 0 {name=Cw_gp4 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 3050 0 0 {name=lv_Cw_gp4 sig_type=std_logic lab=VSS}
 T {20 um} 1040 3013 0 0 0.15 0.15 {}
-C {shaper_window.sym} 400 3200 0 0 {name=Xwn4 wn=7u ngn=2 wpa=2u wpb=8u wf=10u ngf=3}
+C {shaper_window.sym} 400 3200 0 0 {name=Xwn4 wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3}
 C {devices/lab_pin.sym} 360 3140 0 0 {name=l160 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 360 3260 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 3180 0 0 {name=l162 sig_type=std_logic lab=tz3}
 C {devices/lab_pin.sym} 320 3200 0 0 {name=l163 sig_type=std_logic lab=tz4}
 C {devices/lab_pin.sym} 320 3220 0 0 {name=l164 sig_type=std_logic lab=pp}
-C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=5u ngp=2 rw=1u rl=1.8u}
+C {shaper_predrv_n.sym} 800 3200 0 0 {name=Xpn4 wn=4.6u ngn=2 wp=6.5u ngp=2 rw=1u rl=1.8u}
 C {devices/lab_pin.sym} 760 3140 0 0 {name=l165 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 760 3260 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 560 3200 0 0 {name=l167 sig_type=std_logic lab=fn4}

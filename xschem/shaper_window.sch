@@ -83,7 +83,7 @@ T {shaper_window.sch   window gate: NAND3, low in the window} 0 -100 0 0 0.5 0.5
 T {A: start tap (k-1), next to F; B: end tap (k); EN: pp or pn} 0 -60 0 0 0.25 0.25 {}
 T {MPS, MPC on EN: off while their own family fires (design review W3)} 0 -35 0 0 0.25 0.25 {}
 T {wn: stack, 9.8 um in slot 3} 40 520 0 0 0.2 0.2 {}
-T {footer per gate: wf 10 um} 40 540 0 0 0.2 0.2 {}
+T {footer per gate: wf 10 / 11.55 um} 40 540 0 0 0.2 0.2 {}
 T {start PMOS 2 um} 360 50 0 0 0.2 0.2 {}
 T {end PMOS 8 um: turn-off} 500 30 0 0 0.2 0.2 {}
 T {faster than turn-on} 500 50 0 0 0.2 0.2 {}

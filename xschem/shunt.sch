@@ -46,7 +46,7 @@ N 700 210 730 210 {lab=VSS}
 C {devices/lab_pin.sym} 730 210 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {53 ohm; leg 72 ohm: ratio_100 0.702 at tt} 730 60 0 0 0.2 0.2 {}
 T {34 um: 18.7 ohm tt, 26 ohm ss_hot (31% of leg), 22 fF off} 760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=R2 w=8.9u l=1.13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=R2 w=8.4u l=1.13u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 210 0 0 {name=MS2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1200 0 1200 70 {lab=ANT}
 N 1200 130 1200 180 {lab=d2}
@@ -56,9 +56,9 @@ N 1160 210 1130 210 {lab=g2}
 C {devices/lab_pin.sym} 1130 210 0 0 {name=l13 sig_type=std_logic lab=g2}
 N 1200 210 1230 210 {lab=VSS}
 C {devices/lab_pin.sym} 1230 210 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {40 ohm; legs 1-2: ratio_200 0.492 at tt} 1230 60 0 0 0.2 0.2 {}
+T {42 ohm; legs 1-2: ratio_200 centred for the drawn shaper} 1230 60 0 0 0.2 0.2 {}
 T {48 um: 13.3 ohm tt, 18.5 ohm ss_hot (29%), 31 fF off} 1260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=R3 w=13.1u l=1.23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=R3 w=12.0u l=1.23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 210 0 0 {name=MS3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1700 0 1700 70 {lab=ANT}
 N 1700 130 1700 180 {lab=d3}
@@ -68,7 +68,7 @@ N 1660 210 1630 210 {lab=g3}
 C {devices/lab_pin.sym} 1630 210 0 0 {name=l16 sig_type=std_logic lab=g3}
 N 1700 210 1730 210 {lab=VSS}
 C {devices/lab_pin.sym} 1730 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {29 ohm; legs 1-3: ratio_400 0.348 at tt} 1730 60 0 0 0.2 0.2 {}
+T {31 ohm; legs 1-3: ratio_400 centred for the drawn shaper} 1730 60 0 0 0.2 0.2 {}
 T {64 um: 9.9 ohm tt, 13.8 ohm ss_hot (30%), 41 fF off} 1760 230 0 0 0.2 0.2 {}
 N 700 0 1200 0 {lab=ANT}
 N 1200 0 1700 0 {lab=ANT}

@@ -21,15 +21,22 @@ mkfault() {
     rm -rf "$tmp"
 }
 
+# The POL slip is made in the schematic and, as drawn, in the layout, so that LVS still matches and
+# the macro's benches, which simulate the drawn shaper, see it.
 mkfault xschem/shaper.sch \
 's#^N 600 440 680 440 \{lab=PCLK\}$#C {devices/lab_pin.sym} 680 440 0 0 {name=l_flop_clk sig_type=std_logic lab=q0}#' \
-pol_flop_wrong_edge \
+pol_flop_wrong_edge.sch \
 'Deliberate test bug: the POL flip-flop clocked on the wrong PCLK edge.
 (Written by tests/faults/make_patches.sh.) The clock pin of the flip-flop is wired to the fire gate,
-PCLK inverted while PRE is low, so it takes DATA on the PCLK fall, after its pulse has left: each pulse
-carries the bit before it (design review R2). The function_tt row is expected to fail.
+PCLK inverted while PRE is low, in the schematic and in the layout that follows it, so it takes DATA
+on the PCLK fall, after its pulse has left: each pulse carries the bit before it (design review R2).
+The function_tt row is expected to fail.
 
 '
+mkfault layout/shaper.tcl 's#CLK PCLK 6\.72 1\.68#CLK q0 6.72 1.68#' pol_flop_wrong_edge.lay ''
+cat tests/faults/pol_flop_wrong_edge.sch.patch tests/faults/pol_flop_wrong_edge.lay.patch \
+    > tests/faults/pol_flop_wrong_edge.patch
+rm tests/faults/pol_flop_wrong_edge.sch.patch tests/faults/pol_flop_wrong_edge.lay.patch
 
 mkfault xschem/shunt.sch '/sig_type=std_logic lab=RATEQ[01]\}/ s/lab=RATEQ[01]/lab=VSS/' shunt_stuck_50 \
 'Deliberate test bug: the shunt decoder stuck at the 50 MHz code.
@@ -41,7 +48,7 @@ run by hand (design notes, benches 18).
 '
 
 mkfault layout/shaper.tcl \
-'s#^(set SLOT\(3\) \{9\.8 3 2\.5 10   7   2 14  4  9   3 16 4 1\.5) 1\.0 #\1 2.0 #' \
+'s#^(set SLOT\(3\) \{11\.25 3 2\.5 10  7   2 14  4  11\.7 3 16 4 1\.5) 1\.0 #\1 2.0 #' \
 ramp_p3_long \
 'Deliberate test bug: slot 3'"'"'s P gate ramp drawn at twice its length.
 (Written by tests/faults/make_patches.sh.) The layout script draws the rppd from hp3 to gp3 at

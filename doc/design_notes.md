@@ -281,7 +281,7 @@ rppd 2.25 um long.
     379.9, ff_hot 339.9 mV against 180; the schematic with its wire estimate (run S5, same bench)
     reads 311.3, 216.8, 184.9, 421.2 and 381.3. The row misses at ss_cold and ss_hot: pending
     (shaper:spec:shaper_pp), and signoff/uwbtx.toml keeps the shaper's schematic until it holds.
-11. **A retune for ss on the extracted core, explored, not taken** (runs B0-C4: shaper_pp's deck by
+11. **A retune for ss on the extracted core, explored** (C2 taken, entry 12; runs B0-C4: shaper_pp's deck by
     hand with ngspice on copies of V3's extracted netlist with pre_layout=1, widths scaled in the
     netlist with their diffusion, wiring not re-extracted; 2026-12-25, /work/scratch/tune, not
     kept; pp positive / negative in mV, peak from this bench's 2 ns window). Base (B0): ss_hot
@@ -307,6 +307,20 @@ rppd 2.25 um long.
       ss_hot (84 ps, 853 mV; xcorr -0.872); at 1.26 um (C3) slots 1-2 fail (xcorr -0.80).
     - Not run: ff_hot, the macro's pulse and energy benches, mismatch, and a redraw with its
       extraction; the wider stacks must still fit the 17 um slot pitch.
+12. **The retune taken (C2) and the macro on the drawn core** (run X1: `signoff run
+    signoff/uwbtx.toml` by hand with the shaper's extracted netlist, 2026-12-25; run R1:
+    `signoff run signoff/shaper.toml`). Schematic and layout both changed: turn-on legs 1.3x (P
+    pre-drivers' wn 2.35 / 5.45 / 11.7 / 4.15 um, N pre-drivers' wp 3.1 / 7.15 / 7.8 / 6.5 um),
+    slots 2-4's window stacks 8.05 um (slot 3 11.25) and their footers 11.55 um (C2's 11.27 and
+    11.5 rounded to the 5 nm finger grid). R1, shaper_pp's smallest pp: tt 340.3, ss_cold 254.5,
+    ss_hot 225.6, ff_cold 442.0, ff_hot 402.1 mV (limit 180). X1, the macro: pp_50 190.6-417.3 mV,
+    xcorr -0.970 to -0.984, energy 4.77 pJ (4.09 on F5's schematic), wake 10.79-11.66 ns, det_step
+    4.18 mV at ss_hot, every row met but two. In band 77.05 / 77.99% at ss_cold / ss_hot (spectral
+    peak 3.8 / 3.9 GHz), over the limit of 75 and under the aim of 80 and the stretch of 85
+    (inband_aim in signoff/pending): the drawn chain steps 107-110 ps at ss. The misses: ratio_400
+    0.335 at ss_cold, fixed in shunt 6; sleep_entry gave no value, its deck probing the drivers by
+    name (benches 21). The POL fault was not caught: its schematic patch no longer reached the
+    simulated shaper (benches 21).
 
 ## pwrgate
 
@@ -380,6 +394,12 @@ rppd 2.25 um long.
    `signoff sim signoff/uwbtx.toml ratio` by hand, schematic): 0.702 / 0.492 / 0.348 at tt, 0.697 /
    0.492 / 0.348 at ss_cold, 0.705 / 0.499 / 0.352 at ss_hot, 0.715 / 0.506 / 0.357 at ff_cold,
    0.717 / 0.509 / 0.360 at ff_hot. Each switch is now about 29-31% of its leg at ss_hot.
+6. **ratio_400 0.335 at ss_cold with the drawn shaper** (run X1; limit 0.3359): its pulse peaks
+   lower at ss (3.8 GHz), where the pad capacitance shunts less. Fix: leg 3's rppd 13.1 -> 12.0 um
+   wide (runs RA, `signoff sim signoff/uwbtx.toml ratio` by hand, extracted shaper: ratio_400
+   0.340-0.358), which left ratio_200 at 0.476 at ss_cold (limit 0.475); then leg 2's 8.9 -> 8.4
+   um. Runs RB (same bench): ratio_100 / 200 / 400 0.698 / 0.492 / 0.350 at tt, 0.686 / 0.484 /
+   0.344 at ss_cold, 0.712 / 0.507 / 0.361 at ff_hot; ss_hot and ff_cold were run on RA only.
 
 ## peakdet
 
@@ -770,6 +790,20 @@ at ss_hot). Figures are the smallest step, WIN centred / 40 ps early / 40 ps lat
       minutes), 124.3 CPU-minutes (7428.0 s user, 28.7 s system); spec 875 s, faults 209 s.
       SIGNOFF OPEN as F3; no fallback note. On 2 cores about 62 minutes (an estimate; not run),
       under CI's 120-minute cut.
+21. **Two benches probed the shaper's drivers by name** (run X1): the drawn core's extracted devices
+    are renumbered, so the pulse bench's printed drivers' peak currents and sleep_entry's figure had
+    no vector. Fix: the pulse bench no longer prints them (the shaper's block bench does, on the
+    schematic); sleep_entry reads the drivers' gate drive (VDDV less a PMOS gate, an NMOS gate) on
+    the named nets gp1-gp4 and gn1-gn4, and its row bounds the negative family's at 300 mV. At tt
+    300 mV passes 1.6 uA in the largest negative-family driver (P2, 27 um, at 0.6 V across it; a DC
+    sweep by hand), and the row's earlier 0.1 mA needs about 480 mV, so the bound is stricter. Run
+    SE2 (`signoff sim`, extracted shaper, tt): 20.4 mV on the negative family, 1162.6 mV on the
+    positive, EN falling 94 ps after PCLK.
+22. **The POL fault was not caught with the drawn shaper** (run X1: function_tt passed on the patched
+    copy): the patch wired the flop's clock in the schematic only, and the benches simulate the
+    extracted layout. Fix: the slip is made in both, the schematic and the layout script's pin
+    table, so that LVS still matches; its build remakes the layout and its extraction. On a copy by
+    hand (pulse bench at tt, `signoff sim`): 4 bit errors, xcorr -0.745.
 
 ## rule script
 
