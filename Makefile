@@ -114,7 +114,7 @@ $(BENCHES): netlists vvp
 .PHONY: plots
 plots: pulse
 	python3 scripts/plot_pulse.py build/signoff/uwbtx.sim.pulse/spec/pulse/tt/pulse_ant.txt \
-	    100110 doc/pulse_tt.png "pulse bench at tt, drawn by scripts/plot_pulse.py"
+	    100110 doc/pulse_tt.png "extracted shaper, pulse bench at tt, drawn by scripts/plot_pulse.py"
 
 # each leaf's block bench at the typical corner (benches/blocks.toml, no rows)
 BLOCKS := blk_pwrgate blk_clkdiv blk_shaper blk_shunt blk_peakdet

@@ -361,7 +361,8 @@ proc slot {k} {
 # ------------------------------------------------------------------------------------------------
 # drivers: fingers hang from a gate bar beside the shared rail; X rises from every drain
 # ------------------------------------------------------------------------------------------------
-# slot k's P and N drivers: mirror images about the chain, at the output pair's x
+# slot k's P and N drivers: mirror images about the chain, at the output pair's x, so that
+# both see the same route from their pre-driver and to X
 # X: a via stack on every drain, 1.6 um in, to the Metal5 bar over the row
 set XV {}          ;# {row x} of every drain via stack
 proc driver {row x0 wf nf g xg} {
@@ -502,7 +503,7 @@ dload PP [expr {[slotx 5] + 0.2}] tn4
 dload NP [expr {[slotx 5] + 0.2}] tn4
 set XEND [expr {[slotx 5] + 2.0}]
 
-# --- driver arrays: a dummy at each end ---
+# --- driver arrays: a dummy at each end, so that the end drivers see the same neighbours ---
 foreach row {p n} {
     set yb [expr {$row eq "p" ? $Y_PBAR : $Y_NBAR}]
     driver $row [expr {$XOUT(1) - 1.41}] $DWF 1 [railnet $row] 0

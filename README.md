@@ -7,81 +7,85 @@ bench clock, straight into a 50 ohm antenna through an on-chip MIM capacitor. A 
 amplitude as 1/sqrt(PRF), a power-down header holds the sleep current, and a test-mode peak detector,
 stepped by a SystemVerilog sequencer, reads the amplitude on an analog pin. Every block is on
 transistors. The shaper is drawn in Magic (layout/shaper.tcl), DRC-clean, LVS-matched and extracted,
-but its extracted core misses its own row at the slow corners, so the macro's rows are still judged
-on its schematic; the real-number model and the sequencer's flow come next.
+and every row of the macro is judged with its extracted core in place, the other leaves on their
+schematics; the real-number model and the sequencer's flow come next.
 
 ## 1. Results
 
-Run F5: `.ci/run` on a clean clone of 4599688 with an empty HOME, 2026-12-25, 8 cores: 1106 s (18.4 minutes), 124.3 CPU-minutes, SIGNOFF OPEN.
+Run F6: `.ci/run` on a clean clone of f8cb59b with an empty HOME, 2026-12-25, 8 cores: 1695 s (28.3 minutes), 180.3 CPU-minutes, SIGNOFF PASS for the drawn shaper (signoff/shaper.toml) and SIGNOFF OPEN for the macro.
 
-Every figure below is schematic and from run F5 unless its row says otherwise: every block on
-transistors, the shaper carrying the estimated wiring of its floorplan (the kit's cparasitic on
-each net; design notes, shaper 25), no layout yet. Mismatch is 10 fixed-seed samples at tt. Every
-row not met stands in signoff/pending, which also lists pp_50_aim: the design aims kept as margin
-for the drawn core (design review W1) are met on the pulse bench (each polarity at least 85.86% in
-band, xcorr at most -0.9816, spectral peak 4.35 GHz at ss_cold) except pp_50 of 180 mV at every
-corner, which reads 159.1 mV at ss_hot. Energy per pulse moved from 3.70 pJ (run E2) to 4.09 pJ.
-The history of CI runs and their times is in doc/design_notes.md (benches 20).
+Every figure below is from run F6, with the shaper's extracted layout in place (the project's own
+extracted netlist, Magic's with the kit's pre_layout=1; design notes, shaper layout 10) and every
+other leaf on its schematic. Mismatch is 10 fixed-seed samples at tt. Every row not met stands in
+signoff/pending, which also lists inband_aim: in band holds its limit of 75% at every corner, but
+reads 77.06% at ss_cold and 77.99% at ss_hot, under the design aim of 80% and the stretch of 85%
+(85.86% on the schematic in run F5), with the spectral peak at 3.8 GHz at ss_cold. Energy per pulse
+moved from 4.09 pJ (run F5, schematic) to 4.77 pJ. The history of CI runs and their times is in
+doc/design_notes.md (benches 20).
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | function_tt, function: bit errors, 6-bit burst at 50 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| pp_50: mV into the antenna at 50 MHz | 291.2 | 188.1 | 159.1 | 411.5 | 366.5 | >= 150 (extracted core) | met on the schematic |
-| inband: % in 3.1-10.6 GHz at 50 MHz | 96.08 | 85.86 | 86.74 | 89.43 | 91.02 | >= 75 (extracted core) | met on the schematic |
-| inband_stretch (stretch, gates nothing) | 96.08 | 85.86 | 86.74 | 89.43 | 91.02 | >= 85 | met on the schematic |
-| positive / negative pulse in band, % (printed) | 96.1 / 96.2 | 86.8 / 85.9 | 88.8 / 86.7 | 90.3 / 89.4 | 91.3 / 91.0 | | |
-| spectral peak, GHz (printed) | 6.1 | 4.35 | 4.5 | 7.8 | 7.6 | | |
-| xcorr: positive against negative pulse | -0.987 | -0.989 | -0.984 | -0.982 | -0.983 | <= -0.9 | met |
-| drivers' peak current, P / N, mA (printed) | 4.64 / 4.97 | 3.12 / 3.15 | 2.77 / 2.68 | 6.98 / 7.68 | 6.35 / 6.56 | | |
-| energy: pJ per pulse at 400 MHz | 4.09 | | | | | <= 8 | met |
-| wake: ns from EN to the first good pulse | 10.98 | 11.48 | 11.45 | 10.71 | 10.73 | <= 20 | met |
-| ANT glitch at wake, mV (printed) | 17.2 | 16.7 | 16.2 | 18.9 | 18.3 | 50 (target) | |
-| wake_partial (own row): from VDDV at 0.7 VDD, ns | 10.98 | 11.48 | 11.45 | 10.71 | 10.73 | <= 20 | met |
+| pp_50: mV into the antenna at 50 MHz | 307.1 | 219.3 | 190.7 | 417.4 | 375.6 | >= 150 (extracted core) | met |
+| inband: % in 3.1-10.6 GHz at 50 MHz | 95.04 | 77.06 | 77.99 | 95.01 | 95.43 | >= 75 (extracted core) | met |
+| inband_stretch (stretch, gates nothing) | 95.04 | 77.06 | 77.99 | 95.01 | 95.43 | >= 85 | missed at ss (pending, inband_aim) |
+| positive / negative pulse in band, % (printed) | 95.6 / 95.0 | 77.6 / 77.1 | 80.3 / 78.0 | 96.7 / 95.0 | 96.8 / 95.4 | | |
+| spectral peak, GHz (printed) | 5.3 | 3.8 | 3.9 | 6.85 | 6.65 | | |
+| xcorr: positive against negative pulse | -0.984 | -0.983 | -0.969 | -0.983 | -0.976 | <= -0.9 | met |
+| energy: pJ per pulse at 400 MHz | 4.77 | | | | | <= 8 | met |
+| wake: ns from EN to the first good pulse | 11.09 | 11.66 | 11.62 | 10.79 | 10.82 | <= 20 | met |
+| ANT glitch at wake, mV (printed) | 16.5 | 16.4 | 15.8 | 18.1 | 17.6 | 50 (target) | |
+| wake_partial (own row): from VDDV at 0.7 VDD, ns | 11.09 | 11.66 | 11.62 | 10.79 | 10.82 | <= 20 | met |
 | sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
-| det_step: smallest DET step, mV | 10.51 | 6.15 | 3.94 | 20.40 | 12.70 | >= 3 | met |
-| DET at 50/100/200/400 MHz, mV (printed) | 790/762/744/734 | 744/726/716/710 | 681/669/662/658 | 922/878/846/825 | 805/775/755/742 | | |
-| ratio_100 (own row): settled ANT pp, 100 over 50 MHz (ratio bench) | 0.704 | 0.699 | 0.706 | 0.712 | 0.720 | 0.672-0.743 | met |
-| ratio_200 (own row) | 0.495 | 0.490 | 0.501 | 0.505 | 0.510 | 0.475-0.525 | met |
-| ratio_400 (own row) | 0.349 | 0.350 | 0.353 | 0.357 | 0.362 | 0.336-0.371 | met |
+| det_step: smallest DET step, mV | 9.73 | 5.98 | 4.15 | 18.99 | 11.73 | >= 3 | met |
+| DET at 50/100/200/400 MHz, mV (printed) | 784/756/739/729 | 742/721/710/704 | 678/666/659/655 | 911/868/838/819 | 797/769/750/738 | | |
+| ratio_100 (own row): settled ANT pp, 100 over 50 MHz (ratio bench) | 0.698 | 0.686 | 0.696 | 0.709 | 0.712 | 0.672-0.743 | met |
+| ratio_200 (own row) | 0.492 | 0.484 | 0.493 | 0.504 | 0.507 | 0.475-0.525 | met |
+| ratio_400 (own row) | 0.350 | 0.344 | 0.355 | 0.360 | 0.361 | 0.336-0.371 | met |
 | pulse_400_bits (own row): bit errors, 10-bit burst at 400 MHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.000 | | | <= 1.1 | met |
-| idle_noclk (own row): uA, EN high, CLK held low 100-200 ns after EN | 121.7 | | | | 154.1 | <= 200 | met |
-| sleep_entry (own row): mA of the negative family's drivers, EN falling 100 ps into a positive pulse | 8.3e-7 | | | | | <= 0.1 | met |
-| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 280.9-300.6, in band 92.12-97.18, xcorr -0.979 to -0.986 | | | | | as above | met |
+| rate_step (own row): largest pp after a 400-to-50 MHz change over its setting's | 1.000 | | 1.003 | | | <= 1.1 | met |
+| idle_noclk (own row): uA, EN high, CLK held low 100-200 ns after EN | 112.4 | | | | 142.5 | <= 200 | met |
+| sleep_entry (own row): largest gate drive of the negative family's drivers, EN falling 100 ps into a positive pulse, mV | 20.4 | | | | | <= 300 | met |
+| pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 304.6-319.8, in band 93.61-95.48, xcorr -0.977 to -0.988 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
+
+The drivers' peak currents are no longer printed on the pulse bench: the extracted devices carry no
+names to probe (design notes, benches 21); the shaper's block bench prints them on its schematic.
 
 The crossings of every block bench (slow and cold, fast and hot at low supply, transistors against
 passives, sf and fs) are in doc/crossings.md; three cases miss there and are listed in signoff/pending.
 
 The drawn shaper (signoff/shaper.toml, extracted layout, run F6) is DRC-clean in the kit's deck, matches
 its schematic in LVS, and holds LU.b and the wide-metal spacing rules of the project's own script
-(largest distance from N+ to a tie 5.7 um, no spacing violation). Its one row, the shaper alone into
-50 ohm and 150 fF, is judged on the project's extracted netlist, Magic's with the kit's
-pre_layout=1 (design notes, shaper layout 10):
+(largest distance from N+ to a tie 5.7 um, no spacing violation); the planted layout fault is
+caught. Its one row, the shaper alone into 50 ohm and 150 fF, is judged on the project's extracted
+netlist:
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
-| shaper_pp: smaller pp of the two polarities, mV, extracted layout | 278.5 | 166.7 | 142.8 | 379.9 | 339.9 | >= 180 | missed (pending) |
-| the same bench on the schematic with its wire estimate, mV (printed) | 311.3 | 216.8 | 184.9 | 421.2 | 381.3 | | |
+| shaper_pp: smaller pp of the two polarities, mV, extracted layout | 340.3 | 254.5 | 225.6 | 442.0 | 402.1 | >= 180 | met |
 
 ![The drawn shaper: PMOS drivers, P path, chain, N path, NMOS drivers; kit cells at the left, Cc at the right](doc/shaper_layout.png)
 
 doc/shaper_layout.png (drawn by scripts/layout_png.py from build/gds/shaper.gds; `make layout-png`)
 shows the core, 118 x 50 um and 154 x 50 um with Cc: five rows mirrored about the delay chain, each
 slot's window gate, pre-driver and gate ramp under or over its driver (design notes, shaper layout).
-Every row of the macro above is schematic: signoff/uwbtx.toml keeps the shaper's schematic until the
-gate path is retuned for the drawn wiring.
+The first drawing carried several times the schematic's wire estimate on the gate path; the shaper
+was redrawn compact and then retuned for the drawn wiring in schematic and layout alike (design
+notes, shaper layout 1-12).
 
 ![A settled positive and negative pulse at tt and their spectra](doc/pulse_tt.png)
 
-doc/pulse_tt.png (schematic, run F3's pulse bench at tt, which run F5 reads alike; drawn by
-scripts/plot_pulse.py, and `make plots` redraws it) shows a settled positive and negative pulse and their energy spectra. The pulse peaks
-at 6.1 GHz at tt, 4.35-4.5 GHz at ss and 7.6-7.8 GHz at ff (run F5).
+doc/pulse_tt.png (extracted shaper, run F6's pulse bench at tt; drawn by scripts/plot_pulse.py, and
+`make plots` redraws it) shows a settled positive and negative pulse and their energy spectra. The
+pulse peaks at 5.3 GHz at tt, 3.8-3.9 GHz at ss and 6.65-6.85 GHz at ff (run F6).
 
-Junction areas: the project's own devices carry no as/ad, so the kit's model computes them from w and
-ng (pre_layout); the kit's cells carry their own. Wire loads between blocks are the kit's cparasitic
-in cells/uwbtx.spice; inside the shaper they are the kit's cparasitic on its sheets too, each labelled
-with its route length (design notes, shaper 25).
+Junction areas: in the extracted shaper they are the drawn ones; the other leaves' own devices carry
+no as/ad, so the kit's model computes them from w and ng (pre_layout); the kit's cells carry their
+own. Wire loads between blocks, routes outside the drawn core, are the kit's cparasitic in
+cells/uwbtx.spice. Inside the shaper the extraction carries them; its sheets keep the kit's
+cparasitic estimate, each labelled with its route length (design notes, shaper 25), for its block
+bench on the schematic.
 
 ## 2. Pins and timing
 

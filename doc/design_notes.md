@@ -790,6 +790,13 @@ at ss_hot). Figures are the smallest step, WIN centred / 40 ps early / 40 ps lat
       minutes), 124.3 CPU-minutes (7428.0 s user, 28.7 s system); spec 875 s, faults 209 s.
       SIGNOFF OPEN as F3; no fallback note. On 2 cores about 62 minutes (an estimate; not run),
       under CI's 120-minute cut.
+    - Run F6, of f8cb59b (the drawn shaper: its layout, extraction, signoff/shaper.toml and the
+      rule script in CI; the macro on the extracted core): 1695 s (28.3 minutes), 180.3
+      CPU-minutes (10782.5 s user, 37.8 s system), within the drawn-core issue's 30 minutes and
+      200 CPU-minutes; shaper.toml's spec part 173 s, the macro's spec part 1192 s (875 s in F5: the
+      extracted shaper's 2,000 capacitors) and faults part 297 s. SIGNOFF PASS for the shaper,
+      SIGNOFF OPEN for the macro; no fallback note. On 2 cores about 90 minutes (an estimate; not
+      run).
 21. **Two benches probed the shaper's drivers by name** (run X1): the drawn core's extracted devices
     are renumbered, so the pulse bench's printed drivers' peak currents and sleep_entry's figure had
     no vector. Fix: the pulse bench no longer prints them (the shaper's block bench does, on the
