@@ -190,11 +190,15 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - blocks inband on the drawn core; threatens xcorr and pp_50
      - the shaper's sheets carry the kit's cparasitic on every net at 0.15 fF/um of its route in
        the floorplan (design notes, shaper 25), and the gate path is retuned with them; pp_50 at
-       ss_hot stays short of the 180 mV aim (159.1 mV in run F5, listed as pp_50_aim; the row's 150
-       holds)
-     - pulse bench at every corner with the estimate in (pp_50, inband, xcorr); the shaper's block
-       bench at every corner; a recorded block-bench run with the estimate doubled, at ss_cold and
-       ss_hot (design notes, shaper 32)
+       ss_hot stayed short of the 180 mV aim (159.1 mV in run F5). The drawn core then carried more
+       than the estimate on the gate path; the shaper was redrawn compact and retuned for the drawn
+       wiring (design notes, shaper layout 1-12): on the extracted core pp_50 reads 190.7 mV at
+       ss_hot (run F6), and in band 77.06% at ss_cold, under the 80% aim (inband_aim in the
+       pending list; the row's 75 holds)
+     - pulse bench at every corner with the estimate in (pp_50, inband, xcorr), and since run F6
+       with the extracted core; the shaper's block bench at every corner; a recorded block-bench
+       run with the estimate doubled, at ss_cold and ss_hot (design notes, shaper 32); the drawn
+       shaper's own row (shaper_pp, signoff/shaper.toml)
    * - W2
      - The detector's steps held only with WIN within about 20 ps of the main lobe's centre, and
        WIN's route was counted at 4 fF.
