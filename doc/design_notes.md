@@ -797,6 +797,11 @@ at ss_hot). Figures are the smallest step, WIN centred / 40 ps early / 40 ps lat
       extracted shaper's 2,000 capacitors) and faults part 297 s. SIGNOFF PASS for the shaper,
       SIGNOFF OPEN for the macro; no fallback note. On 2 cores about 90 minutes (an estimate; not
       run).
+    - Run F7, of d573df6 (documents, pictures and comments only since F6): 1741 s (29.0 minutes),
+      185.7 CPU-minutes (11099.9 s user, 40.8 s system); shaper.toml's spec 154 s, the macro's spec
+      1234 s, faults 320 s; every value in both values.csv files equal to F6's. Within the 30
+      minutes by one: the macro's det bench (428 ns) is the critical path again, the first place
+      to take time from.
 21. **Two benches probed the shaper's drivers by name** (run X1): the drawn core's extracted devices
     are renumbered, so the pulse bench's printed drivers' peak currents and sleep_entry's figure had
     no vector. Fix: the pulse bench no longer prints them (the shaper's block bench does, on the
