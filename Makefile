@@ -107,7 +107,7 @@ layout-png: build/gds/shaper.gds
 # each bench at the typical corner, while designing
 BENCHES := pulse pulse_400 energy wake wake_warm sleep det rate_step ratio idle_noclk sleep_entry
 .PHONY: $(BENCHES)
-$(BENCHES): netlists vvp
+$(BENCHES): netlists vvp layout pex
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # the README's plot of the pulse at tt (matplotlib), from the pulse bench's table
@@ -157,8 +157,8 @@ rules:
 	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set: the rule script needs Python with klayout"; exit 1; }
 	"$$PYTHON_EXE" scripts/rules.py $(GDS) $(if $(TOP),--top $(TOP))
 
-# the whole sign-off (only its last line SIGNOFF PASS is a sign-off)
-signoff: netlists vvp
+# the macro's sign-off (only its last line SIGNOFF PASS is a sign-off); the drawn shaper's: CONFIG=signoff/shaper.toml
+signoff: netlists vvp layout pex
 	signoff run $(CONFIG)
 
 clean:

@@ -486,10 +486,11 @@ C {devices/lab_pin.sym} 3800 1520 0 0 {name=l83 sig_type=std_logic lab=tz0}
 T {window gates, pre-drivers and drivers, slot by slot} 0 1560 0 0 0.5 0.5 {}
 T {window gate: NAND3 of the start tap (k-1), the end tap (k) and its family's enable (pp positive, pn negative)} 0 1610 0 0 0.25 0.25 {}
 T {P path: window, skewed inverter, pre-driver; N path: window, pre-driver; turn-on through an rppd ramp} 0 1635 0 0 0.25 0.25 {}
-T {skewed P pre-driver inverters (large PMOS) speed the P path's extra stage; driver currents: block bench, tt} 0 1660 0 0 0.25 0.25 {}
+T {skewed P pre-driver inverters (large PMOS) speed the P path's extra stage; driver currents: block bench, tt, run BS1} 0 1660 0 0 0.25 0.25 {}
+T {turn-on legs 1.3x, slots 2-4's stacks and footers 1.15x: the drawn core's wiring (design notes, shaper layout 12)} 0 1683 0 0 0.2 0.2 {}
 T {slot 1} 0 1700 0 0 0.4 0.4 {}
-T {P1 10.2 um: 1.4 mA at tt} 0 1780 0 0 0.2 0.2 {}
-T {N1 4.32 um: 1.5 mA at tt} 0 1802 0 0 0.2 0.2 {}
+T {P1 10.2 um: 1.5 mA at tt} 0 1780 0 0 0.2 0.2 {}
+T {N1 4.32 um: 1.6 mA at tt} 0 1802 0 0 0.2 0.2 {}
 T {Xpp1, Xpn1: 2.35 / 3.1 um turn-on, 2-3 um ramps:} 0 1824 0 0 0.2 0.2 {}
 T {the first lobe is the smallest of the pulse} 0 1846 0 0 0.2 0.2 {}
 T {stacks 7 um in slot 1, 8.05 um in 2 and 4: each pre-driver's} 0 1868 0 0 0.2 0.2 {}
@@ -534,8 +535,8 @@ C {shaper_drivers.sym} 1200 1840 0 0 {name=Xd1 wp=10.2u ngp=3 wn=4.32u ngn=2}
 C {devices/lab_pin.sym} 1160 1790 0 0 {name=l104 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 1890 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {slot 2} 0 2120 0 0 0.4 0.4 {}
-T {P2 27 um: 3.0 mA at tt} 0 2200 0 0 0.2 0.2 {}
-T {N2 12.48 um: 3.5 mA at tt} 0 2222 0 0 0.2 0.2 {}
+T {P2 27 um: 3.3 mA at tt} 0 2200 0 0 0.2 0.2 {}
+T {N2 12.48 um: 3.9 mA at tt} 0 2222 0 0 0.2 0.2 {}
 T {Xpn2 7.15 um PMOS:} 0 2244 0 0 0.2 0.2 {}
 T {N2 opens as P1 closes} 0 2266 0 0 0.2 0.2 {}
 C {shaper_window.sym} 400 2160 0 0 {name=Xwp2 wn=8.05u ngn=2 wpa=2u wpb=8u wf=11.55u ngf=3}
@@ -578,8 +579,8 @@ C {shaper_drivers.sym} 1200 2260 0 0 {name=Xd2 wp=27u ngp=7 wn=12.48u ngn=4}
 C {devices/lab_pin.sym} 1160 2210 0 0 {name=l126 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 2310 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {slot 3} 0 2540 0 0 0.4 0.4 {}
-T {P3 43.2 um: 4.9 mA at tt} 0 2620 0 0 0.2 0.2 {}
-T {N3 19.2 um: 5.3 mA at tt} 0 2642 0 0 0.2 0.2 {}
+T {P3 43.2 um: 5.1 mA at tt} 0 2620 0 0 0.2 0.2 {}
+T {N3 19.2 um: 5.8 mA at tt} 0 2642 0 0 0.2 0.2 {}
 T {stacks 11.25 um, end PMOS 10 um: largest drivers, P3 ends on time} 0 2664 0 0 0.2 0.2 {}
 T {Xpp3: 11.7 um turn-on via 1.5 x 1 um} 0 2686 0 0 0.2 0.2 {}
 T {rppd (200 ohm), 16 um turn-off} 0 2708 0 0 0.2 0.2 {}
@@ -626,8 +627,8 @@ C {shaper_drivers.sym} 1200 2680 0 0 {name=Xd3 wp=43.2u ngp=11 wn=19.2u ngn=5}
 C {devices/lab_pin.sym} 1160 2630 0 0 {name=l148 sig_type=std_logic lab=VDDV}
 C {devices/lab_pin.sym} 1160 2730 0 0 {name=l149 sig_type=std_logic lab=VSS}
 T {slot 4} 0 2960 0 0 0.4 0.4 {}
-T {P4 27 um: 2.9 mA at tt} 0 3040 0 0 0.2 0.2 {}
-T {N4 12.48 um: 3.4 mA at tt} 0 3062 0 0 0.2 0.2 {}
+T {P4 27 um: 3.4 mA at tt} 0 3040 0 0 0.2 0.2 {}
+T {N4 12.48 um: 3.9 mA at tt} 0 3062 0 0 0.2 0.2 {}
 T {Xpp4 4.15 um: P4 opens} 0 3084 0 0 0.2 0.2 {}
 T {after N3 closes} 0 3106 0 0 0.2 0.2 {}
 T {Xpn4: 6.5 um PMOS, 1 x 1.8 um rppd:} 0 3128 0 0 0.2 0.2 {}

@@ -320,7 +320,10 @@ rppd 2.25 um long.
     (inband_aim in signoff/pending): the drawn chain steps 107-110 ps at ss. The misses: ratio_400
     0.335 at ss_cold, fixed in shunt 6; sleep_entry gave no value, its deck probing the drivers by
     name (benches 21). The POL fault was not caught: its schematic patch no longer reached the
-    simulated shaper (benches 21).
+    simulated shaper (benches 22).
+    The schematic's block bench with the retuned sizes (run BS1, `signoff sim benches/blocks.toml
+    blk_shaper --corner tt`, wire estimate in): pp 352.8 / 357.5 mV, drivers' peak currents P1-P4
+    1.50 / 3.31 / 5.14 / 3.42 mA, N1-N4 1.57 / 3.89 / 5.77 / 3.88 mA (on the shaper's sheet).
 
 ## pwrgate
 
