@@ -12,7 +12,7 @@ schematics; the real-number model and the sequencer's flow come next.
 
 ## 1. Results
 
-Run F6: `.ci/run` on a clean clone of f8cb59b with an empty HOME, 2026-12-25, 8 cores: 1695 s (28.3 minutes), 180.3 CPU-minutes, SIGNOFF PASS for the drawn shaper (signoff/shaper.toml) and SIGNOFF OPEN for the macro. Run F7, of d573df6 (documents only since), read every figure alike in 1741 s and 185.7 CPU-minutes.
+Run F6: `.ci/run` on a clean clone of f8cb59b with an empty HOME, 2026-12-25, 8 cores: 1695 s (28.3 minutes), 180.3 CPU-minutes, SIGNOFF PASS for the drawn shaper (signoff/shaper.toml) and SIGNOFF OPEN for the macro. Runs F7 and F8 (of d573df6 and 53e3239: documents, notes and make targets only since) read every figure alike, in 1741 s and 185.7 CPU-minutes, and 1652 s and 175.7 CPU-minutes.
 
 Every figure below is from run F6, with the shaper's extracted layout in place (the project's own
 extracted netlist, Magic's with the kit's pre_layout=1; design notes, shaper layout 10) and every

@@ -805,6 +805,10 @@ at ss_hot). Figures are the smallest step, WIN centred / 40 ps early / 40 ps lat
       1234 s, faults 320 s; every value in both values.csv files equal to F6's. Within the 30
       minutes by one: the macro's det bench (428 ns) is the critical path again, the first place
       to take time from.
+    - Run F8, of 53e3239 (the review's mends: make targets, sheet notes, row texts; netlists
+      unchanged): 1652 s (27.5 minutes), 175.7 CPU-minutes (10502.7 s user, 37.5 s system); the
+      macro's spec 1151 s, faults 308 s; every value equal to F6's and F7's. On 2 cores about 88
+      minutes (an estimate; not run).
 21. **Two benches probed the shaper's drivers by name** (run X1): the drawn core's extracted devices
     are renumbered, so the pulse bench's printed drivers' peak currents and sleep_entry's figure had
     no vector. Fix: the pulse bench no longer prints them (the shaper's block bench does, on the
