@@ -1,6 +1,6 @@
-uwbtx wake bench: enable to the first good pulse, from a discharged VDDV
+uwbtx wake bench: enable to the first good pulse, VDDV at 0 V at the start
 * ------------------------------------------------------------------------------------------------
-* wake.sp                    wake from a discharged rail
+* wake.sp                    wake, rail at 0 V at the start
 * ------------------------------------------------------------------------------------------------
 * Feeds wake (t_first_ns); prints ant_glitch_mv. scripts/wake_post.tcl measures.
 .param vddv0=0

@@ -6,6 +6,8 @@
 * Starts from a transient (uic): VDD and the pin drivers' rail at their values, VDDV at {vddv0},
 * every other node at 0; with EN low every flop is held in reset and the macro settles before EN
 * rises (design review W6: ngspice's operating point at ss_cold needed its transient fallback).
+* The header's gate starts at 0 V too, so the header conducts until EN's inverter and the gate
+* resistor turn it off, and VDDV is partly charged when EN rises. This is not the sleeping state.
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/uwbtx.spice
 .include $ROOT/benches/macro.inc

@@ -52,8 +52,9 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - blocks wake
      - always-on power-good AND EN drives RSTN, the asynchronous reset of every VDDV flop and the
        sequencer; header gate slowed by a kit-resistor RC; decap of 15 pF or more; budget in series
-     - wake bench from a discharged VDDV, EN 10 ps after a CLK rise, every corner (wake); the
-       sequencer's reset test in Icarus is pending
+     - wake bench, EN 10 ps after a CLK rise, every corner (wake); its start leaves the header on
+       until EN, so VDDV is partly charged when EN rises; the sequencer's reset test in Icarus is
+       pending
    * - R4
      - A gate-delay spread of +-35% moves the spectral peak by x0.74 / x1.54; centred at 6 GHz the
        fast-cold pulse peaks at 9.23 GHz, 69% in band.
@@ -78,7 +79,8 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - A 1 ns precharge of X into Cc puts about 66 mV on ANT at wake, over the 50 mV target.
      - minor
      - the X divider sits on VDDV and rides the rail's ramp
-     - wake bench printing ant_glitch_mv at every corner
+     - wake bench printing ant_glitch_mv at every corner, from its start with the header on until
+       EN
    * - R8
      - Leaving test mode at 400 MHz with PEN_IN = 1 switches the divider from /1 to /8 with PEN high:
        a runt pulse clock and a truncated pulse; TEST rising resumed a frozen pattern with no DRST.
@@ -110,15 +112,16 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - RSTN = (VDD-powered RC delay from EN) AND (a comparator of VDDV against a fraction of VDD, on
        from EN until RSTN rises), latched until EN falls; the first pulse after a short sleep, 17% over
        the settled one at ss_hot in the first cut, is mended by the X divider's pre-bias while PRE is high
-     - wake_warm bench from VDDV at 0.7 VDD, every corner (the project's row wake_partial); the
-       crossings of the power gate's block bench (doc/crossings.md)
+     - wake_warm bench, VDDV at 0.7 VDD at its start, every corner (the project's row
+       wake_partial); its start leaves the header on until EN, so VDDV is partly charged when EN
+       rises; the crossings of the power gate's block bench (doc/crossings.md)
    * - C4
      - The user cannot see which CLK rise sends a bit: the first pulse after EN lands on CLK rise 4 or
        5 depending on power-good's time, and DATA launched on a CLK rise races the latch at 400 MHz.
      - blocks use at 400 MHz (no row of the specification measures it)
      - CLK stays the only reference: the divider restarts on PEN, so the first pulse leaves on the
-       second CLK rise after the one that samples PEN_IN, and each bit is specified against the CLK
-       rise that fires it; no PCLK pin
+       CLK rise after the one that samples PEN_IN high (one rise later when that is the first rise
+       after power-good), and each bit is specified against the CLK rise that fires it; no PCLK pin
      - pulse_400 bench, every corner (the project's row pulse_400_bits), with DATA launched on CLK falls
    * - V1
      - The shunt took RATE from the pins while the divider loaded RATE only at its counter's wrap: a
@@ -240,3 +243,9 @@ the shaper's block bench; its findings and their covering runs are the W rows be
      - both wake decks start from a transient (uic), the macro held in reset while EN is low, so
        no operating point is solved (design notes, benches 15 and 19)
      - the CI log, read for the fallback note on every bench
+   * - D1
+     - Five statements in the documents were false or held under fewer conditions than claimed:
+       first pulse after wake, DET settling, the wake benches' start and CLK phase, x_ss_bcs.
+     - minor
+     - documents corrected; no circuit change
+     - none

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {clkdiv.sch   pulse clock divider with restart and registered rate} 0 -420 0 0 0.4 0.4 {}
-T {RATE 00 /8 (50 MHz), 01 /4, 10 /2, 11 /1. PCLK rises on the first CLK rise that sees PEN high, then every N.} 0 -380 0 0 0.25 0.25 {}
+T {RATE 00 /8 (50 MHz), 01 /4, 10 /2, 11 /1. PCLK rises on the first CLK rise that sees PEN high and PRE low, then every N.} 0 -380 0 0 0.25 0.25 {}
 T {RATEQ loads only while PEN is low: the sequencer holds PEN low for 2 CLK around a RATE change.} 0 -350 0 0 0.25 0.25 {}
 T {Every flop is on VDDV and reset by RSTN. The count is held at 0 while PEN is low.} 0 -320 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -280 0 0 {name=p1 lab=VDDV}

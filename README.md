@@ -33,9 +33,9 @@ doc/design_notes.md (benches 20).
 | spectral peak, GHz (printed) | 5.3 | 3.8 | 3.9 | 6.85 | 6.65 | | |
 | xcorr: positive against negative pulse | -0.984 | -0.983 | -0.969 | -0.983 | -0.976 | <= -0.9 | met |
 | energy: pJ per pulse at 400 MHz | 4.77 | | | | | <= 8 | met |
-| wake: ns from EN to the first good pulse | 11.09 | 11.66 | 11.62 | 10.79 | 10.82 | <= 20 | met |
-| ANT glitch at wake, mV (printed) | 16.5 | 16.4 | 15.8 | 18.1 | 17.6 | 50 (target) | |
-| wake_partial (own row): from VDDV at 0.7 VDD, ns | 11.09 | 11.66 | 11.62 | 10.79 | 10.82 | <= 20 | met |
+| wake: ns from EN to the first good pulse, EN 10 ps after a CLK rise; another CLK phase moves the first good pulse by up to one CLK period (2.5 ns) | 11.09 | 11.66 | 11.62 | 10.79 | 10.82 | <= 20 | met |
+| ANT glitch at wake, mV (printed), from the wake bench's start, with the header on until EN | 16.5 | 16.4 | 15.8 | 18.1 | 17.6 | 50 (target) | |
+| wake_partial (own row): ns, VDDV at 0.7 VDD at the bench's start, which leaves the header on until EN, so VDDV is partly charged when EN rises | 11.09 | 11.66 | 11.62 | 10.79 | 10.82 | <= 20 | met |
 | sleep: uA, EN low, CLK stopped | | | | | 0.27 | <= 2 at ff_hot | met |
 | det_step: smallest DET step, mV | 9.73 | 5.98 | 4.15 | 18.99 | 11.73 | >= 3 | met |
 | DET at 50/100/200/400 MHz, mV (printed) | 784/756/739/729 | 742/721/710/704 | 678/666/659/655 | 911/868/838/819 | 797/769/750/738 | | |
@@ -48,6 +48,10 @@ doc/design_notes.md (benches 20).
 | sleep_entry (own row): largest gate drive of the negative family's drivers, EN falling 100 ps into a positive pulse, mV | 20.4 | | | | | <= 300 | met |
 | pp_50_mc, inband_mc, xcorr_mc (10 samples at tt) | pp 304.6-319.8, in band 93.61-95.48, xcorr -0.977 to -0.988 | | | | | as above | met |
 | model_pp_50/100/200/400, seq_bench, seq_reset, seq_route, seq_setup, seq_hold, seq_derate | not built | | | | | | pending |
+
+The wake and wake_warm benches set VDD, its bond nodes, the drivers' rail and VDDV at their start,
+and every other node starts at 0 V, the header's gate too. The header therefore conducts until EN's
+inverter and the gate resistor turn it off, so VDDV is partly charged when EN rises in both benches.
 
 The drivers' peak currents are no longer printed on the pulse bench: the extracted devices carry no
 names to probe (design notes, benches 21); the shaper's block bench prints them on its schematic.
@@ -124,10 +128,12 @@ The macro's pins are given below; RATE_IN and PEN_IN reach the divider through t
 | VDDV | out | gated rail, for test |
 
 The first pulse leaves on the CLK rise after the one at which the sequencer samples PEN_IN high,
-then every 8, 4, 2 or 1 CLK rises. Each bit must be valid around
-the CLK rise that fires its pulse; the benches launch it on the CLK fall before that rise and hold it
-to the next fall before the following firing rise. A RATE_IN change holds PEN low for 2 CLK, and the
-divider takes the new ratio and shunt code together while PEN is low.
+then every 8, 4, 2 or 1 CLK rises. After wake the divider runs from the second CLK rise after
+power-good, so a PEN_IN sampled high on the first rise fires its first pulse one rise later. Each
+bit must be valid around the CLK rise that fires its pulse; the benches launch it on the CLK fall
+before that rise and hold it to the next fall before the following firing rise. A RATE_IN change
+holds PEN low for 2 CLK, and the divider takes the new ratio and shunt code together while PEN is
+low.
 
 In test mode every pulse is positive: DATA is ORed with TESTS, the sequencer's synchronised copy of
 TEST, and not with the TEST pin. TESTS takes the new mode on the CLK rise after the one at which the
@@ -138,9 +144,9 @@ first pulse of the new mode fires on the third CLK rise after TESTS moves or lat
 In test mode the sequencer steps 50, 100, 200 and 400 MHz in frames of 69, 41, 27 and 20 CLK
 (13 + 7N, N the divide ratio): the new RATE with a one-cycle DRST on cycle 2, PEN high for exactly 8
 pulses from cycle 3, and DET read on the 73rd, 114th, 141st and 161st CLK rise after TEST rises. The
-read comes 6 CLK after each setting's 8th pulse; DET then holds to the next DRST. At ss_cold DET is
-within 0.15 mV of its final level 3 CLK before the read (design notes, benches 12), so the TEST
-synchroniser's one cycle of uncertainty is not critical.
+read comes 6 CLK after each setting's 8th pulse; DET then holds to the next DRST. DET still rises
+slowly at the read. One CLK of the TEST synchroniser's uncertainty moves it by far less than the
+smallest step.
 
 ## 3. Set up and run on a fresh machine
 

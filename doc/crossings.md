@@ -77,16 +77,18 @@ smallest step with WIN on the peak, 40 ps early and 40 ps late.
 | x_fs | first | 5.77 | 5.24 | 1.81 | 1.11 | 795 / 771 | holds on peak; misses off peak |
 | x_ss_cold_lv | mended | 4.33 | 6.34 | 3.30 | 3.61 | 737 / 709 | holds |
 | x_ff_hot_lv | mended | 5.68 | 3.84 | 1.57 | 0.23 | 612 / 594 | holds on peak; misses off peak |
-| x_ss_bcs | mended | 4.33 | 3.40 | 2.19 | 1.14 | 662 / 647 | holds on peak; misses off peak |
+| x_ss_bcs | mended | 4.33 | 3.40 | 2.19 | 1.14 | 662 / 647 | holds on peak with the stand-in pulse; misses off peak; on the whole macro with the drawn core det_step is under 3 mV |
 | x_ff_wcs | mended | 7.36 | 7.96 | 0.14 | -0.03 | 882 / 844 | holds on peak; misses off peak |
 | x_sf | mended | 5.77 | 6.27 | 1.99 | 1.30 | 720 / 692 | holds on peak; misses off peak |
 | x_fs | mended | 5.77 | 6.10 | 2.10 | 1.32 | 783 / 754 | holds on peak; misses off peak |
 
-The step with WIN on the peak holds at every crossing after the mend, and reaches the 6 mV target
-at four of them. With WIN 40 ps off the peak it misses at every crossing except x_ss_cold_lv,
-where the slowest pulse has the widest lobe. The detector averages the follower over the window,
-and a main lobe about 60 ps wide (at 5.75 GHz) keeps only a small share of its amplitude in a
-window whose centre is 40 ps off its peak.
+With the stand-in pulse the step with WIN on the peak holds at every crossing after the mend, and
+reaches the 6 mV target at four of them. With WIN 40 ps off the peak it misses at every crossing
+except x_ss_cold_lv, where the slowest pulse has the widest lobe. The detector averages the
+follower over the window, and a main lobe about 60 ps wide (at 5.75 GHz) keeps only a small share
+of its amplitude in a window whose centre is 40 ps off its peak. These figures are from the
+schematic before the drawn core. With the drawn core the whole macro's det_step is under 3 mV at
+x_ss_bcs (section 6).
 
 ## 5. Divider and shunt
 
@@ -147,8 +149,11 @@ its wire estimate (design notes, shaper 25), run XS: `signoff sim benches/crossi
 It holds at five crossings; at x_sf, x_fs and x_ff_wcs the worst neighbours overlap by 0.06-0.92
 ps at half swing, where the target is none: they touch. At x_ss_bcs the slow gates against the fast
 gate-ramp resistors still weaken the negative main lobe (ratio 0.876, 0.756 before the retune) and
-xcorr reads -0.918; that case is listed in signoff/pending. Each enable reaches 0.79 of its window
-at x_ff_hot_lv and 0.75 at x_ss_bcs (0.83-0.85 at the others; the architecture's budget is 0.8).
+xcorr reads -0.918. These figures are from the schematic before the drawn core. With the drawn core
+the x_ss_bcs case fails. With alternating data xcorr is above -0.9, the pulse's pp depends on the
+previous polarity by more than 10%, and on the whole macro det_step is under 3 mV. The case is
+listed in signoff/pending. Each enable reaches 0.79 of its window at x_ff_hot_lv and 0.75 at
+x_ss_bcs (0.83-0.85 at the others; the architecture's budget is 0.8).
 The pre-bias halves were lengthened after these runs (design notes, shaper 33); that moves X only
 before RSTN rises, not the pulses these figures read.
 
