@@ -87,8 +87,7 @@ reaches the 6 mV target at four of them. With WIN 40 ps off the peak it misses a
 except x_ss_cold_lv, where the slowest pulse has the widest lobe. The detector averages the
 follower over the window, and a main lobe about 60 ps wide (at 5.75 GHz) keeps only a small share
 of its amplitude in a window whose centre is 40 ps off its peak. These figures are from the
-schematic before the drawn core. With the drawn core the whole macro's det_step is under 3 mV at
-x_ss_bcs (section 6).
+schematic before the drawn core.
 
 ## 5. Divider and shunt
 
